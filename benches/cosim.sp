@@ -1,0 +1,80 @@
+* cosim: the calibration logic (rtl/cal_ctrl.sv through Verilator in d_cosim) steps the array code on the transistors
+*
+* adc_core from a VDD ramp and RST_N, -3 dBFS tone, CAL_FAST = 1, code from 63. The logic is the
+* build of `make cosim-bench` (build/cosim_bench/): SETTLE = 64 clocks so that three 64-clock
+* windows fit the run, the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1,
+* T0_Q4 = 8 (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
+* kit buffers. Prints the code's steps down from 63 after 300 clocks (about 28 minutes on one thread).
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+.include ../cells/quantizer.spice
+.include ../cells/adc_core.spice
+
+.param fs=2.56e6 ts={1/fs} fin={3*fs/1024} amp={10**(-3/20)} clocks=300 tstop={(clocks+0.75)*ts}
+
+VDD vdd 0 pwl(0 0 1u {vdd})
+VBENCH vbench 0 pwl(0 0 1u {vdd})
+VSS vss 0 0
+VREFP vrefp0 0 {vrefp}
+RREFP vrefp0 vrefp 10
+VREFN vrefn0 0 {vrefn}
+RREFN vrefn0 vrefn 10
+VCM vcm0 0 {vcm}
+RCM vcm0 vcm 10
+IBIAS vbench ibias {ibias}
+VCK ck0 0 pulse(0 {vdd} {ts} 1n 1n {ts/2-1n} {ts})
+XCKB ck0 vss vss vbench vbench clkin sky130_fd_sc_hd__clkbuf_2
+VRST rst0 0 pwl(0 0 2u 0 2.002u {vdd})
+XRSB rst0 vss vss vbench vbench rst_n sky130_fd_sc_hd__buf_2
+XCFB vbench vss vss vbench vbench cal_fast sky130_fd_sc_hd__buf_1
+VINP inp0 0 sin({vcm} {amp/2} {fin} 0)
+RINP inp0 vinp 100
+VINN inn0 0 sin({vcm} {-amp/2} {fin} 0)
+RINN inn0 vinn 100
+
+XDUT vdd vss vinp vinn vrefp vrefn vcm ibias clkin rst_n cal_done
++ c5 c4 c3 c2 c1 c0 k1a k1b k2a k2b dta dtb q3 q2 q1 q0 lclk adc_core
+
+* The logic: inputs MSB first {clk, rst_n, cal_fast, q3..q0}; outputs {k1, k2, dith, code, done, sat}.
+AIN [lclk rst_n cal_fast q3 q2 q1 q0] [d_clk d_rstn d_fast d_q3 d_q2 d_q1 d_q0] a2d
+.model a2d adc_bridge(in_low=0.6 in_high=1.2)
+ALOG [d_clk d_rstn d_fast d_q3 d_q2 d_q1 d_q0]
++ [d_k1a d_k1b d_k2a d_k2b d_dta d_dtb d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_sat] null logic
+.model logic d_cosim(simulation="$ROOT/build/cosim_bench/cal_ctrl_cosim.so" delay=1n)
+AOUT [d_k1a d_k1b d_k2a d_k2b d_dta d_dtb d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_sat]
++ [l_k1a l_k1b l_k2a l_k2b l_dta l_dtb l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_done l_sat] d2a
+.model d2a dac_bridge(out_low=0 out_high=1.8 t_rise=0.3n t_fall=0.3n)
+* The logic's output cells: kit buffers on the bench rail, so the core sees real edges.
+XBK1A l_k1a vss vss vbench vbench k1a sky130_fd_sc_hd__buf_2
+XBK1B l_k1b vss vss vbench vbench k1b sky130_fd_sc_hd__buf_2
+XBK2A l_k2a vss vss vbench vbench k2a sky130_fd_sc_hd__buf_2
+XBK2B l_k2b vss vss vbench vbench k2b sky130_fd_sc_hd__buf_2
+XBDTA l_dta vss vss vbench vbench dta sky130_fd_sc_hd__buf_2
+XBDTB l_dtb vss vss vbench vbench dtb sky130_fd_sc_hd__buf_2
+XBDN l_done vss vss vbench vbench cal_done sky130_fd_sc_hd__buf_2
+XBC5 l_c5 vss vss vbench vbench c5 sky130_fd_sc_hd__buf_2
+XBC4 l_c4 vss vss vbench vbench c4 sky130_fd_sc_hd__buf_2
+XBC3 l_c3 vss vss vbench vbench c3 sky130_fd_sc_hd__buf_2
+XBC2 l_c2 vss vss vbench vbench c2 sky130_fd_sc_hd__buf_2
+XBC1 l_c1 vss vss vbench vbench c1 sky130_fd_sc_hd__buf_2
+XBC0 l_c0 vss vss vbench vbench c0 sky130_fd_sc_hd__buf_2
+CLSAT l_sat vss 1f
+
+.option method=trap klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_done)
+.tran {ts} {tstop}
+.meas tran b5 find v(c5) at={tstop}
+.meas tran b4 find v(c4) at={tstop}
+.meas tran b3 find v(c3) at={tstop}
+.meas tran b2 find v(c2) at={tstop}
+.meas tran b1 find v(c1) at={tstop}
+.meas tran b0 find v(c0) at={tstop}
+
+.control
+set num_threads=1
+run
+let code_end = 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
+let steps = 63 - code_end
+print code_end steps
+.endc
+.end

@@ -1,0 +1,27 @@
+* quantizer: summer, threshold ladder and four StrongARM comparators (parent, not a cell)
+*
+* Q[3:0] is a thermometer code: comparator i outputs Qi = 1 when QP - QN > t_i, with
+* t_0 = -0.75 a, t_1 = -0.25 a, t_2 = +0.25 a, t_3 = +0.75 a (a = 0.4706 (VREFP - VREFN), from the
+* summer's ladder), so Q0 is the lowest. All four sample on the CLK rising edge.
+* Ports: VDD VSS, VREFP VREFN VCM (references), CLK (comparator clock, from clkgen),
+* O1P O1N O2P O2N (int1 and int2 outputs), D3..D0 DB3..DB0 (ELD drive, from retime),
+* K2A K2B K2AB K2BB (DACk2), DTA DTB DTAB DTBB (dither), Q3..Q0, QB3..QB0 (to retime).
+.subckt quantizer VDD VSS VREFP VREFN VCM CLK O1P O1N O2P O2N D3 D2 D1 D0 DB3 DB2 DB1 DB0
++ K2A K2B K2AB K2BB DTA DTB DTAB DTBB Q3 Q2 Q1 Q0 QB3 QB2 QB1 QB0
+XSUM VDD VSS VREFP VREFN VCM O1P O1N O2P O2N QP QN RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3
++ D3 D2 D1 D0 DB3 DB2 DB1 DB0 K2A K2B K2AB K2BB DTA DTB DTAB DTBB summer
+XC0 VDD VSS CLK QP QN RP0 RN0 Q0 QB0 comparator
+XC1 VDD VSS CLK QP QN RP1 RN1 Q1 QB1 comparator
+XC2 VDD VSS CLK QP QN RP2 RN2 Q2 QB2 comparator
+XC3 VDD VSS CLK QP QN RP3 RN3 Q3 QB3 comparator
+* Wire loads: the clock spine to four comparators (~200 um) and the Q/QB runs to retime (~100 um)
+Cw_clk CLK VSS 20f
+Cw_q3 Q3 VSS 10f
+Cw_q2 Q2 VSS 10f
+Cw_q1 Q1 VSS 10f
+Cw_q0 Q0 VSS 10f
+Cw_qb3 QB3 VSS 10f
+Cw_qb2 QB2 VSS 10f
+Cw_qb1 QB1 VSS 10f
+Cw_qb0 QB0 VSS 10f
+.ends quantizer

@@ -1,0 +1,195 @@
+* summer: passive resistive summer into the quantizer nodes QP/QN, ELD/DACk2/dither elements, threshold ladder
+*
+* Per side, the quantizer node sums (conductance-weighted) int2's output through Rs2, int1's output
+* through Rs1 (the d2 path), four ELD elements Rs3 (D/DB), two DACk2 elements Rsk (K2x) and two
+* dither elements Rsd (DTx). Each element is a reference-rail inverter (PMOS from VREFP, NMOS from
+* VREFN, gates on one logic input; 1 -> VREFN, 0 -> VREFP) into its resistor. The P-side element
+* takes the true bit, the N-side one the complement: a bit at 1 pulls QP low.
+*   Values from the loop design (design/loop_design.json): int2's output is 0.198 V differential per
+*   unit of the quantizer's input y, and the summer attenuates y by a = 0.152, so the thresholds are
+*   +-0.25 a and +-0.75 a: +-0.038 V and +-0.114 V differential.
+*   Sum of conductances per side: 1/50k + 1/1.262M + 4/1.781M + 2/1.010M + 2/2.020M = 26.0 uS
+*   -> Rth = 38.4 kOhm, G(Rs2)/sum(G) = 0.769.
+* Threshold ladder VREFP -> VREFN of 52 equal 10 kOhm units (1.9 uA from the references):
+*   23 | 2 | 2 | 2 | 23 units, taps LT3 > LT2 > LT1 > LT0. Differential thresholds (REFP - REFN):
+*   comparator 3: LT3 - LT0 = +6/52 (VREFP - VREFN) = +0.115 V = +0.75 a (a = 0.154, 1 % above design)
+*   comparator 2: LT2 - LT1 = +2/52 = +0.038 V = +0.25 a
+*   comparator 1: LT1 - LT2 = -2/52 = -0.038 V = -0.25 a
+*   comparator 0: LT0 - LT3 = -6/52 = -0.115 V = -0.75 a
+* Each comparator reference input gets its own RC (10 kOhm + 42 fF MIM): it isolates the four
+* comparators' kickback from each other, and its capacitor is about a quarter of the QP node's
+* capacitance, so a reference gate loses the same share of its voltage to the evaluation kick as a
+* signal gate does on QP (four comparators share QP): the kick then scales both sides alike and
+* leaves the threshold in place (42 fF tuned in the quantizer at tt: thresholds within 2 mV).
+*
+* Ports: VDD VSS, VREFP VREFN (references), VCM (not used inside; kept for the fixed interface),
+* O1P O1N (int1 outputs), O2P O2N (int2 outputs), QP QN (quantizer inputs), RPi/RNi (reference
+* pair of comparator i), D3..D0/DB3..DB0 (ELD, from retime), K2A K2B K2AB K2BB (DACk2),
+* DTA DTB DTAB DTBB (dither).
+*
+* Resistor values (one line each; all summer resistors res_high_po W = 0.35 so their ratios track
+* and their substrate capacitance (0.106 fF/um^2) stays ~0.2 pF on QP: Rth x C ~ 15 ns; lengths
+* include the 0.96 kOhm contact heads, fitted at tt 27 C):
+*   Rs2 = 50 kOhm   : W=0.35 L=49.29   (int2: y unit = 0.198 V; 0.769 of Gtot)
+*   Rs1 = 1.262 MOhm: W=0.35 L=1267.4  (d2 = 0.2)
+*   Rs3 = 1.781 MOhm: W=0.35 L=1789.1  (a3 = 0.567 over four elements)
+*   Rsk = 1.010 MOhm: W=0.35 L=1014.1  (k2 = 0.5, one quantizer LSB, over two elements)
+*   Rsd = 2.020 MOhm: W=0.35 L=2029.2  (dither 0.25, half an LSB, over two elements)
+*   Ru (ladder unit and reference filter) = 10 kOhm : W=1 L=29.62 (sigma 0.38 % per unit)
+* Element switches: NMOS W=1.5 (~0.9 kOhm at ss_cold), PMOS W=6 (~1 kOhm): < 0.1 % of 1.1 MOhm;
+* they carry < 1 uA, so minimum L. The PMOS switches sit in an n-well tied to VREFP (their source):
+* no body effect, and no forward-biased source-well diode while VDD ramps up below VREFP.
+.subckt summer VDD VSS VREFP VREFN VCM O1P O1N O2P O2N QP QN RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3
++ D3 D2 D1 D0 DB3 DB2 DB1 DB0 K2A K2B K2AB K2BB DTA DTB DTAB DTBB
+
+* ---- loop-filter paths -------------------------------------------------------------------------
+XRs2p O2P QP VSS sky130_fd_pr__res_high_po W=0.35 L=49.29
+XRs2n O2N QN VSS sky130_fd_pr__res_high_po W=0.35 L=49.29
+XRs1p O1P QP VSS sky130_fd_pr__res_high_po W=0.35 L=1267.4
+XRs1n O1N QN VSS sky130_fd_pr__res_high_po W=0.35 L=1267.4
+
+* ---- ELD elements (D3..D0 on the P side, DB3..DB0 on the N side) ---------------------------------
+XPe3p ee3p D3  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe3p ee3p D3  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe3p ee3p QP VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe3n ee3n DB3 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe3n ee3n DB3 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe3n ee3n QN VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe2p ee2p D2  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe2p ee2p D2  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe2p ee2p QP VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe2n ee2n DB2 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe2n ee2n DB2 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe2n ee2n QN VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe1p ee1p D1  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe1p ee1p D1  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe1p ee1p QP VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe1n ee1n DB1 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe1n ee1n DB1 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe1n ee1n QN VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe0p ee0p D0  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe0p ee0p D0  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe0p ee0p QP VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+XPe0n ee0n DB0 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNe0n ee0n DB0 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRe0n ee0n QN VSS sky130_fd_pr__res_high_po W=0.35 L=1789.1
+
+* ---- DACk2 elements (K2A, K2B on the P side; K2AB, K2BB on the N side) -----------------------------
+XPkap eka_p K2A  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNkap eka_p K2A  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRkap eka_p QP VSS sky130_fd_pr__res_high_po W=0.35 L=1014.1
+XPkbp ekb_p K2B  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNkbp ekb_p K2B  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRkbp ekb_p QP VSS sky130_fd_pr__res_high_po W=0.35 L=1014.1
+XPkan eka_n K2AB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNkan eka_n K2AB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRkan eka_n QN VSS sky130_fd_pr__res_high_po W=0.35 L=1014.1
+XPkbn ekb_n K2BB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNkbn ekb_n K2BB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRkbn ekb_n QN VSS sky130_fd_pr__res_high_po W=0.35 L=1014.1
+
+* ---- dither elements (DTA, DTB on the P side; DTAB, DTBB on the N side) ----------------------------
+XPdap eda_p DTA  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNdap eda_p DTA  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRdap eda_p QP VSS sky130_fd_pr__res_high_po W=0.35 L=2029.2
+XPdbp edb_p DTB  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNdbp edb_p DTB  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRdbp edb_p QP VSS sky130_fd_pr__res_high_po W=0.35 L=2029.2
+XPdan eda_n DTAB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNdan eda_n DTAB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRdan eda_n QN VSS sky130_fd_pr__res_high_po W=0.35 L=2029.2
+XPdbn edb_n DTBB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNdbn edb_n DTBB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRdbn edb_n QN VSS sky130_fd_pr__res_high_po W=0.35 L=2029.2
+
+* ---- threshold ladder: VREFP -23- LT3 -2- LT2 -2- LT1 -2- LT0 -23- VREFN (10 kOhm units) ------------
+XRl01 VREFP la01  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl02 la01  la02  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl03 la02  la03  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl04 la03  la04  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl05 la04  la05  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl06 la05  la06  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl07 la06  la07  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl08 la07  la08  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl09 la08  la09  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl10 la09  la10  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl11 la10  la11  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl12 la11  la12  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl13 la12  la13  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl14 la13  la14  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl15 la14  la15  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl16 la15  la16  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl17 la16  la17  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl18 la17  la18  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl19 la18  la19  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl20 la19  la20  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl21 la20  la21  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl22 la21  la22  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl23 la22  LT3   VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl24 LT3   lb01  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl25 lb01  LT2   VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl26 LT2   lc01  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl27 lc01  LT1   VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl28 LT1   ld01  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl29 ld01  LT0   VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl30 LT0   le01  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl31 le01  le02  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl32 le02  le03  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl33 le03  le04  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl34 le04  le05  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl35 le05  le06  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl36 le06  le07  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl37 le07  le08  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl38 le08  le09  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl39 le09  le10  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl40 le10  le11  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl41 le11  le12  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl42 le12  le13  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl43 le13  le14  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl44 le14  le15  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl45 le15  le16  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl46 le16  le17  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl47 le17  le18  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl48 le18  le19  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl49 le19  le20  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl50 le20  le21  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl51 le21  le22  VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XRl52 le22  VREFN VSS sky130_fd_pr__res_high_po W=1 L=29.62
+
+* ---- per-comparator reference filters (10 kOhm + 42 fF MIM, 4.43 x 4.43 um) ---------------------------
+XRfp3 LT3 RP3 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfp3 RP3 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfn3 LT0 RN3 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfn3 RN3 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfp2 LT2 RP2 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfp2 RP2 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfn2 LT1 RN2 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfn2 RN2 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfp1 LT1 RP1 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfp1 RP1 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfn1 LT2 RN1 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfn1 RN1 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfp0 LT0 RP0 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfp0 RP0 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XRfn0 LT3 RN0 VSS sky130_fd_pr__res_high_po W=1 L=29.62
+XCfn0 RN0 VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+
+* ---- estimated wire loads --------------------------------------------------------------------
+* QP/QN: ~150 um runs to four comparators (plus the resistor heads)
+Cw_qp QP VSS 15f
+Cw_qn QN VSS 15f
+* ladder taps and reference lines (short, inside the ladder block)
+Cw_lt3 LT3 VSS 3f
+Cw_lt2 LT2 VSS 3f
+Cw_lt1 LT1 VSS 3f
+Cw_lt0 LT0 VSS 3f
+* element outputs (switch to resistor head)
+Cw_ee3p ee3p VSS 2f
+Cw_ee3n ee3n VSS 2f
+Cw_ee2p ee2p VSS 2f
+Cw_ee2n ee2n VSS 2f
+Cw_ee1p ee1p VSS 2f
+Cw_ee1n ee1n VSS 2f
+Cw_ee0p ee0p VSS 2f
+Cw_ee0n ee0n VSS 2f
+.ends summer

@@ -1,0 +1,1 @@
+"""Measurement code of the CT sigma-delta ADC macro: spectra and SNDR of its bitstream."""

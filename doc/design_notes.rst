@@ -1,0 +1,251 @@
+Design notes
+============
+
+Each design failure met while building the macro, with its cause and fix, block by block. Figures
+are schematic (transistor netlists with junction areas and estimated wire loads) unless marked
+behavioural (the Python loop model of ``design/``); each names the bench and corner it came from.
+
+Loop design and integration
+---------------------------
+
+1. **In-band noise flat at -72.7 dB over most codes (behavioural code sweep).** The sweep analysed
+   the last 65,024 samples of a 65,536-clock run of a tone with a whole number of cycles in 65,536:
+   over the analysed part the tone was not coherent, and its window leakage beyond the signal bins
+   set a floor. Fix: the tone is coherent over the analysed samples (``design/design.py``).
+2. **The behavioural quantizer gave only two levels.** ``(y > t0) + (y > t1)`` of numpy booleans is a
+   logical or, not a count. Fix: the comparisons are counted as integers.
+3. **Calibration stalls with a quiet input (design review R2-1), confirmed.** In the behavioural
+   loop at typical, zero input and no dither, v(n) = 0 for every clock and the correlation is exactly
+   0. Fix: a half-LSB +-1 dither from the logic's LFSR into the summer while calibrating; with it the
+   behavioural calibration then moves with zero input too; it lands 0.1-5.2 LSB from the least-IBN
+   code at the three corners' RC factors (the 5.2 LSB at typical with zero input and CAL_FAST = 1),
+   so the 1 LSB row is not met by these constants yet (model rows pending).
+4. **Summer resistors of several megohms in 1 um poly.** The kit's lumped model puts half of each
+   resistor's substrate capacitance (0.106 fF/um^2) on the summing node: 1.3 pF for a 4 MOhm, 1 um
+   resistor, a node pole past Ts/2. Fix: Rs2 = 50 kOhm and every summer resistor 0.35 um wide
+   (about 0.2 pF on QP/QN, 38 kOhm: 8 ns).
+5. **DAC PMOS switches drew 41 mA from VREFP at the operating point.** Their n-well was on VDD, which
+   ramps from 0 while the bench's references are already up: the source-well diodes conducted.
+   Fix: the wells of dac1 and dac2 tied to VREFP, as in the summer.
+6. **The transistor loop is 10-20 times slower than planned.** 50 clocks of adc_core at tt took
+   about 20-25 s a clock with ngspice's default sparse solver and gear integration (6,700 equations,
+   about 1,150 MOS of which about 680 in the kit flops, buffers and gates of clkgen and retime;
+   6-9 Newton iterations a time point, 60-90 time points a clock; loads 56 %, factor 26 %). KLU,
+   trapezoidal integration and absolute tolerances for microamp currents bring it to about 5 s a
+   clock. Not enough for the 2,304-clock plan within CI: the loop benches' record was cut to 1,152
+   clocks (128 to settle, 1,024 analysed with a coherent tone and a rectangular window) and they
+   run whole only outside CI (``make loop-record``); the rows stay pending. The next step is fewer
+   transistors in the logic-facing blocks (the retime's 12 set/reset flops are 430 MOS).
+7. **A supply-current measure voided the run.** ``par()`` in ``.meas`` makes a hidden node that
+   ``.save`` had not kept, and ngspice's error voids the whole run. Fix: a bench meter (a current-
+   controlled source) turns the supply current into a saved voltage in uA.
+
+Integrators
+-----------
+
+Blocks: ota1, ota2, capbank1, capbank2, bias, dac1, dac2 (cells) and the parents int1, int2.
+Sizing comes from the gm/ID tables made by ``design/gmid.py`` (nfet_01v8, nfet_01v8_lvt,
+pfet_01v8 at L = 0.15..4 um, tt, 27 C) and from single-device .noise runs. All figures below are
+schematic (junction areas and estimated wire loads), from ``signoff sim signoff/adc.toml BENCH
+--corner C``; the capbank mismatch figure is signoff's 20-sample run at tt.
+
+Results (schematic)
+~~~~~~~~~~~~~~~~~~~
+
+==================  =======  =======  =======  ======================================
+Figure              tt       ss_cold  ff_hot   Bench
+==================  =======  =======  =======  ======================================
+OTA1 gain (dB)      66.0     66.8     63.7     ota1_loop gain_db (loaded, 10 Hz)
+OTA1 PM (deg)       71.0     79.2     65.6     ota1_loop pm_deg (worst: code 0)
+OTA1 CM PM (deg)    125.8    126.1    122.4    ota1_loop cm_pm_deg
+OTA2 gain (dB)      59.9     60.8     57.7     ota2_loop gain_db (no locked row)
+OTA2 PM (deg)       75.6     81.6     73.2     ota2_loop pm_deg
+OTA2 CM PM (deg)    128.4    128.5    125.8    ota2_loop cm_pm_deg
+int1 noise (uV)     19.5     18.7     20.6     int1_noise vn_uv, 20 Hz-20 kHz
+capbank DNL (LSB)   0.0006   0.0004   0.0006   capbank dnl_lsb (monotonic = 1)
+==================  =======  =======  =======  ======================================
+
+- capbank over mismatch (20 samples, tt): DNL 0.0022-0.0115 LSB, monotonic in every sample.
+  C(0) = 7.919 pF, C(63) = 16.620 pF, mean step 138.1 fF (tt).
+- Loop crossover of int1 at tt: 5.9 MHz at code 0, 10 MHz at code 63 (the plan's range is 6-10 MHz).
+- Supply current at tt, averaged over the last clock of a 12 us transient from the VDD ramp:
+  ota1 108 uA (budget 120), ota2 59 uA (70), bias cell 13.8 uA (25) plus the bench's 10 uA IBIAS.
+- Headroom at ss_cold (1.7 V, -20 C): ota1 tail node 0.34 V, stage-1 outputs 0.98 V, output CM 0.91 V.
+- Start-up from the VDD ramp with RST_N low for 4 us, then the clocked CMFB (transient part of
+  ota1_loop / ota2_loop, code 63): outputs settle at 0.898-0.917 V (VCM 0.9 V) at every corner, the
+  differential output stays at 0; the output CM peaks at 1.32-1.42 V during the ramp and reset and
+  comes back (no latch to a rail).
+
+Short of the design targets: the OTA1 DC gain is 64-67 dB against the 70 dB target (the locked row
+is 60 dB). Half of the stage-2 output conductance is the next stage's R2 = 110 kOhm; the rest is the
+stage-2 devices and the stage-1 CM sense resistors (2 MOhm). More gain needs a longer stage-2 PMOS
+(more gate load on x1, less phase margin at code 0) or a larger R2.
+
+Method notes
+~~~~~~~~~~~~
+
+- Differential loop: Tian's double injection at the OTA outputs (0 V source and current source per
+  side) in a replica of int1 built from the same cells in the bench. The loaded OTA gain is taken
+  from the two injection runs: vx = Au vin - Zd ix in both gives Au and Zd, then Au Zl/(Zl + Zd).
+- Common-mode loop: the SC CMFB loop lies entirely inside the OTA, so no probe at its pins breaks it.
+  Currents injected at the output CM and at the control node give the 2 x 2 Y matrix; its
+  non-reciprocal part is the sinks' gm and T = gm Yf/(Yo Yc + Yf (Yo + Yc)) is their return ratio.
+- The PHI switches are held static for the AC runs (PHI1 held, then PHI2 held; the worst is printed).
+  The CMFB control node then has no DC path: it is held through 1 GOhm at the level that gives the
+  output CM of the transient's last clock (secant steps on the operating point).
+- int1_noise: .noise with the sparse solver; ngspice has no periodic noise analysis, so it is an
+  estimate with the CMFB static. A scratch run with per-device contributions showed the poly
+  resistors making noise: each Rin 6.1 uV, each Rk1 4.7 uV, each Ru1 3.0 uV input-referred; the input
+  pair 6.4 uV and the loads 5.5 uV per device (tt).
+
+Design failures met (cause and fix)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Regular-Vt PMOS loads leave no headroom. pfet_01v8 needs VSG ~1.2 V at 10 uA (L=4 W=40), 1.27 V at
+   ss_cold: the stage-1 outputs would sit at 0.43 V with the NMOS pair's tail near 0.35 V. Fix:
+   pfet_01v8_lvt loads (VSG 0.6 V tt, 0.76 V ss_cold) and lvt stage-2 devices of the same type.
+2. Transmission gates at VCM = 0.9 V nearly off at ss_cold. A regular W=8 TG measured 15 kOhm at
+   ss_cold (body effect on the NMOS, |VT| ~1 V on the PMOS). Fix: lvt TGs in the capacitor arrays
+   and the reset switches (W=8: 1.2 kOhm at ss_cold); array TGs scaled with each bit's capacitance.
+3. Stage-2 current 25 % above plan, OTA1 at 130 uA against a 120 uA budget. An lvt L=1 PMOS carries
+   1.24x its geometric share next to the L=2 loads at the same VSG. Fix: stage-2 W 135 -> 108 um
+   (ota1) and 75 -> 60 um (ota2): 108 uA and 59 uA.
+4. Phase margin 63.5 deg at ff_hot, code 0 (Rz = 5 kOhm, Cc = 3 pF), under the 65 deg target. Cause:
+   the 63 off units load the output with ~9 pF to VCM. Fix: Rz ~6 kOhm (zero in the left half plane
+   below the code-0 output pole) and Cc 3.3 pF: 65.6 deg at ff_hot. Rz = 7 kOhm gave more margin
+   but pushed the code-63 crossover to 17.6 MHz.
+5. AC operating point with the SC CMFB static: the control node has only capacitors and off switches
+   on it. Held through 1 TOhm, the switches' picoamp leakage moved it 170 mV and the outputs sat at
+   0.05 V. Fix: 1 GOhm and secant steps to the transient's output CM.
+6. A Tian probe at the OTA pins measured a CM loop gain of -120 dB: the CMFB loop (outputs -> Cf ->
+   ctl -> sinks) does not pass through the pins. Fix: two-port return ratio at the control node.
+7. The loaded OTA gain read as v(x)/v(in) in the voltage-injection run gave 97 dB: the injected
+   voltage, not the OTA, drives most of the load current. Fix: Au and Zd from both injection runs.
+
+Quantizer
+---------
+
+Blocks: ``comparator`` and ``summer`` (cells), and the parent ``quantizer`` (summer, threshold
+ladder and four comparators). Bench: ``comp_offset``. Table: ``design/tables/comp_delay.csv`` from
+``design/comp_delay.py``. All figures are schematic (junction areas and estimated wire loads).
+
+Circuit
+~~~~~~~
+
+- Comparator: StrongARM with two NMOS pairs on one tail, the signal pair (INP/INN) and the
+  reference pair (REFP/REFN); DX collects INP and REFN, DY collects INN and REFP, so at the
+  threshold both sides hold one device at CM + t/2 and one at CM - t/2 and the threshold does not
+  depend on the pairs' non-linearity. Outputs go through skewed inverters (switching point about
+  0.6 V) into a NOR SR latch that holds Q/QB while the StrongARM precharges. Input pairs W/L = 2/4,
+  latch NMOS 2/1, latch PMOS 2/0.3.
+- Summer, per side, first cut (the values these notes' figures were measured with): Rs2 = 100 kOhm
+  (int2), Rs1 = 700 kOhm (int1, d2 path), 4 x Rs3 = 1.6 MOhm (ELD, D/DB), 2 x Rsk = 1.1 MOhm (DACk2),
+  2 x Rsd = 1.1 MOhm (dither); Thevenin 56.9 kOhm. Since replaced by the loop design's values
+  (Rs2 = 50 kOhm, Rs1 = 1.262 MOhm, Rs3 = 1.781 MOhm, Rsk = 1.010 MOhm, Rsd = 2.020 MOhm, Thevenin
+  38.4 kOhm) and a 23 | 2 | 2 | 2 | 23 ladder (thresholds +-0.038 V and +-0.115 V); comp_offset was
+  not run again on those. All summer resistors are
+  res_high_po W = 0.35 um, so their substrate capacitance on QP stays about 0.2 pF.
+  Element switches: NMOS W = 1.5, PMOS W = 6 (L = 0.15), 930 and 950 Ohm at ss_cold (0.085 % of
+  1.1 MOhm, operating point); the PMOS n-well is tied to VREFP.
+- Ladder: 34 units of 10 kOhm (W = 1 um) from VREFP to VREFN, 11 | 4 | 4 | 4 | 11. Thresholds
+  +-4/34 and +-12/34 of VREFP - VREFN = +-0.1176 V and +-0.3529 V, i.e. +-0.25 a and +-0.75 a with
+  a = 0.4706 (the interface's a = 0.47; the 4:11 split approximates 0.1175:0.32375 to 0.2 %).
+  Each comparator reference input has its own 10 kOhm + 42 fF MIM filter.
+
+Results (schematic)
+~~~~~~~~~~~~~~~~~~~
+
+==========================================  ==========  ==========  ==========
+Figure                                      tt          ss_cold     ff_hot
+==========================================  ==========  ==========  ==========
+comp_offset offset_mv, nominal devices      -1.54       -7.63       +10.85
+comp_offset offset sigma, 30 samples (mV)   5.12        not run     not run
+comp_offset icomp_ua (per comparator, uA)   0.47        0.42        0.56
+decision time, 0.3 mV overdrive (ns)        6.6         9.7         5.8
+decision time, 100 mV overdrive (ns)        4.4-4.7     5.0-5.3     4.4-4.6
+==========================================  ==========  ==========  ==========
+
+- Offset: ``signoff sim signoff/adc.toml comp_offset --corner tt --samples 30`` (kit tt_mm
+  section, signoff's seeds 1-30): sigma 5.12 mV, mean -1.02 mV, range -13.2 to +12.1 mV;
+  34 s a sample (42 s at most). Comparator 3 (threshold +0.75 a) is the one measured, inside the
+  whole quantizer, driven through the summer.
+  The nominal rows: ``signoff sim signoff/adc.toml comp_offset --corner C --samples 0``. The
+  systematic part moves with the corner (-7.6 mV at ss_cold, +10.8 mV at ff_hot, 2-3 % of the
+  0.353 V threshold, under 5 % of the 0.235 V level spacing): the reference filter capacitors are
+  MIM and the summer node's capacitance is mostly poly-to-substrate, and the two move apart over
+  the passive corners; the evaluation kick itself changes with VT.
+- Offset budget (weights from gate-offset injection in the quantizer at tt, nominal devices): each
+  high-side input device (CM + t/2) reaches the input with a weight of 2.2 (gm ratio 2/(1 + 0.3)
+  times 1.4 from the evaluation kick on the summer node), the low-side devices 0.3, the latch NMOS
+  0.3, the latch PMOS 0.1, the precharge switches and output inverters 0. With the kit's
+  3.356 mV um (NMOS) and 5.856 mV um (PMOS) this predicts 4.5 mV.
+- Decision time (``python3 design/comp_delay.py``): CLK at VDD/2 to Q at VDD/2, threshold +0.75 a,
+  each input through 57 kOhm onto 55 fF. The 20 ns budget at ss_cold holds with 2x margin down to
+  0.3 mV of overdrive. Below 0.3 mV the solver's node tolerance decides the time.
+- Quantizer thresholds (scratch transient of the quantizer at tt: static D = 0011, K2 = 10,
+  DT = 10, O1 at VCM, O2P - O2N ramped so that QP - QN goes from -0.51 V to +0.51 V and back in
+  400 clocks each way, 2.56 mV a clock; reltol 1e-4, 20 ns maximum step; the input read 10 ns
+  before each edge; scratch deck, not committed): the thresholds,
+  bracketed by the up and down ramps, are -351.9, -118.1, +118.1 and +351.9 mV (+-1.0 mV)
+  against the ladder's -352.9, -117.6, +117.6 and +352.9 mV; Q0 sets first and the code stays a
+  thermometer throughout.
+- Supply: dynamic only; 0.47 uA per comparator at tt (VDD current of the quantizer / 4 during the
+  ramp, 2.56 MHz), budget 3 uA. The summer draws nothing from VDD; the ladder takes 2.9 uA from the
+  references.
+- Kickback: at the evaluation edge the four comparators' gate charge pulls QP/QN down by about
+  120 mV (common mode) and shrinks QP - QN by 20-30 % for the first nanosecond; the reference
+  filter capacitors (42 fF, about a quarter of the QP node) make the reference inputs lose the same
+  share, so the thresholds stay within 2 mV (tt).
+
+Design failures
+~~~~~~~~~~~~~~~
+
+1. **NAND latch on the StrongARM outputs: +-9.4 mV hysteresis.** A NAND SR latch loaded OUTP/OUTN
+   by a gate capacitance that depends on the stored bit (the series NMOS's source is grounded or
+   floating), so the previous decision favoured itself: a slow ramp tripped at +9.6 mV going up and
+   -9.1 mV going down (single comparator, tt). Fix: an inverter on each output (input capacitance
+   independent of the state) and a NOR SR latch: 0.0 / 0.5 mV.
+2. **Output inverters fired on the common-mode dip: Q glitched every clock near threshold.**
+   With a 0.85 V inverter, OUTP/OUTN both dip to about 0.83 V (the latch's metastable point) before
+   they split; at 0.3 mV of overdrive RES pulsed to 1.5 V and Q fell to 0 and back each clock.
+   Fix: skewed inverters (NMOS 2/0.15, PMOS 0.84/0.5, switching point about 0.6 V) and a wider
+   latch PMOS (metastable point about 0.9 V): no glitch at 30 uV of overdrive at tt, ss_cold
+   (dip 0.70 V) and ff_hot (dip 0.98 V).
+3. **ngspice's default reltol decides near-threshold inputs.** With reltol = 1e-3 the time step
+   across the regeneration is too long: with a 20 ns maximum step the comparator gave wrong
+   decisions at 25 mV of overdrive, and at 2 ns it scattered by +-3 mV around the threshold. A
+   0.5 ns step at reltol 1e-3 is still wrong; reltol = 1e-4 (or trtol = 1) gives the decisions of
+   a 0.1 ns-step run even with a 20 ns maximum step. Fix: ``.options reltol=1e-4`` in
+   ``comp_offset``. Any bench with the quantizer in it (``loop``, ``loop_cal``, ``cosim``) needs the
+   same, or its bitstream near the thresholds is numerical.
+4. **Evaluation kickback moved the thresholds by 8-10 %.** QP/QN carry four comparators' gates
+   through 57 kOhm; at each rising edge their channel charge shrinks QP - QN by about 20 % before
+   the decision, while a stiff reference did not shrink: thresholds read +29 mV (comparator 3) and
+   +12 mV (comparator 2) high. Fix: one RC per reference input (10 kOhm + C_f) with C_f near a
+   quarter of the QP node: 55 fF gave +8 %, 35 fF -5 %, 42 fF -1.6 %/+1.1 %; the final sizing
+   reads -2.2 / +1.4 mV (comparators 3 / 2, tt).
+5. **Latch NMOS too small: offset sigma 7.0 mV (30 samples, tt).** At W/L = 1/0.3 the latch NMOS
+   had sigma VT = 10.6 mV (the kit's size factors raise it above 3.356 mV/sqrt(WL)) and half of the
+   variance; the input pairs (2/2) were weighted 1.9 in the quantizer. Fix: latch NMOS 2/1, input
+   pairs 2/4 (8 um^2): 5.48 mV; with the PMOS latch 2/0.3 (failure 2): 5.17 mV, and 5.12 mV with
+   the final bench (1.5 mV a clock).
+6. **PMOS switch wells at VDD conducted from VREFP during the supply ramp.** With the references
+   present while VDD ramps from 0, each summer PMOS switch's source-well diode was forward biased
+   (98 mA from VREFP in the bench's operating point). Fix: the switches' n-well is tied to VREFP,
+   their source (no body effect either).
+7. **Delay-table source model.** A lone comparator on the summer's full 220 fF against a 42 fF
+   reference saw a threshold 0.1 V off and never decided one way; the table now drives all four
+   inputs through 57 kOhm onto 55 fF (a quarter of the node, as each gate sees in the quantizer).
+
+Open points
+~~~~~~~~~~~
+
+- G(Rs2)/sum(G) of the first-cut summer values was 0.569, not the 0.47 used for the thresholds.
+  Closed: summer and ladder now both follow design/loop_design.json (a = 0.152; the ladder's
+  2/52 and 6/52 are 1 % above it).
+- QP/QN form a pole with the summer: 56.9 kOhm with about 0.25 pF (0.4 pF during evaluation):
+  14-23 ns, plus the evaluation kick above. The loop's excess-delay budget should include it.
+- The reference filter capacitance matches the lumped model of the resistors' substrate
+  capacitance; extraction (distributed) will move the kick balance and so the thresholds by a few
+  mV.
+- Not run: offset over mismatch at ss_cold and ff_hot; the quantizer ramp at ss_cold and ff_hot.

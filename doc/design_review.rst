@@ -1,0 +1,114 @@
+Design review of the plan
+=========================
+
+Two reviews read the specification and the plan of record; reviewers had no part in the plan and
+reported only faults that they could show with a failing case, by hand calculation and small
+behavioural scripts. The first review's nine distinct findings (DR-1 to DR-9) were fixed in the plan
+before design work; the second review's four cases (R2-1 to R2-4) came while the first cut was being
+built. Each row names the test or run that covers it. "Pending" means that the part which will
+carry the test is not built yet; it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - DR-1
+     - Passive SC CMFB on the stage-1 PMOS loads makes a positive CM loop (two inversions): the OTA
+       outputs latch to a rail at power-up at every corner.
+     - blocker
+     - SC CMFB drives the second-stage NMOS sinks (one inversion); stage 1 has a local resistive CM
+       loop onto its PMOS loads; CMFB capacitors precharged while RST_N is low.
+     - ``ota1_loop`` and ``ota2_loop`` print ``cm_pm_deg`` (rows ota1_cm_phase_margin,
+       ota2_cm_phase_margin); ``loop`` starts from a VDD ramp at every corner.
+   * - DR-2
+     - a3 and d2 are fixed ratios, so in-band noise falls as the common integrator gain g rises
+       until overload: the cancellation code and the least-IBN code differ by 4-53 LSB.
+     - blocker
+     - g-sweep first (``design/design.py``); nominal coefficients placed at the least-IBN gain;
+       swings, k1, k2 and BIAS derived there; margin to the overload cliff recorded.
+     - ``design/loop_design.json`` (g_least_ibn, g_cliff, cliff_margin_pct); model row
+       cal_code_error (pending: the real-number model).
+   * - DR-3
+     - A half-clock DACk1 and an extra DACk2 register leave 77 % of the test signal uncancelled.
+     - major
+     - DACk1 NRZ delayed one clock, DACk2 on the falling edge with no extra register; cancellation
+       at k2 = k1 c1 c2 (d2 + 1)/2; d2 = 0.2; BIAS from the loop model.
+     - ``cosim`` prints the fs/16 line with DACk2 on and off at the typical code; the behavioural
+       model's correlation at the nominal code (``design/loop_design.json``).
+   * - DR-4
+     - "Freeze after 2 holds" at 256-clock windows stops 3-4 LSB early.
+     - major
+     - Threshold scales with sqrt(N); coarse holds or reversals only move to 4096-clock windows;
+       fine phase capped at 11 windows; rail-blocked steps count as holds and raise CAL_SAT.
+     - ``tests/rtl/cal_ctrl_tb.sv`` (rules, rails, cap); model rows cal_code_error and cal_time
+       (pending).
+   * - DR-5
+     - C = Cnom (0.74..1.40) corrects RC 0.714..1.351 only; ss_cold plus OTA bandwidth loss sits at
+       the rail.
+     - major
+     - C = Cnom (0.66 + 0.0115 code): corrects RC 0.72..1.52.
+     - ``capbank`` bench (64 codes); behavioural calibration at the three corners' RC factors
+       (codes 12-14, 29-35, 53-55 of 0..63, ``design/design.py``); model rows (pending).
+   * - DR-6
+     - Off bits load the OTA output with up to 0.66 Cnom at code 0; a bench at code 63 hides a
+       phase margin of 50-55 deg at ss_cold.
+     - major
+     - ``ota1_loop`` and ``ota2_loop`` run codes 0 and 63 and print the worst; stage 2 sized for
+       code 0; budgets OTA1 120 uA, OTA2 70 uA.
+     - rows ota1_phase_margin, ota2_phase_margin at every corner.
+   * - DR-7
+     - CI CPU time estimated from a best case: a 4,352-clock transistor loop takes 36-73 min.
+     - major
+     - 50 clocks of ``adc_core`` timed first; ``loop`` and ``loop_cal`` 2,304 clocks; longer records
+       as make targets.
+     - seconds per clock and CI time in the README; ``minutes`` of each bench in
+       ``signoff/adc.toml``.
+   * - DR-8
+     - Quantization noise at OBG 1.5 and unrotated DAC mismatch with 1 um elements lose the stretch
+       row.
+     - major
+     - Budget at the least-IBN point; DAC1 elements 2 um wide; mismatch at 3 sigma.
+     - model rows sndr_calibrated(_stretch) with mismatch draws (pending).
+   * - DR-9
+     - A CAL_WIN[1:0] pin lets 4096-clock coarse windows run 155 k clocks.
+     - minor
+     - One pin CAL_FAST: coarse window 64 or 256; fine window always 4096.
+     - ``tests/rtl/cal_ctrl_tb.sv`` at both settings; model at the default (pending).
+   * - R2-1
+     - With a quiet input at start-up the five-level quantizer rests at v = 0: the uncancelled test
+       signal stays under half an LSB and the correlation sees nothing; the code freezes far off.
+     - major
+     - Held: the behavioural loop at typical with zero input and no dither gives v(n) = 0 for every
+       clock and a correlation of exactly 0. A +-1 pseudo-random dither (15-bit LFSR, half an LSB,
+       two elements into the summer) runs while calibrating and idles after the freeze.
+     - Behavioural calibration with zero input and with the -3 dBFS tone at the three corners
+       (``design/design.py``); model rows with zero input, small DC and the tone (pending).
+   * - R2-2
+     - A DACk1 flop clocked 10-20 ns after the rising edge captures the logic's next sample, so
+       DACk1 runs one clock early and 39 % of k2 is left at the correct code.
+     - major
+     - Held for a single delayed rising-edge flop: ``retime`` passes k1 through a falling-edge flop
+       first, then the delayed rising-edge flop.
+     - ``tests/cosim/smoke.sp`` prints the DACk1 and DACk2 edge times; ``cosim`` prints the fs/16
+       line with DACk2 on and off (the depth is printed; a limit on it is pending).
+   * - R2-3
+     - With CAL_FAST = 1 a 64-clock window often ends the coarse phase 13 LSB or more off, and the
+       11 one-step fine windows cannot close it.
+     - major
+     - After the 64-clock phase, 256-clock windows run until a hold or reversal, then the fine
+       phase.
+     - ``tests/rtl/cal_ctrl_tb.sv`` (phase sequence); behavioural calibration at both settings;
+       model cal_code_error at both settings (pending).
+   * - R2-4
+     - No row sees integrator clipping at the calibrated code at 1.7 V: transistor loops run a
+       calibrated code only at typical.
+     - major
+     - Not built yet: the model is to take each OTA's output range, distortion and noise from
+       same-corner block runs, and a recorded transistor loop at ss_cold with its calibrated code is
+       to be held to 70 dB.
+     - pending (``signoff/pending``: model, and loop at ss_cold with the calibrated code).

@@ -1,0 +1,87 @@
+"""Tests of the bitstream reader and its SNDR, with synthetic thermometer records."""
+
+import numpy as np
+import pytest
+
+from ctsd import bitstream
+
+
+def write(path, v, vdd=1.8, swap=False):
+    """Write v(n) in {-2..2} as the four thermometer bits Q3..Q0 that a loop bench writes."""
+    rows = []
+    for n, value in enumerate(v):
+        bits = [int(value + 2 > 3), int(value + 2 > 2), int(value + 2 > 1), int(value + 2 > 0)]  # Q3..Q0
+        if swap:
+            bits = bits[::-1]
+        rows.append(" ".join(f"{n * 3.9e-7:.6e} {b * vdd:.4f}" for b in bits))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def first_order(n, amplitude, cycles):
+    """A first-order five-level modulator of a sine: a record with a known, shaped error."""
+    u = 2 * amplitude * np.sin(2 * np.pi * cycles * np.arange(n) / n)
+    v, state = np.zeros(n, int), 0.0
+    for k in range(n):
+        v[k] = int(np.clip(np.round(state + u[k]), -2, 2))
+        state += u[k] - v[k]
+    return v
+
+
+def test_levels_round_trip(tmp_path):
+    v = np.array([-2, -1, 0, 1, 2, 1, 0])
+    write(tmp_path / "b.txt", v)
+    assert list(bitstream.levels(tmp_path / "b.txt", 1.8)) == list(v)
+
+
+def test_swapped_bit_order_is_refused(tmp_path):
+    write(tmp_path / "b.txt", np.array([-1, 0, 1]), swap=True)
+    with pytest.raises(ValueError, match="thermometer"):
+        bitstream.levels(tmp_path / "b.txt", 1.8)
+
+
+def test_wrong_vdd_is_an_undecided_level(tmp_path):
+    write(tmp_path / "b.txt", np.array([1, 0, -1]), vdd=1.8)
+    with pytest.raises(ValueError, match="between 20 % and 80 %"):
+        bitstream.levels(tmp_path / "b.txt", 3.3)
+
+
+def test_garbled_and_short_rows_fail(tmp_path):
+    (tmp_path / "g.txt").write_text("0 1.8 0 1.8 0 0 0 x\n")
+    with pytest.raises(ValueError, match="not a row of numbers"):
+        bitstream.levels(tmp_path / "g.txt", 1.8)
+    (tmp_path / "s.txt").write_text("0 1.8 0 1.8\n")
+    with pytest.raises(ValueError, match="8 columns"):
+        bitstream.levels(tmp_path / "s.txt", 1.8)
+    (tmp_path / "e.txt").write_text("\n")
+    with pytest.raises(ValueError, match="no samples"):
+        bitstream.levels(tmp_path / "e.txt", 1.8)
+
+
+def test_sndr_of_a_known_record_and_its_amplitude(tmp_path, capsys):
+    n, cycles = 4096 + 256, 11
+    v = first_order(n, 10 ** (-3 / 20), cycles)
+    write(tmp_path / "b.txt", v)
+    assert bitstream.main([str(tmp_path / "b.txt"), "1.8", "256"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["tone_amplitude_dbfs"]) == pytest.approx(-3.0, abs=0.2)
+    assert int(figures["samples"]) == 4096
+    assert 40 < float(figures["sndr_db"]) < 80  # a first-order loop at OSR 64: about 60 dB
+    # The same record with half the amplitude: the tone is 6 dB lower.
+    write(tmp_path / "h.txt", first_order(n, 10 ** (-9 / 20), cycles))
+    bitstream.main([str(tmp_path / "h.txt"), "1.8", "256"])
+    half = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(half["tone_amplitude_dbfs"]) == pytest.approx(-9.0, abs=0.2)
+
+
+def test_settle_must_leave_a_record(tmp_path):
+    write(tmp_path / "b.txt", np.zeros(300, int))
+    with pytest.raises(ValueError, match="settle"):
+        bitstream.main([str(tmp_path / "b.txt"), "1.8", "100"])
+
+
+def test_plot_is_written(tmp_path, capsys):
+    n = 1024 + 128
+    write(tmp_path / "b.txt", first_order(n, 10 ** (-3 / 20), 3 * n / 1024))
+    out = tmp_path / "s.png"
+    assert bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7500", "--window", "rect", "--plot", str(out)]) == 0
+    assert out.stat().st_size > 1000

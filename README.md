@@ -1,0 +1,85 @@
+# hastuned_ctsd_adc — audio-band CT sigma-delta ADC hard macro (SKY130, 1.8 V)
+
+A second-order continuous-time sigma-delta modulator for a wearable hearing and biosignal
+platform: 20 kHz band, OSR 64 at fs = 2.56 MHz, fully differential, 1.8 V (1.7-1.9 V, -20..85 C),
+on the open SKY130 kit (sky130A). Its loop is two active-RC integrators (res_high_po, cap_mim_m3_1)
+in CIFB form with a d2 feedforward, an excess-loop-delay DAC and a five-level quantizer of four
+StrongARM comparators. The RC product drifts with the kit's corners; at start-up the macro finds
+the code of a 6-bit capacitor array on both integrators by out-of-band test-signal injection and
+digital cancellation: a period-16 sequence enters the first feedback branch (DACk1, filtered by
+H1 = (1 - z^-1)^2 / 2, one clock late) and the quantizer input (DACk2, H2 = (z^-1 + z^-2) / 2 plus
+one cycle), the output is correlated with the delayed sequence, and threshold up/down logic steps
+the code from 63 until it freezes. The technique is that of "A built-in self-calibration technique
+for continuous-time sigma-delta modulators using out-of-band test-signal injection and digital
+cancellation" (sections 2.1-2.2).
+
+```
+ VINP/VINN  Rin    +------+   R2   +------+  Rs2    QP/QN  +--------------+  Q[3:0]  +--------+
+ -------/\/\/--+---| OTA1 |-+-/\/\/-+-| OTA2 |-+-/\/\/-+--o--| 4 x StrongARM|--+------>| retime |--> Q[3:0]
+               |   +------+ |       |  +------+ |       |     | + SR latch   |  |       | (CLK   |
+      DAC1 ----+ C1(code)---+ DAC2 -+ C2(code)--+ Rs1(d2)+     +--------------+  |       |  fall) |
+      DACk1 ---+                                 ELD, DACk2,    ref ladder       |       +--------+
+                                                 dither ----+   (VREFP..VREFN)   |  drives DAC1, DAC2, ELD
+   CLK -> clkgen (CLK, CLKB, CLKD, PHI1/PHI2 for the SC CMFB, gated logic clock)  |
+   Q[3:0] -> cal_ctrl (SystemVerilog): w, H1 -> DACk1, H2 -> DACk2, dither, correlate, up/down -> CODE[5:0]
+```
+
+## Results
+
+Every figure names the run that made it and says where it comes from: **schematic** (transistor
+netlists with junction areas and estimated wire loads, simulated by `signoff`), **behavioural**
+(the Python loop model of `design/`, no transistors), or **model** (the real-number SystemVerilog
+model, not built yet). No block is drawn yet, so no figure is from an extracted layout.
+
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| OTA1 DC gain in its integrator | 67.7 dB (tt); 66.8 ss_cold, 63.7 ff_hot | >= 60 dB | `signoff sim signoff/adc.toml ota1_loop --corner tt` (the other corners: the same bench before R2 was 164 kOhm) | schematic |
+| OTA1 phase margin (worst of codes 0, 63) | 70.5 deg (tt); 79.2 ss_cold, 65.6 ff_hot | >= 60 deg | ota1_loop, as above | schematic |
+| OTA1 CM loop phase margin | 125.8 deg (tt) | >= 45 deg | ota1_loop | schematic |
+| OTA2 phase margin / CM phase margin | 73.7 / 128.9 deg (tt) | >= 60 / 45 deg | `signoff sim signoff/adc.toml ota2_loop --corner tt` | schematic |
+| Capacitor-array step DNL (capbank1) | 0.0006 LSB nominal; 0.002-0.012 LSB over 20 mismatch samples, monotonic in all | <= 0.5 LSB | `signoff sim signoff/adc.toml capbank --corner tt` | schematic |
+| Comparator offset sigma | 5.12 mV (30 samples, tt, with the first-cut summer); -3.93 mV nominal with the present summer | <= 10 mV | `signoff sim signoff/adc.toml comp_offset --corner tt --samples 30` / `--samples 0` | schematic |
+| First-integrator input noise, 20 Hz-20 kHz | 19.5 uV (tt), 18.7 ss_cold, 20.6 ff_hot (.noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | `signoff sim signoff/adc.toml int1_noise --corner C` | schematic |
+| Supply current, converting | 185.9 uA at code 63 over clocks 5-20 after reset | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
+| Whole modulator SNDR on transistors | not measured in CI: the loop runs at about 5-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
+| Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
+| Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
+
+CPU time (finding DR-7 of the design review): the whole modulator on transistors (about 1,150 MOS,
+6,700 equations) takes about 5 s a clock on one ngspice thread with KLU and trapezoidal integration
+(20-25 s with the default solver), about 8 s a clock with five runs at once; so a 1,152-clock
+record takes 1.6-2.6 hours, and the loop benches stop at a 20-minute cap in CI and stay pending.
+CI itself (`.ci/run`) took CI_MINUTES minutes on 8 cores.
+
+Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
+
+## Tools this project needs
+
+- `signoff`, the project's sign-off command: `signoff run signoff/adc.toml` runs every bench at
+  the locked corners and holds each figure to the specification. Only a last line of
+  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in
+  `signoff/pending`.
+- ngspice 45, Verilator (d_cosim through `ngspice vlnggen`), Icarus Verilog, the sky130A kit under
+  `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
+
+## Two commands
+
+On a fresh machine of this kind, from the repository's root:
+
+    make run      # set up (Python packages, the d_cosim library) and run the main job: the whole
+                  # modulator on transistors at typical, -3 dBFS tone, with its spectrum plot
+    make test     # the tests: Python tests, the logic's bench, then `signoff run` on every
+                  # configuration in signoff/ and the pending list (what .ci/run calls)
+
+## Layout of the repository
+
+| Folder | What |
+|---|---|
+| `cells/` | one SPICE subcircuit a block: leaves (signoff cells) and the parents int1, int2, quantizer, adc_core |
+| `benches/` | plain ngspice decks, one a bench, named as the locked rows name them |
+| `rtl/` | the calibration controller in SystemVerilog and its d_cosim wrapper |
+| `design/` | loop design (NTF, g-sweep, component values, calibration constants) and gm/ID and delay tables |
+| `ctsd/` | spectrum, SNDR and bitstream code used by the loop benches |
+| `tests/` | pytest tests, the logic's Icarus bench, a d_cosim smoke deck, planted faults |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
+| `doc/` | datasheet, design review table, design notes, plots |
