@@ -4,7 +4,7 @@
 * build of `make cosim-bench` (build/cosim_bench/): SETTLE = 64 clocks so that three 64-clock
 * windows fit the run, the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1,
 * T0_Q4 = 8 (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
-* kit buffers. Prints the code's steps down from 63 after 300 clocks (about 28 minutes on one thread).
+* kit buffers. Prints the code's steps down from 63 after 300 clocks (30-40 minutes on one thread).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
@@ -72,6 +72,9 @@ CLSAT l_sat vss 1f
 
 .control
 set num_threads=1
+* XSPICE A devices make ngspice cut trtol from 7 to 1 for the whole circuit (seven times finer time
+* steps in the transistors); xtrtol keeps the loop benches' time-step control.
+set xtrtol=7
 run
 let code_end = 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
 let steps = 63 - code_end
