@@ -41,15 +41,17 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Comparator offset sigma | 5.12 mV (30 samples, tt, with the first-cut summer); -3.93 mV nominal with the present summer | <= 10 mV | `signoff sim signoff/adc.toml comp_offset --corner tt --samples 30` / `--samples 0` | schematic |
 | First-integrator input noise, 20 Hz-20 kHz | 19.5 uV (tt), 18.7 ss_cold, 20.6 ff_hot (.noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | `signoff sim signoff/adc.toml int1_noise --corner C` | schematic |
 | Supply current, converting | 185.9 uA at code 63 over clocks 5-20 after reset | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
-| Whole modulator SNDR on transistors | not measured in CI: the loop runs at about 5-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
+| Whole modulator SNDR on transistors | not measured yet: the loop runs at about 5-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
 
 CPU time (finding DR-7 of the design review): the whole modulator on transistors (about 1,150 MOS,
 6,700 equations) takes about 5 s a clock on one ngspice thread with KLU and trapezoidal integration
 (20-25 s with the default solver), about 8 s a clock with five runs at once; so a 1,152-clock
-record takes 1.6-2.6 hours, and the loop benches stop at a 20-minute cap in CI and stay pending.
-CI itself (`.ci/run`) took CI_MINUTES minutes on 8 cores.
+record takes 1.6-2.6 hours, and the loop benches stop at a 15-minute cap in CI and stay pending.
+The co-simulation of the logic with adc_core (`cosim`) runs past 50 minutes for its 300 clocks, so
+it too stops at its 15-minute cap in CI and stays pending. CI itself (`.ci/run`) took CI_MINUTES minutes
+on 8 cores.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 

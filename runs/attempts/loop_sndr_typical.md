@@ -11,9 +11,9 @@
 ## Attempt 2 — solver and record length (2026-12-20)
 - What changed: KLU, trapezoidal integration, abstol 1e-10, vntol 1e-5, chgtol 1e-13 in the loop
   benches; record cut to 1,152 clocks (128 to settle, 1,024 analysed, coherent 7.5 kHz tone,
-  rectangular window); bench time capped at 20 minutes in CI (finding DR-7 of the design review).
+  rectangular window); bench time capped at 15 minutes in CI (finding DR-7 of the design review).
 - Figure: about 5 s a clock for a 20-clock scratch run (103-137 s), 8 s a clock for loop50 under
   load (41 clocks in 333 s, `signoff sim signoff/adc.toml loop50 --corner tt`, idd_ua = 185.93 at
-  code 63). In CI the bench stops at 20 minutes: no figure.
+  code 63). In CI the bench stops at 15 minutes: no figure.
 - Run: `signoff sim records/loop_record.toml loop_cal --corner tt` (make loop-record), started in
   this session; its result is written below when it has one.
