@@ -2,7 +2,7 @@
 #
 #   make cosim      build/cosim/cal_ctrl_cosim.so: cal_ctrl for ngspice's d_cosim (Verilator)
 #   make rtl-test   Icarus bench of the calibration controller's rules (exit 1 on a failure)
-#   make cosim-smoke  test build with SETTLE = 16, WDIV4 = 1 (build/cosim_smoke/), for the smoke run
+#   make cosim-smoke  test build with SETTLE = 4, WDIV4 = 1 (build/cosim_smoke/), for the smoke run
 #   make smoke      ngspice smoke run: d_cosim logic + clkgen + retime on transistors at tt
 #
 # COSIM_PARAMS passes Verilator top-level parameter overrides to the cosim build, e.g.
@@ -36,7 +36,7 @@ $(COSIM_DIR)/cal_ctrl_cosim.so: $(RTL)
 	$(call vlnggen,$(COSIM_DIR),$(COSIM_PARAMS))
 
 build/cosim_smoke/cal_ctrl_cosim.so: $(RTL)
-	$(call vlnggen,build/cosim_smoke,-GSETTLE=16 -GWDIV4=1)
+	$(call vlnggen,build/cosim_smoke,-GSETTLE=4 -GWDIV4=1)
 
 rtl-test:
 	mkdir -p build/rtl

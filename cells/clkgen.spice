@@ -42,13 +42,13 @@ Cw_clkb  CLKB VSS 30f
 * CLKD is CLK delayed by an RC (res_high_po, cap_mim_m3_1) whose ramp trips a dlygate4sd3_1,
 * followed by 6 more dlygate4sd3_1. The RC moves 0.74-1.24 over the corners (res and cap move
 * together with the transistors); dlygate4sd3_1 is nearly as fast at ss_cold as at ff (its
-* L = 0.5 um stages), so the cells flatten the spread: 10.5-18.5 ns (RC alone: 10-19.5 ns).
+* L = 0.5 um stages), so the cells flatten the spread: 10.7-18.5 ns (RC alone: 10.0-18.8 ns).
 * A chain of ~40 kit delay cells alone would also meet 10-20 ns, but its 40 staggered edges cost
 * ~350 simulator time points per clock (8 s/clock at tt for clkgen alone); the ramp needs a few.
 * Driver: its own clkbuf_1, so the RC loads neither CLK nor the input stage.
 XBRC   CIN   VSS VSS VDD VDD CRC   sky130_fd_sc_hd__clkbuf_1
-* R = 88 um / 0.35 um of res_high_po (~84 kOhm), C = 10 x 10 um MIM (~200 fF): RC ~ 17 ns.
-* Their mismatch (0.36 %, 0.05 %) moves CLKD by < 0.1 ns.
+* R = 88 um / 0.35 um of res_high_po (~82 kOhm), C = 10 x 10 um MIM (~200 fF): RC ~ 17 ns.
+* Their mismatch (0.37 %, 0.05 %) moves CLKD by < 0.1 ns.
 XRD    CRC DRC VSS sky130_fd_pr__res_high_po w=0.35 l=88
 XCD    DRC VSS     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Cw_drc   DRC VSS 2f
@@ -76,7 +76,7 @@ XRS2   TAPB  RS1   VSS VSS VDD VDD RSYNC sky130_fd_sc_hd__dfxtp_1
 * --- Non-overlapping phases ----------------------------------------------------------------------
 * P1N = not(RSYNC.(CLK + TAP)) is PHI1's node (high while CLK and TAP are both low, or in reset);
 * P2B = not(CLK.TAP.RSYNC) is PHI2's complement node. Both gates are single-stage with similar
-* delay, so the gaps equal the TAP delay within ~0.1 ns.
+* delay, so each gap follows the TAP delay (10-25 ns, the falling one longer).
 XP1    CLK TAP RSYNC VSS VSS VDD VDD P1N sky130_fd_sc_hd__o21ai_1
 XP2    CLK TAP RSYNC VSS VSS VDD VDD P2B sky130_fd_sc_hd__nand3_1
 * Output drivers: each phase line drives the SC CMFB switch gates of both OTAs (~8 switches,

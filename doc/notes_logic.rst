@@ -36,7 +36,7 @@ Choices beyond the brief:
   that rail), evaluated at the freeze.
 - The direction of the correlation: positive ``acc`` steps the code up; positive ``BIAS_Q4``
   pushes ``acc`` down.
-- ``acc`` width is derived from the parameters (19 bits at the defaults: 4096 x (32 + |BIAS|)
+- ``acc`` width is derived from the parameters (20 bits at the defaults: 4096 x (32 + |BIAS|)
   and 64 x T0 both fit, signed).
 - Dither: 16-bit LFSR x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1, period 65,535 (odd, so
   uncorrelated with the period-16 sequence), ``enc(+1)`` / ``enc(-1)`` from bit 0.
@@ -118,14 +118,19 @@ the CLK rising edge, 18 fF of rail-inverter gates on each output), gear, reltol 
 ===================================  =========  =========  =========
 figure                               tt         ss_cold    ff_hot
 ===================================  =========  =========  =========
-D after CLK fall (ns)                0.55       0.87       TBD
-D / DB skew, DB first (ns)           0.19       0.37       TBD
-K1D after the launching CLK edge     406.4 ns   410.6 ns   TBD
-  (= Ts + CLKD + flop delay)
-K2D after the launching CLK edge     195.9 ns   196.2 ns   TBD
-Reset: D, K1D, K2D, DTD              0011/10/10/10 at every corner
-I(VDD), toggling inputs (uA)         1.8        1.8        TBD
+D after CLK fall (ns)                0.55       0.87       0.44
+D / DB skew, DB first (ns)           0.19       0.37       0.15
+K1D after the launching CLK edge     406.5 ns   410.6 ns   402.7 ns
+  (= Ts + CLKD + flop delay)         Ts + 15.9  Ts + 20.0  Ts + 12.1
+K1D after its CLKD edge (ns)         0.82       1.31       0.61
+K2D after the launching CLK edge     195.9 ns   196.2 ns   195.7 ns
+Reset: D / K1D / K2D / DTD           0011 / 10 / 10 / 10 at every corner
+I(VDD), toggling inputs (uA)         1.95       1.81       2.17
 ===================================  =========  =========  =========
+
+The D / DB skew (measured on a rising D) comes from the flop: Q_N is one inverter from the slave
+node, Q two, so Q_N leads for either transition. It is a fixed 0.15-0.4 ns delay between the two
+halves of each differential element, linear, not a data-dependent error.
 
 Budget 15 uA: met with margin (the outputs' loads are charged from this supply).
 

@@ -2,10 +2,10 @@
 *
 * Run from the repository root after `make cosim-smoke` (or `make smoke`, which does both):
 *   ngspice -b tests/cosim/smoke.sp
-* The logic is the cosim test build with SETTLE = 16 and WDIV4 = 1 (build/cosim_smoke/): FAST
+* The logic is the cosim test build with SETTLE = 4 and WDIV4 = 1 (build/cosim_smoke/): FAST
 * windows of 16 clocks with the threshold scaled to match (CAL_FAST = 1), so the first step
-* comes 34 clocks after reset and then one every 16; otherwise the default parameters.
-* 38 us: ~90 clocks, 3-4 steps.
+* comes 22 clocks after the reset is released (11.4 us) and then one every 16 clocks (6.25 us);
+* otherwise the default parameters. 26 us, 63 clocks: 3 steps, 63 -> 60.
 *
 * The comparators are stood in for by kit flops on the CLK rising edge that take the retimed
 * DACk2 drive back as the quantizer decision, v(n + 1) = -w2(n) (Q = 0 K2DB K2DA 1): the
@@ -23,8 +23,9 @@
 .include cells/retime.spice
 .temp 27
 .param vdd=1.8
-* gear with reltol 1e-4: with the default 1e-3 and 0.5-1 ns steps, kit flop latches were seen
-* to flip with static inputs (numerical), and the RC ramp in clkgen is timed to < 0.1 ns.
+* gear, reltol 1e-4 and a 1 ns step limit (tran below): with reltol 1e-3 at 0.5-1 ns, or with
+* 10 ns steps, kit flop latches were seen to flip with static inputs (numerical); trap rings on
+* the kit cells' internal nodes and misplaces clkgen's RC trip by up to 2 ns.
 .option method=gear reltol=1e-4
 
 * --- Supplies and stimuli ------------------------------------------------------------------------
@@ -120,15 +121,17 @@ Cl_dtdbb DTDBB 0 18f
 .control
 set num_threads=1
 save CLK CLKD LCLK PHI1 PHI2 RST_N L_K1B L_K2A K1DB K2DA C5 C4 C3 C2 C1 C0 i(Vddc) i(Vddr)
-tran 10n 38u
+* XSPICE A devices cut trtol from 7 to 1 for the whole circuit; xtrtol restores it.
+set xtrtol=7
+tran 1n 26u
 rusage traniter tranpoints
 * code at the end of the run, and its steps from 63
-meas tran c5_end find v(C5) at=37.9u
-meas tran c4_end find v(C4) at=37.9u
-meas tran c3_end find v(C3) at=37.9u
-meas tran c2_end find v(C2) at=37.9u
-meas tran c1_end find v(C1) at=37.9u
-meas tran c0_end find v(C0) at=37.9u
+meas tran c5_end find v(C5) at=25.9u
+meas tran c4_end find v(C4) at=25.9u
+meas tran c3_end find v(C3) at=25.9u
+meas tran c2_end find v(C2) at=25.9u
+meas tran c1_end find v(C1) at=25.9u
+meas tran c0_end find v(C0) at=25.9u
 let code_end = 32*(c5_end gt 0.9) + 16*(c4_end gt 0.9) + 8*(c3_end gt 0.9) + 4*(c2_end gt 0.9) + 2*(c1_end gt 0.9) + (c0_end gt 0.9)
 let steps = 63 - code_end
 echo "code_end = $&code_end"
@@ -143,7 +146,7 @@ echo "step_interval_12_s = $&step_interval_12"
 echo "step_interval_23_s = $&step_interval_23"
 * one sample of the test sequence: index 9 of the period, where k2 goes 00 -> 10 (K2A rises)
 * and k1 goes 00 -> 11 (K1B rises) at the same logic edge
-meas tran t_k2_logic when v(L_K2A)=0.9 rise=1 td=10u
+meas tran t_k2_logic when v(L_K2A)=0.9 rise=1 td=7u
 let t0 = t_k2_logic - 20n
 meas tran t_k1_logic when v(L_K1B)=0.9 rise=1 td=$&t0
 meas tran t_launch when v(CLK)=0.9 rise=1 td=$&t0
@@ -162,8 +165,8 @@ meas tran clkd_delay_s trig v(CLK) val=0.9 td=$&t0 rise=1 targ v(CLKD) val=0.9 t
 meas tran phi_gap_12_s trig v(PHI1) val=0.18 td=$&t0 fall=1 targ v(PHI2) val=0.18 td=$&t0 rise=1
 meas tran phi_gap_21_s trig v(PHI2) val=0.18 td=$&t0 fall=1 targ v(PHI1) val=0.18 td=$&t0 rise=1
 * supply currents over 32 clocks while calibrating (LCLK running)
-meas tran clkgen_current_a avg i(Vddc) from=20u to=32.5u
-meas tran retime_current_a avg i(Vddr) from=20u to=32.5u
+meas tran clkgen_current_a avg i(Vddc) from=12.0u to=24.5u
+meas tran retime_current_a avg i(Vddr) from=12.0u to=24.5u
 quit
 .endc
 .end

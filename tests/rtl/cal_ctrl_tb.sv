@@ -15,11 +15,14 @@
 // releases the logic after edge 2, sample 0 is launched at edge 3, SETTLE clocks follow, so the
 // first window decision falls on edge SETTLE + 2 + N.
 //
-// Checked: step direction, sqrt-scaled threshold (hold at |acc| = T, step just above), SKIP after
-// a step, the correlation delay D, CORR_SIGN, rail blocking and cal_sat, FAST -> COARSE -> FINE
-// with reversal steps taken, 2-hold / 2-reversal / 11-window freeze, idle outputs and a held code
-// after the freeze, restart on reset (mid-run and after a freeze), cal_fast = 1 and 0, the
-// k1/k2 sequences, the dither, and no unknown output from reset on.
+// Checked: step direction, sqrt-scaled threshold (hold at |acc| = T, step just above, up and
+// down), SKIP after a step and only then, the correlation delay D, CORR_SIGN, rail blocking and
+// cal_sat (set by a blocked step, kept through a threshold hold, cleared by a step), FAST ->
+// COARSE -> FINE with reversal steps taken, 2-hold / 2-reversal / 11-window freeze, idle
+// outputs and a held code after the freeze, restart on reset (mid-run and after a freeze),
+// cal_fast = 1 and 0, the WDIV4 test scaling, the k1/k2 sequences sample by sample, the dither
+// (balance, correlation with w2, not periodic in 16), and no unknown output from reset on.
+// Prints "N passed, M failed", "unknown_outputs = U" and "failures = M"; exits 1 on a failure.
 
 `timescale 1ns / 1ps
 
@@ -229,7 +232,7 @@ module cal_ctrl_tb;
     // SKIP only after a step: a hold, then a window that steps only with all 4096 samples.
     cal_rig #(.NAME("skip_hold"),     .SETTLE(32), .T0_Q4(511), .BIAS_Q4(8)) skh (.clk_in(clk));
     // Test-build window scaling: WDIV4 = 1 gives windows 16/64/1024 and thresholds 4/8/32 x T0.
-    cal_rig #(.NAME("wdiv4_1"),       .SETTLE(32), .T0_Q4(64), .BIAS_Q4(16), .WDIV4(1)) wd1 (.clk_in(clk));
+    cal_rig #(.NAME("wdiv4_1"),       .SETTLE(32), .T0_Q4(64), .BIAS_Q4(17), .WDIV4(1)) wd1 (.clk_in(clk));
 
     task automatic reset_all();
         fork
@@ -413,12 +416,12 @@ module cal_ctrl_tb;
                 skh.check_run(-1, 12642, 62, 0);
                 skh.run = 0;
             end
-            // wdiv4_1: FAST 16 x 16 = 256 = T holds; COARSE 64 x 16 = 1024 > 512 steps, then
-            // 56 x 16 = 896 > 512 after SKIP steps again.
+            // wdiv4_1: FAST 16 x 17 = 272 > 256 steps, then 8 x 17 = 136 after SKIP holds;
+            // COARSE 64 x 17 = 1088 > 512 steps, then 56 x 17 = 952 > 512 steps again.
             begin
-                wd1.expect_ev(114, 62); wd1.expect_ev(178, 61);
+                wd1.expect_ev(50, 62); wd1.expect_ev(130, 61); wd1.expect_ev(194, 60);
                 wait (wd1.ecount == 200);
-                wd1.check_run(2, -1, -1, 0);
+                wd1.check_run(3, -1, -1, 0);
                 wd1.run = 0;
             end
         join

@@ -33,13 +33,13 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| OTA1 DC gain in its integrator | 67.7 dB (tt); 66.8 ss_cold, 63.7 ff_hot | >= 60 dB | `signoff sim signoff/adc.toml ota1_loop --corner tt` (the other corners: the same bench before R2 was 164 kOhm) | schematic |
-| OTA1 phase margin (worst of codes 0, 63) | 70.5 deg (tt); 79.2 ss_cold, 65.6 ff_hot | >= 60 deg | ota1_loop, as above | schematic |
-| OTA1 CM loop phase margin | 125.8 deg (tt) | >= 45 deg | ota1_loop | schematic |
-| OTA2 phase margin / CM phase margin | 73.7 / 128.9 deg (tt) | >= 60 / 45 deg | `signoff sim signoff/adc.toml ota2_loop --corner tt` | schematic |
-| Capacitor-array step DNL (capbank1) | 0.0006 LSB nominal; 0.002-0.012 LSB over 20 mismatch samples, monotonic in all | <= 0.5 LSB | `signoff sim signoff/adc.toml capbank --corner tt` | schematic |
-| Comparator offset sigma | 5.12 mV (30 samples, tt, with the first-cut summer); -3.93 mV nominal with the present summer | <= 10 mV | `signoff sim signoff/adc.toml comp_offset --corner tt --samples 30` / `--samples 0` | schematic |
-| First-integrator input noise, 20 Hz-20 kHz | 19.5 uV (tt), 18.7 ss_cold, 20.6 ff_hot (.noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | `signoff sim signoff/adc.toml int1_noise --corner C` | schematic |
+| OTA1 DC gain in its integrator | 65.6 dB (worst of tt, ss_cold, ff_hot) | >= 60 dB | `signoff run signoff/adc.toml` in `.ci/run` (bench ota1_loop) | schematic |
+| OTA1 phase margin (worst of codes 0, 63) | 65.0 deg (worst corner) | >= 60 deg | same run (ota1_loop) | schematic |
+| OTA1 CM loop phase margin | 122.4 deg (worst corner) | >= 45 deg | same run (ota1_loop) | schematic |
+| OTA2 phase margin / CM phase margin | 70.9 / 127.1 deg (worst corner) | >= 60 / 45 deg | same run (ota2_loop) | schematic |
+| Capacitor-array step DNL (capbank1) | 0.0006 LSB (worst corner); 0.0115 LSB worst of 20 mismatch samples, monotonic in all | <= 0.5 LSB | same run (capbank) | schematic |
+| Comparator offset sigma | 3.07 mV (30 mismatch samples, tt) | <= 10 mV | same run (comp_offset) | schematic |
+| First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
 | Supply current, converting | 185.9 uA at code 63 over clocks 5-20 after reset | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
 | Whole modulator SNDR on transistors | not measured yet: the loop runs at about 5-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
@@ -50,8 +50,7 @@ CPU time (finding DR-7 of the design review): the whole modulator on transistors
 (20-25 s with the default solver), about 8 s a clock with five runs at once; so a 1,152-clock
 record takes 1.6-2.6 hours, and the loop benches stop at a 15-minute cap in CI and stay pending.
 The co-simulation of the logic with adc_core (`cosim`) runs past 50 minutes for its 300 clocks, so
-it too stops at its 15-minute cap in CI and stays pending. CI itself (`.ci/run`) took CI_MINUTES minutes
-on 8 cores.
+it too stops at its 15-minute cap in CI and stays pending. CI itself (`.ci/run`, from a clean clone) took 22 minutes (1,325 s) on 8 cores.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 
