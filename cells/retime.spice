@@ -3,7 +3,7 @@
 * Kit standard cells only (sky130_fd_sc_hd, transistor level through the kit's netlists). The flops
 * are dfrbp_1 (rising edge, asynchronous reset, Q and Q_N) where the reset value is 0 and
 * dfsbp_1 (the same with set) where it is 1: 32-34 transistors each against 40 for a set-and-reset
-* flop, and clock-to-output within ~30 ps of each other (a DAC element timing skew of 1e-7 Ts).
+* flop. Clock to output (dfrbp_1 + buf_1): 0.44-0.87 ns over the corners.
 *
 *   D3..D0, DB3..DB0      comparator outputs Q3..Q0 taken on the CLKB rising (= CLK falling) edge:
 *                         the main DACs and the ELD elements switch Ts/2 after the comparators
@@ -23,8 +23,8 @@
 * RST_N, Q3..Q0 (comparators), K1A K1B K2A K2B DTA DTB (logic, enc: +1 = 11, 0 = 10, -1 = 00),
 * D3..D0 DB3..DB0, K1DA K1DB K1DAB K1DBB, K2DA K2DB K2DAB K2DBB, DTDA DTDB DTDAB DTDBB (outputs;
 * xB = complement, for the N-side element of each differential DAC pair).
-* Output drivers: buf_1 on Q and on Q_N of each flop (matched paths, true and complement within
-* ~0.1 ns). Each drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each) plus
+* Output drivers: buf_1 on Q and on Q_N of each flop (true and complement within 0.15-0.4 ns:
+* Q_N is one inverter nearer the slave latch than Q, for either edge). Each drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each) plus
 * ~30 fF of route: ~50 fF, edges ~0.3 ns at ss_cold, nothing against the 195 ns half period;
 * a buf_2 would only add transistors to every simulation of the loop.
 .subckt retime VDD VSS CLK CLKB CLKD RST_N Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB

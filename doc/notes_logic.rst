@@ -43,9 +43,9 @@ Choices beyond the brief:
 - ``WDIV4`` (default 0) is for test builds only: windows divided by 4^WDIV4 and thresholds by
   2^WDIV4, so T = T0 sqrt(N) holds. The smoke run uses WDIV4 = 1.
 
-Synthesis check (yosys generic ``synth``, not the kit flow): 81 flops, ~350 gates.
+Synthesis check (yosys generic ``synth``, not the kit flow): 80 flops, 350 gates.
 
-Bench (``make rtl-test``): 19 rigs, each a cal_ctrl with its own parameters and a synthetic
+Bench (``make rtl-test``): 20 rigs, each a cal_ctrl with its own parameters and a synthetic
 quantizer that reads w2 back from the DUT's own k2 output, ``v(m) = pol x sign(target - code)
 x w2(m - PD)``, or a quiet quantizer (v = 0) for which ``acc = -BIAS_Q4`` per clock exactly.
 It checks exact step edges and codes for: FAST -> COARSE -> FINE with reversal steps taken
@@ -55,13 +55,14 @@ at each window size both at |acc| = T (hold) and just above (step), up and down,
 a step, cal_sat kept through a threshold hold and cleared by a step, the WDIV4 scaling, idle
 outputs and a frozen code after the freeze, reset mid-run and after a freeze, the k1/k2
 sequences sample by sample, dither balance, correlation and non-periodicity, and no unknown
-output from reset on. Result: 423 passed, 0 failed, about 12-18 s of Icarus.
+output from reset on. Result: 424 passed, 0 failed, 12-18 s of Icarus (``make rtl-test``).
 
 The bench was itself checked by mutation (scratch script, not committed): 32 single-line
-changes of the RTL (threshold > vs >=, D off by one either way, SKIP never or always, cap
-11 -> 12, hold/reversal phase rules, cal_sat rules, rail blocking, enc and sequence shifts,
-BIAS and CORR_SIGN signs, freeze outputs, LFSR seed and period, cal_fast ignored): every one
-fails the bench.
+changes of the RTL (threshold > vs >= both ways, D off by one either way, SKIP never or always,
+cap 11 -> 12, hold/reversal phase rules, hold/reversal counts, cal_sat rules, rail blocking,
+each threshold and the WDIV4 scaling, enc and sequence shifts, BIAS and CORR_SIGN signs, freeze
+outputs, LFSR seed and period, cal_fast ignored, reset code, reset synchroniser): all 32 fail
+the bench.
 
 clkgen
 ------
@@ -137,7 +138,40 @@ Budget 15 uA: met with margin (the outputs' loads are charged from this supply).
 Smoke run
 ---------
 
-``make smoke``: TBD.
+``make smoke`` (``tests/cosim/smoke.sp``, tt): the logic in d_cosim (Verilator test build
+``build/cosim_smoke``: SETTLE = 4, WDIV4 = 1, so FAST windows of 16 clocks with the threshold
+scaled to match; CAL_FAST = 1) with clkgen and retime on transistors, the logic reading D3..D0
+from retime and driving retime and clkgen through dac_bridge and kit buffers. Kit flops on the
+CLK rising edge stand in for the comparators and feed the retimed DACk2 drive back as the
+quantizer decision (v(n + 1) = -w2(n)), so the correlation is negative and every window steps the
+code down. VDD ramp, RST_N released at 3.1 us, CLKIN 2.56 MHz through a kit buffer, 26 us
+(66 clocks); gear, reltol 1e-4, 1 ns step limit, xtrtol = 7.
+
+========================================  ==========================================
+figure (smoke, tt, schematic)             value
+========================================  ==========================================
+code after 26 us                          60 (3 steps from 63)
+step times                                11.36, 17.61, 23.86 us: 16 clocks apart;
+                                          the first on the 22nd clock after release
+DACk2 drive (K2DA) after the launching    195.75 ns (Ts/2 + 0.44 ns)
+CLK edge
+DACk1 drive (K1DB) after the same edge    406.27 ns (Ts + 15.65 ns)
+DACk1 - DACk2                             210.52 ns
+CLKD delay                                15.01 ns
+PHI1 fall -> PHI2 rise / PHI2 -> PHI1     14.41 / 19.02 ns (at 10 % of VDD)
+clkgen / retime supply current            4.02 / 0.76 uA (calibrating, LCLK running)
+CPU                                       2016 s (33.6 min), 75,228 time points,
+                                          ~30 s per clock
+========================================  ==========================================
+
+Both test-sequence drives were taken from the same logic edge (sample 9 of the period, where
+k2 goes 00 -> 10 and k1 goes 00 -> 11): DACk1 lands exactly one clock plus the CLKD delay after
+the launching edge, DACk2 half a clock after it. An earlier run (SETTLE = 16, 38 us, 10 ns
+step limit) gave the same edge figures and code 59 after 4 steps; it took 85 min because
+XSPICE devices cut ngspice's trtol from 7 to 1 (``set xtrtol=7`` restores it).
+
+Builds: ``make cosim`` (Verilator 5.046 through ``ngspice vlnggen``, one job) takes 19-21 s of
+wall time; ``make cosim-smoke`` the same.
 
 Design failures met (cause and fix)
 -----------------------------------
@@ -173,3 +207,9 @@ Design failures met (cause and fix)
    cleared by a step, cal_sat lost through a threshold hold, SKIP after a hold). Fix: rigs
    thr_fine_eq_up, sat_clear, sat_hold, sat_step, skip_hold. A fifth (reversal without a prior
    step) could not fail: the RTL's "have a direction" flag was redundant and was removed.
+   Later, an unscaled FAST threshold under WDIV4 passed the WDIV4 rig (its FAST window held
+   either way); the rig's bias now sits between the scaled and unscaled thresholds.
+9. Smoke run, first cut: ~1,500 time points per clock, 85 min for 38 us. Cause: XSPICE devices
+   (bridges, d_cosim) make ngspice cut trtol from 7 to 1 for the whole circuit. Fix:
+   ``set xtrtol=7`` before the run (the project's loop benches do the same), 1,130 points per
+   clock with a tighter 1 ns step limit.
