@@ -1,6 +1,5 @@
 """Tests of the digital-state checks with synthetic records of known faults, and one ngspice record."""
 
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +8,6 @@ from ctsd import digital
 
 TS, VDD = 390.625e-9, 1.8
 SLOTS = 8  # samples a clock, at (slot + 1/2) TS/8 after each rising CLK edge; slots 0-3 CLK high
-CASE = Path(__file__).parent / "cases" / "digital_record.txt"
 
 
 def record(clocks, seed=3, t0=0.0):
@@ -230,9 +228,9 @@ def test_names_match_case_insensitively():
     assert (got["flips"], got["missing_phases"]) == (0, 0)
 
 
-def test_ngspice_record_end_to_end(capsys):
-    """tests/cases/digital_record.txt, written by ngspice from tests/cases/digital_record.sp."""
-    base = [str(CASE), "--vdd", "1.8", "--period", "390.625e-9", "--edge", "0"]
+def test_ngspice_record_end_to_end(capsys, digital_record):
+    """The record that ngspice writes from tests/cases/digital_record.sp."""
+    base = [str(digital_record), "--vdd", "1.8", "--period", "390.625e-9", "--edge", "0"]
     args = base + ["--hold", "V(XR.K1FA)", "--hold", "v(xr.k0fa)", "--follow", "v(q)=v(d)@0.5",
                    "--fires", "v(phi1)", "--fires", "v(phi2)"]
     assert digital.main(args) == 0

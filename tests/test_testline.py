@@ -2,7 +2,6 @@
 floors, synthetic records of known v(n), and one ngspice record read end to end."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +10,6 @@ from ctsd import testline
 
 TS, VDD = 390.625e-9, 1.8
 SLOTS = 8
-CASE = Path(__file__).parent / "cases" / "testline_record.txt"
 SQUARE_GAIN = 1 / (4 * math.sin(math.pi / 16))  # fundamental of a sampled +-1 square of period 16: 1.2815
 
 
@@ -321,10 +319,10 @@ def test_garbled_or_missing_record_fails(tmp_path, capsys):
 # --- one ngspice record, end to end -------------------------------------------------------------
 
 
-def test_ngspice_record_end_to_end(capsys):
+def test_ngspice_record_end_to_end(capsys, testline_record):
     # testline_record.sp: a +-1 square with DACk2 idle and a 0..1 square (half the line, 6.02 dB
     # down) with it on, through a dithered five-level quantizer; whole clocks 0..255 on, 256..511 off.
-    argv = [str(CASE), "--vdd", "1.8", "--period", "390.625e-9", "--edge", "0", "--slot", "6"]
+    argv = [str(testline_record), "--vdd", "1.8", "--period", "390.625e-9", "--edge", "0", "--slot", "6"]
     testline.main([*argv, "--on", "0:256", "--off", "256:512"])
     got = figures(capsys.readouterr().out)
     assert got["clocks"] == 512
@@ -335,7 +333,7 @@ def test_ngspice_record_end_to_end(capsys):
 
     # The same figures from the file read independently: row 0 is slot 3 of clock 0, so whole clock
     # n's slot 6 is row 8 n + 11; a bit is high above VDD/2.
-    table = np.loadtxt(CASE, skiprows=1)
+    table = np.loadtxt(testline_record, skiprows=1)
     v = (table[11::SLOTS, 1:5] > 0.9).sum(axis=1) - 2
     assert len(v) == 512
     for key, segment in (("on", v[:256]), ("off", v[256:])):

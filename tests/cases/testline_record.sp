@@ -7,7 +7,7 @@
 * (trrandom, seed 5) that leaves the mean of each level intact and draws a noise floor.
 * The record starts at slot 3 of clock 0 and ends at slot 1 of clock 513: its whole clocks are
 * clocks 1..512, whole clocks 0..255 are on and 256..511 off.
-* Run from this folder: ngspice -b testline_record.sp (writes testline_record.txt).
+* Run from this folder: ngspice -b testline_record.sp (writes testline_record.txt; tests/conftest.py runs it in a fresh folder at test time).
 vsq sq 0 pulse(-1 1 197.3125n 1n 1n 3.124u 6.25u)
 vd d 0 dc 0 trrandom(1 390.625n 197.3125n 0.52 0)
 * S switches at 257.5 TS, a clock's output before clock 257's is set
