@@ -5,8 +5,16 @@ outputs Q[3:0] are steady (after the CLK falling edge): time, Q3, time, Q2, time
 bit must be a clean logic level (below 20 % or above 80 % of VDD); any other level is an undecided
 sample, and the run fails.
 
-python3 -m ctsd.bitstream FILE VDD SETTLE [--tone HZ] [--window rect] prints `sndr_db = N` (and a few more figures) for
-the samples after the first SETTLE clocks.
+python3 -m ctsd.bitstream FILE VDD SETTLE [--tone HZ] [--method decimated|fft] [--window W] [--plot PNG]
+prints `sndr_db = N` and a few more `name = number` lines for the samples after the first SETTLE
+clocks. The default method, `decimated` (ctsd.decimated: sinc^4 decimator, least-squares fit of the
+tone, sine-multitaper in-band noise), holds for the loop benches' short records of 1,024-4,096
+clocks; it needs at least 1,024 samples after SETTLE, and --tone need not be coherent, but the
+record's own tone must lie within ctsd.decimated.TONE_TOLERANCE_BINS of it. `--method fft` selects
+the FFT of the raw record (ctsd.spectrum, with --window; rect needs a coherent tone), which on a
+short record lets the shaped noise leak into the few in-band bins and reads several dB low, by 30
+dB and more on some records (see ctsd.decimated). --window also sets the window of the plot's raw
+spectrum.
 """
 
 import argparse
@@ -14,7 +22,7 @@ import sys
 
 import numpy as np
 
-from ctsd import spectrum
+from ctsd import decimated, spectrum
 
 FS = 2.56e6
 BANDWIDTH = 20e3
@@ -56,26 +64,40 @@ def main(argv=None):
     parser.add_argument("vdd", type=float)
     parser.add_argument("settle", type=int, help="clocks to drop at the start")
     parser.add_argument("--tone", type=float, default=None, help="the input tone's frequency in Hz")
+    parser.add_argument("--method", default="decimated", choices=("decimated", "fft"),
+                        help="decimated (default): short-record estimator; fft: the FFT of the raw record")
     parser.add_argument("--window", default="blackman-harris", choices=sorted(spectrum.WINDOWS),
-                        help="rect for a coherent tone (each line one bin)")
+                        help="window of the fft method and of the plot's raw spectrum (rect: coherent tone only)")
     parser.add_argument("--plot", default=None, help="write the spectrum to this PNG")
     args = parser.parse_args(argv)
     v = levels(args.file, args.vdd)
-    if not 0 <= args.settle < len(v) - 256:
-        raise ValueError(f"settle {args.settle} leaves fewer than 256 of the {len(v)} samples")
+    least = decimated.MIN_SAMPLES if args.method == "decimated" else 256
+    if not 0 <= args.settle <= len(v) - least:
+        raise ValueError(f"settle {args.settle} leaves {max(len(v) - max(args.settle, 0), 0)} of the {len(v)} samples: "
+                         f"the {args.method} method needs at least {least}")
     v = v[args.settle:]
-    result = spectrum.sndr(v, FS, BANDWIDTH, args.tone, args.window)
+    if args.method == "decimated":
+        result = decimated.sndr(v, FS, BANDWIDTH, args.tone)
+    else:
+        result = spectrum.sndr(v, FS, BANDWIDTH, args.tone, args.window)
     print(f"sndr_db = {result['sndr_db']:.3f}")
     print(f"tone_amplitude_dbfs = {20 * np.log10(result['amplitude'] / 2):.3f}")  # v/2 = 1 is full scale
+    print(f"noise_dbfs = {20 * np.log10(result['noise_rms'] / 2 / np.sqrt(0.5)):.3f}")  # re a full-scale sine
+    print(f"tone_hz = {result['tone_hz']:.3f}")
+    if args.method == "decimated":
+        print(f"tone_found_hz = {result['tone_found_hz']:.3f}")
+        print(f"decimated_samples = {result['decimated']}")
     print(f"samples = {len(v)}")
     print(f"v_mean = {np.mean(v):.5f}")
     if args.plot:
-        plot(v, args.window, result, args.plot, args.file)
+        plot(v, args.window, result, args.plot, args.file, args.method)
     return 0
 
 
-def plot(v, window, result, path, source):
-    """The spectrum in dB full scale (a full-scale sine, v/2 = +-1, at 0 dB) against log frequency."""
+def plot(v, window, result, path, source, method):
+    """The raw record's spectrum in dB full scale per bin (a full-scale sine, v/2 = +-1, at 0 dB)
+    against log frequency; with the decimated method, also the in-band residual's spectrum that the
+    estimate integrates (tone removed, droop compensated), in the same units."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -84,11 +106,19 @@ def plot(v, window, result, path, source):
     power = spectrum.power_spectrum(np.asarray(v) / 2, window)
     freq = np.arange(len(power)) * FS / len(v)
     fig, ax = plt.subplots(figsize=(5.5, 3.2))
-    ax.semilogx(freq[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), lw=0.8)
+    ax.semilogx(freq[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), lw=0.8, color="0.5" if method == "decimated" else None,
+                label=f"raw record, {window}")
+    if method == "decimated":
+        grid, density = result["residual_psd"]
+        keep = grid > 0
+        per_bin = density[keep] / 4 * FS / len(v)  # v/2 units, one raw bin wide
+        ax.semilogx(grid[keep], 10 * np.log10(per_bin / 0.5 + 1e-30), lw=0.9, color="C0",
+                    label="decimated, tone removed (sine tapers)")
+        ax.legend(fontsize=6, loc="lower right")
     ax.axvline(BANDWIDTH, color="r", ls=":", lw=0.8)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("dBFS per bin")
-    ax.set_title(f"{source}: SNDR {result['sndr_db']:.1f} dB in 20 kHz ({len(v)} samples, {window})", fontsize=7)
+    ax.set_title(f"{source}: SNDR {result['sndr_db']:.1f} dB in 20 kHz ({len(v)} samples, {method})", fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path, dpi=110)

@@ -5,7 +5,10 @@ counts against 70-90 dB): the signal is the tone's bin and SPREAD bins on each s
 distortion every other bin from DC_BINS up to the band edge. "rect", for a coherent record (a whole
 number of tone cycles, no start-up transient): the tone and each harmonic fill exactly one bin, so
 the signal is the tone's bin alone and the noise every other bin from bin 1 up to the band edge;
-a short record then keeps more of its few in-band bins. Powers are
+a short record then keeps more of its few in-band bins, but a modulator's shaped noise is not
+periodic in the record and leaks into them: on the loop benches' records of 1,024-4,096 clocks it
+reads low by several dB, by 30 dB and more on some (ctsd.decimated, whose estimator the loop
+benches use). Powers are
 scaled for the window's noise bandwidth: a sine of amplitude A sums to A^2/2 over its bins, and white
 noise of variance s^2 to s^2 over all bins.
 """

@@ -85,3 +85,49 @@ def test_plot_is_written(tmp_path, capsys):
     out = tmp_path / "s.png"
     assert bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7500", "--window", "rect", "--plot", str(out)]) == 0
     assert out.stat().st_size > 1000
+    fft = tmp_path / "f.png"
+    assert bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7500", "--method", "fft", "--window", "rect", "--plot", str(fft)]) == 0
+    assert fft.stat().st_size > 1000
+
+
+def figures_of(capsys):
+    """The `name = number` lines of the command line, as numbers (each must be one)."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+def loop_record():
+    """The behavioural loop's v(n): 128 settling clocks and 2,048 analysed (ctsd.loopcases)."""
+    from ctsd import loopcases
+
+    return loopcases.record(7, 1e-3, clocks=128 + 2048)
+
+
+def test_default_is_the_decimated_estimate_and_fft_stays_selectable(tmp_path, capsys):
+    from ctsd import decimated, spectrum
+
+    v = loop_record()
+    write(tmp_path / "b.txt", v)
+    assert bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7500"]) == 0
+    got = figures_of(capsys)
+    expected = decimated.sndr(v[128:], 2.56e6, 20e3, 7500)
+    assert got["sndr_db"] == pytest.approx(expected["sndr_db"], abs=1e-3)
+    assert got["tone_amplitude_dbfs"] == pytest.approx(-3.0, abs=0.1)
+    assert got["samples"] == 2048 and got["decimated_samples"] == 125
+    assert got["tone_found_hz"] == pytest.approx(7500, abs=1.0)
+    # The loop benches' present line (--window rect) still gives the decimated estimate ...
+    bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7500", "--window", "rect"])
+    assert figures_of(capsys)["sndr_db"] == pytest.approx(expected["sndr_db"], abs=1e-3)
+    # ... and --method fft the FFT of the raw record.
+    bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7500", "--method", "fft", "--window", "rect"])
+    fft = figures_of(capsys)
+    assert fft["sndr_db"] == pytest.approx(spectrum.sndr(v[128:], 2.56e6, 20e3, 7500, "rect")["sndr_db"], abs=1e-3)
+
+
+def test_wrong_tone_and_short_record_fail_on_the_command_line(tmp_path):
+    write(tmp_path / "b.txt", loop_record())
+    with pytest.raises(ValueError, match="not at the given 7000"):
+        bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7000"])
+    with pytest.raises(ValueError, match="settle 1200 leaves 976 .* at least 1024"):
+        bitstream.main([str(tmp_path / "b.txt"), "1.8", "1200", "--tone", "7500"])
+    with pytest.raises(OSError):
+        bitstream.main([str(tmp_path / "missing.txt"), "1.8", "128", "--tone", "7500"])
