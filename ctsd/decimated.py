@@ -13,9 +13,9 @@ The estimate, in four steps:
    whole outputs are used: the first 60 analysed samples are its start-up, so N analysed samples
    give floor((N - 61) / 16) + 1 decimated ones (61, 125 and 253 for 1,024, 2,048 and 4,096). It
    takes the shaped noise above about 80 kHz away before the tapers of step 3, whose sidelobes fall
-   only as 1/f^2 while that noise rises as f^4; the band folds onto itself from 140-180 kHz, around
-   the filter's null at 160 kHz (150 kHz comes back 94 dB down). Its droop in the band (0.9 dB at
-   20 kHz) is divided out of the noise, and the tone's amplitude is referred back through
+   in power only as 1/f^4 while that noise rises as f^4; the band folds onto itself from 140-180
+   kHz, around the filter's null at 160 kHz (150 kHz comes back 94 dB down, from sinc_gain). Its
+   droop in the band (0.9 dB at 20 kHz, from sinc_gain) is divided out of the noise, and the tone's amplitude is referred back through
    |H(f0)|. On the behavioural records the order and the ratio hardly matter (variants below), nor
    does leaving the decimator out; sinc^4 / 16 is one order above the loop's, as a product's first
    decimation stage would be, at 6 % of a 1,024-sample record for its start-up.
@@ -67,8 +67,8 @@ from `python3 -m ctsd.loopcases --seeds 20 --fft`:
     4,096    fft, rect  -3.43 / 8.61 [-29.3, +2.2]  -8.78 / 9.38 [-23.1, +0.3]  -4.88 / 4.34 [-12.0, +1.1]  -1.63 / 1.94 [-5.3, +0.7]  -4.68 / 7.28 [-29.3, +2.2]
 
 The scatter is that of the record, not of the estimator: the in-band noise of N samples has N/64
-degrees of freedom when white (16 at 1,024), which alone scatters its power by about 1.5, 1.1 and
-0.8 dB at 1,024, 2,048 and 4,096 samples: the rows with input noise sit at that floor. A shaped
+degrees of freedom (DOF) when white (16 at 1,024), which alone scatters its power by about
+sqrt(2 / DOF): 1.5, 1.1 and 0.8 dB at 1,024, 2,048 and 4,096 samples: the rows with input noise sit at that floor. A shaped
 noise has its power in the band's top bins, so fewer degrees of freedom and more scatter (noise-free
 column). Only a longer record does better.
 
