@@ -58,6 +58,22 @@ def levels(path, vdd):
     return thermometer.sum(axis=1) - 2
 
 
+def grid_levels(path, vdd, grid):
+    """v(n) from a record of named columns (ngspice wr_vecnames, wr_singlescale) on a grid of 8 samples
+    a clock; grid = "TS,T0,SLOT". Raises on a bad grid argument or record (ctsd.testline.clock_levels)."""
+    from ctsd import digital, testline
+
+    words = grid.split(",")
+    if len(words) != 3:
+        raise ValueError(f"--grid takes TS,T0,SLOT, not {grid!r}")
+    try:
+        period, edge, slot = float(words[0]), float(words[1]), int(words[2])
+    except ValueError:
+        raise ValueError(f"--grid takes two numbers and a whole slot, TS,T0,SLOT, not {grid!r}") from None
+    names, rows = digital.read(path)
+    return testline.clock_levels(names, rows, vdd, period, edge, slot)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR of a loop bench's bitstream")
     parser.add_argument("file")
@@ -69,8 +85,15 @@ def main(argv=None):
     parser.add_argument("--window", default="blackman-harris", choices=sorted(spectrum.WINDOWS),
                         help="window of the fft method and of the plot's raw spectrum (rect: coherent tone only)")
     parser.add_argument("--plot", default=None, help="write the spectrum to this PNG")
+    parser.add_argument("--grid", default=None, metavar="TS,T0,SLOT",
+                        help="the file is a loop bench's record of named columns on a grid of 8 samples a "
+                             "clock (ctsd.testline.clock_levels): the clock period, a rising CLK edge and the "
+                             "slot (0..7) at which each clock's bits are read")
     args = parser.parse_args(argv)
-    v = levels(args.file, args.vdd)
+    if args.grid is None:
+        v = levels(args.file, args.vdd)
+    else:
+        v = grid_levels(args.file, args.vdd, args.grid)
     least = decimated.MIN_SAMPLES if args.method == "decimated" else 256
     if not 0 <= args.settle <= len(v) - least:
         raise ValueError(f"settle {args.settle} leaves {max(len(v) - max(args.settle, 0), 0)} of the {len(v)} samples: "

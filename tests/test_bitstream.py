@@ -131,3 +131,23 @@ def test_wrong_tone_and_short_record_fail_on_the_command_line(tmp_path):
         bitstream.main([str(tmp_path / "b.txt"), "1.8", "1200", "--tone", "7500"])
     with pytest.raises(OSError):
         bitstream.main([str(tmp_path / "missing.txt"), "1.8", "128", "--tone", "7500"])
+
+
+def test_grid_record_reads_the_same_levels_as_testline(testline_record, capsys):
+    """--grid reads a loop bench's named-column record (8 samples a clock) through
+    ctsd.testline.clock_levels: the same v(n), and the SNDR command runs on it end to end."""
+    from ctsd import digital, testline
+
+    names, rows = digital.read(testline_record)
+    want = testline.clock_levels(names, rows, 1.8, 390.625e-9, 0.0, 6)
+    got = bitstream.grid_levels(testline_record, 1.8, "390.625e-9,0,6")
+    assert np.array_equal(got, want) and len(got) == 512
+    # one slot later in the clock (7) reads the same clock; slot 2 reads the clock before
+    assert np.array_equal(bitstream.grid_levels(testline_record, 1.8, "390.625e-9,0,7"), want)
+    assert not np.array_equal(bitstream.grid_levels(testline_record, 1.8, "390.625e-9,0,2"), want)
+
+
+@pytest.mark.parametrize("grid", ["390.625e-9,0", "390.625e-9,0,6,1", "x,0,6", "390.625e-9,0,6.5", "390.625e-9,0,9"])
+def test_grid_argument_garbled_fails(testline_record, grid):
+    with pytest.raises(ValueError):
+        bitstream.grid_levels(testline_record, 1.8, grid)
