@@ -4,7 +4,8 @@
 * build of `make cosim-bench` (build/cosim_bench/): SETTLE = 64 clocks so that three 64-clock
 * windows fit the run, the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1,
 * T0_Q4 = 8 (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
-* kit buffers. Prints the code's steps down from 63 after 300 clocks (30-40 minutes on one thread).
+* kit buffers. Prints the code's steps down from 63 after 300 clocks. One transient (the .control
+* block ends with quit); solver as the loop benches (signoff's gear, KLU, 20 ns step limit).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
@@ -60,9 +61,9 @@ XBC1 l_c1 vss vss vbench vbench c1 sky130_fd_sc_hd__buf_2
 XBC0 l_c0 vss vss vbench vbench c0 sky130_fd_sc_hd__buf_2
 CLSAT l_sat vss 1f
 
-.option method=trap klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_done)
-.tran {ts} {tstop}
+.tran {ts} {tstop} 0 20n
 .meas tran b5 find v(c5) at={tstop}
 .meas tran b4 find v(c4) at={tstop}
 .meas tran b3 find v(c3) at={tstop}
@@ -79,5 +80,6 @@ run
 let code_end = 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
 let steps = 63 - code_end
 print code_end steps
+quit
 .endc
 .end

@@ -1,22 +1,39 @@
-* Common body of the loop benches (loop, loop_cal): adc_core from a VDD ramp and RST_N, the code held
-* at {code} by static pins, the test DACs and dither idle (the calibration logic is frozen or absent),
-* a -3 dBFS tone at the coherent bin nearest fB/3 (3 cycles in 1,024 clocks: 7.5 kHz) through a
-* 100 Ohm source on each side, the clock through a kit buffer with real edges. One row a clock of the
-* retimed outputs Q3..Q0 is written to bits.txt (sampled 3/4 of a clock after each rising edge, while
-* Q is steady); ctsd.bitstream turns the last 1,024 into v(n) and its SNDR (rectangular window: the
-* tone is coherent, so it and its harmonics each fill one bin).
-* Solver: KLU and trapezoidal integration, with absolute tolerances suited to microamp currents:
-* the transistor loop runs at about 5 s a clock on one thread (ngspice 45), most of it device loads.
+* Common body of the loop benches (loop, loop_cal, cancel): adc_core from a VDD ramp and RST_N, the
+* code held at {code} by static pins, a -3 dBFS tone at 7.5 kHz (3 fs/1024, near fB/3) through a
+* 100 Ohm source on each side, the clock through a kit buffer with real edges.
+*
+* Test DACs: the logic's k1, k2 and dither outputs reach the core through kit buffers, as from the
+* logic's output cells. ktest = 0: idle at enc(0) = 10 (A high, B low), as after the freeze.
+* ktest = 1: k1 = enc(w1(n)) and k2 = enc(-w2(n)) of the period-16 sequence of rtl/cal_ctrl.sv
+* (w1 = 1 -1 0 0 0 0 0 0 -1 1 0 0 0 0 0 0, w2 = -1 0 1 1 1 1 1 1 1 0 -1 -1 -1 -1 -1 -1 for
+* n mod 16 = 0..15), launched 1 ns after each rising bench-clock edge as the logic would, and DACk2
+* back at idle from clock k2stop on (two kit gates). The dither stays idle.
+*
+* Each deck sets code, ktest, k2stop, settle (clocks after the first 16 that the figures leave
+* out) and samples (analysed clocks) before it includes this body.
+*
+* Record: after one transient (the .control block ends with quit, so batch mode does not run the
+* .tran again), `linearize` puts every saved node on a grid of Ts/8 from (16 + 1/16) Ts: 8 samples a
+* clock at n Ts + Ts/16 + k Ts/8, away from the bench clock's edges at n Ts and n Ts + Ts/2. It is
+* written to rec.txt (wr_vecnames: a line of names, then one row a sample). The post commands read
+* it: ctsd.bitstream --grid (the retimed bits at slot 6, 13 Ts/16 after each rising edge, while Q
+* is steady) for the SNDR, and ctsd.digital for the digital state: the K1, K2 and dither latches
+* and flops and the phase generator's reset flop hold (their inputs are constant after reset), the
+* retime latches take the comparators' decision at the CLK falling edge and hold it for a clock,
+* and PHI1, PHI2 and CLKD fire in every clock.
+*
+* Solver: signoff's method=gear (the deck sets no method: trapezoidal integration rings on the
+* kit cells' internal nodes) with KLU; time step limited to tmax (set by each deck) and by the
+* bench clock's edges (breakpoints).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
 .include ../cells/adc_core.spice
 
 .param fs=2.56e6 ts={1/fs} fin={3*fs/1024} amp={10**(-3/20)}
-* Each deck sets code, samples and settle (the clocks left out of the analysis) before it includes this body.
-.param first=16 tfirst={(first+0.75)*ts} tstop={tfirst+(samples-1)*ts+1n}
+.param first=16 tstart={(first+1/16)*ts} tstop={tstart+(settle+samples)*ts}
 
-* Supplies: the macro's VDD (its current is the figure) and a bench rail for the bench's own buffers.
+* Supplies: the macro's VDD (its current is the figure) and a bench rail for the bench's own cells.
 VDD vdd 0 pwl(0 0 1u {vdd})
 VBENCH vbench 0 pwl(0 0 1u {vdd})
 VSS vss 0 0
@@ -42,7 +59,7 @@ RINP inp0 vinp 100
 VINN inn0 0 sin({vcm} {-amp/2} {fin} 0)
 RINN inn0 vinn 100
 
-* Static logic pins: the code, the test DACs and the dither at their idle code 10, CAL_DONE high.
+* Static logic pins: the code and CAL_DONE high (frozen).
 VC5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 VC4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 VC3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -51,8 +68,27 @@ VC1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VC0 c0 0 {vdd*(code-2*floor(code/2))}
 VHI hi 0 {vdd}
 
+* Test DAC patterns (period 16 Ts; each A pin idles high, each B pin low; ktest = 0 holds them idle).
+VPK1A pk1a 0 pwl(0 {vdd} {1*ts+1n} {vdd} {1*ts+1.3n} {vdd*(1-ktest)} {2*ts+1n} {vdd*(1-ktest)}
++ {2*ts+1.3n} {vdd} {8*ts+1n} {vdd} {8*ts+1.3n} {vdd*(1-ktest)} {9*ts+1n} {vdd*(1-ktest)}
++ {9*ts+1.3n} {vdd} {16*ts} {vdd}) r=0
+VPK1B pk1b 0 pwl(0 0 {1n} 0 {1.3n} {vdd*ktest} {1*ts+1n} {vdd*ktest} {1*ts+1.3n} 0 {9*ts+1n} 0
++ {9*ts+1.3n} {vdd*ktest} {10*ts+1n} {vdd*ktest} {10*ts+1.3n} 0 {16*ts} 0) r=0
+VPK2A pk2a 0 pwl(0 {vdd} {2*ts+1n} {vdd} {2*ts+1.3n} {vdd*(1-ktest)} {9*ts+1n} {vdd*(1-ktest)}
++ {9*ts+1.3n} {vdd} {16*ts} {vdd}) r=0
+VPK2B pk2b 0 pwl(0 {vdd*ktest} {1*ts+1n} {vdd*ktest} {1*ts+1.3n} 0 {10*ts+1n} 0 {10*ts+1.3n} {vdd*ktest}
++ {16*ts} {vdd*ktest}) r=0
+* DACk2 to idle from clock k2stop (1 ns after its rising edge): A = pattern OR stop, B = pattern AND NOT stop.
+VK2S k2s 0 pwl(0 0 {k2stop*ts+1n} 0 {k2stop*ts+1.3n} {vdd})
+XK2GA pk2a k2s vss vss vbench vbench gk2a sky130_fd_sc_hd__or2_1
+XK2GB k2s pk2b vss vss vbench vbench gk2b sky130_fd_sc_hd__and2b_1
+XBK1A pk1a vss vss vbench vbench k1a sky130_fd_sc_hd__buf_2
+XBK1B pk1b vss vss vbench vbench k1b sky130_fd_sc_hd__buf_2
+XBK2A gk2a vss vss vbench vbench k2a sky130_fd_sc_hd__buf_2
+XBK2B gk2b vss vss vbench vbench k2b sky130_fd_sc_hd__buf_2
+
 XDUT vdd vss vinp vinn vrefp vrefn vcm ibias clkin rst_n hi
-+ c5 c4 c3 c2 c1 c0 hi vss hi vss hi vss q3 q2 q1 q0 lclk adc_core
++ c5 c4 c3 c2 c1 c0 k1a k1b k2a k2b hi vss q3 q2 q1 q0 lclk adc_core
 * The logic's inputs load the outputs.
 CLQ3 q3 vss 5f
 CLQ2 q2 vss 5f
@@ -60,16 +96,20 @@ CLQ1 q1 vss 5f
 CLQ0 q0 vss 5f
 CLCK lclk vss 5f
 
-.option method=trap klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 * The macro's supply current in uA, as a voltage (a bench meter, not part of the circuit).
 HIDD iddmon 0 VDD -1e6
-.save v(q3) v(q2) v(q1) v(q0) v(iddmon)
-.tran {ts} {tstop} {tfirst}
-.meas tran idd_ua avg v(iddmon) from={tfirst+settle*ts} to={tstop}
+.save v(iddmon) v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
+.tran {ts/8} {tstop} {tstart} {tmax}
+.meas tran idd_ua avg v(iddmon) from={tstart+settle*ts} to={tstop}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
-linearize v(q3) v(q2) v(q1) v(q0)
-wrdata bits.txt v(q3) v(q2) v(q1) v(q0)
+rusage time
+linearize
+wrdata rec.txt v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
+quit
 .endc
