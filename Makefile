@@ -60,12 +60,14 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 
 # --- Project targets ------------------------------------------------------------------------------
 #   make setup        Python packages of requirements.txt and the d_cosim libraries
-#   make run          the main job: the whole modulator on transistors at typical (loop_cal, about
-#                     95 minutes on one thread), its SNDR and spectrum plot (build/run/)
+#   make run          the main job: the whole modulator on transistors at typical (loop_cal, 1,168
+#                     clocks at about 4 s a clock on one thread: 75-90 minutes), its SNDR and
+#                     spectrum plot (build/run/)
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
-#   make loop-record  the transistor loops whole at typical (records/loop_record.toml), outside CI
+#   make loop-record  the transistor loops whole at typical (records/loop_record.toml), outside CI:
+#                     loop_cal, loop and cancel at typical
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -78,8 +80,8 @@ setup:
 
 run: setup
 	signoff sim records/loop_record.toml loop_cal --corner tt --out build/run
-	$(PYTHON) -m ctsd.bitstream build/run/spec/loop_cal/tt/bits.txt 1.8 128 --tone 7500 --window rect \
-	    --plot build/run/spectrum.png
+	$(PYTHON) -m ctsd.bitstream build/run/spec/loop_cal/tt/rec.txt 1.8 128 --tone 7500 \
+	    --grid 390.625e-9,0,6 --plot build/run/spectrum.png
 	@echo "spectrum: build/run/spectrum.png"
 
 pytest:
@@ -96,4 +98,4 @@ design:
 	$(PYTHON) -m design.design
 
 loop-record: cosim-bench
-	signoff sim records/loop_record.toml loop_cal loop --corner tt --out build/records/loop
+	signoff sim records/loop_record.toml loop_cal loop cancel --corner tt --out build/records/loop

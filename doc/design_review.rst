@@ -112,3 +112,63 @@ carry the test is not built yet; it stands in ``signoff/pending``.
        same-corner block runs, and a recorded transistor loop at ss_cold with its calibrated code is
        to be held to 70 dB.
      - pending (``signoff/pending``: model, and loop at ss_cold with the calibrated code).
+
+Review of the first cut
+-----------------------
+
+A review of what landed first ran the transistor loop, clkgen and retime alone, three block benches
+and the behavioural calibration, and read every cell, bench and document. The findings below are
+those that stand in the way of the transistor loop's figures (RV-1 to RV-3, RV-12, RV-13); RV-4 to
+RV-11 are listed with the part that will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - RV-1
+     - Kit flops with constant inputs flip in the loop (the DACk1 flop after the RC-ramp delayed
+       clock, the clkgen reset synchroniser): DACk1 misfires, PHI2 is missing on 48 of 249 clocks,
+       int2 runs to the rail, SNDR 23-27 dB.
+     - blocker
+     - No RC ramp anywhere in the clocking: CLKD is self-timed (CLK and the four comparators'
+       decisions, kit gates), the phase gaps and the DACk1 hold come from kit delay cells, retime is
+       kit latches without set or reset, each closing on or just after a bench-clock edge.
+     - ``loop50`` at every corner prints ``flips`` and ``missing_phases`` (ctsd.digital: held latches
+       and flops, retime captures against the comparators, PHI1, PHI2 and CLKD in every clock),
+       held to 0 by the project's rows loop_flips and loop_missing_phases; ``loop``, ``loop_cal``
+       and ``cancel`` print the same figures over their whole records.
+   * - RV-2
+     - The loop benches ran their transient twice (a ``.tran`` card and ``run`` in batch mode).
+     - major
+     - Every loop deck's ``.control`` block ends with ``quit``; the seconds a clock were timed again
+       on one pass.
+     - ``loop50`` and the records in ``runs/attempts/loop_sndr_typical.md``.
+   * - RV-3
+     - A 1,024-sample rectangular-window SNDR reads second-order sequences 4-5 dB low, and 33 dB low
+       on two of eight.
+     - major
+     - ``ctsd.decimated``: sinc^4 decimator by 16, least-squares tone fit, multitaper in-band noise;
+       scatter measured against 65,536-sample references (1.75 dB std at 1,024 samples, 1.33 dB at
+       2,048).
+     - ``tests/test_short_record_sndr.py`` (every seed within 4 dB at 2,048 samples),
+       ``tests/test_decimated.py``.
+   * - RV-12
+     - With the flips gone the loop's in-band floor moved with the simulator's settings (about 50 dB
+       at one setting, 56 dB at another).
+     - blocker
+     - The loop benches integrate with gear (trapezoidal integration rings on the kit cells'
+       internal nodes); the same record at two tighter settings is compared before a loop figure
+       counts.
+     - ``runs/attempts/loop_sndr_typical.md`` (the settings study); open while the record does not
+       fit the CI time (pending).
+   * - RV-13
+     - Comparator kickback shrinks QP - QN by about 36 mV within 0.4 ns of the clock edge.
+     - major
+     - Not mended yet: the retime captures are checked against the comparators' own decisions in
+       every loop run (a wrong decision with real overdrive is not counted there yet).
+     - pending (``signoff/pending``, kickback: a figure of decision errors against overdrive).
