@@ -50,13 +50,15 @@ smoke: cosim-smoke
 	SPICE_USERINIT_DIR=build/smoke $(NGSPICE) -b tests/cosim/smoke.sp -o build/smoke/smoke.log
 	grep -E '^[a-z_0-9]+ *= ' build/smoke/smoke.log
 
-# --- The cosim bench's logic: SETTLE = 64 so that three 64-clock windows fit its 300 clocks; the
-# loop design's constants (design/loop_design.json): D = 2, CORR_SIGN = +1, T0 = 8/16 LSB per clock.
+# --- The cosim bench's logic, a test build: SETTLE = 32 and WDIV4 = 1 (windows / 4, thresholds / 2,
+# so T = T0 sqrt(N) holds: 16-clock FAST windows), so that three steps fit its 120 clocks at about
+# 5 s a clock; the loop design's constants (design/loop_design.json): D = 2, CORR_SIGN = +1,
+# T0 = 8/16 LSB per clock.
 .PHONY: cosim-bench
 cosim-bench: build/cosim_bench/cal_ctrl_cosim.so
 
 build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
-	$(call vlnggen,build/cosim_bench,-GSETTLE=64 -GD=2 -GCORR_SIGN=1 -GT0_Q4=8 -GBIAS_Q4=0)
+	$(call vlnggen,build/cosim_bench,-GSETTLE=32 -GWDIV4=1 -GD=2 -GCORR_SIGN=1 -GT0_Q4=8 -GBIAS_Q4=0)
 
 # --- Project targets ------------------------------------------------------------------------------
 #   make setup        Python packages of requirements.txt and the d_cosim libraries

@@ -1,17 +1,18 @@
 * cosim: the calibration logic (rtl/cal_ctrl.sv through Verilator in d_cosim) steps the array code on the transistors
 *
 * adc_core from a VDD ramp and RST_N, -3 dBFS tone, CAL_FAST = 1, code from 63. The logic is the
-* build of `make cosim-bench` (build/cosim_bench/): SETTLE = 64 clocks so that three 64-clock
-* windows fit the run, the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1,
-* T0_Q4 = 8 (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
-* kit buffers. Prints the code's steps down from 63 after 300 clocks. One transient (the .control
+* test build of `make cosim-bench` (build/cosim_bench/): SETTLE = 32 clocks and WDIV4 = 1 (16-clock
+* FAST windows, thresholds halved so that T = T0 sqrt(N) holds), so that three windows fit the run;
+* the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1, T0_Q4 = 8
+* (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
+* kit buffers. Prints the code's steps down from 63 after 120 clocks. One transient (the .control
 * block ends with quit); solver as the loop benches (signoff's gear, KLU, 20 ns step limit).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
 .include ../cells/adc_core.spice
 
-.param fs=2.56e6 ts={1/fs} fin={3*fs/1024} amp={10**(-3/20)} clocks=300 tstop={(clocks+0.75)*ts}
+.param fs=2.56e6 ts={1/fs} fin={3*fs/1024} amp={10**(-3/20)} clocks=120 tstop={(clocks+0.75)*ts}
 
 VDD vdd 0 pwl(0 0 1u {vdd})
 VBENCH vbench 0 pwl(0 0 1u {vdd})
@@ -64,12 +65,12 @@ CLSAT l_sat vss 1f
 .option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_done)
 .tran {ts} {tstop} 0 20n
-.meas tran b5 find v(c5) at={tstop}
-.meas tran b4 find v(c4) at={tstop}
-.meas tran b3 find v(c3) at={tstop}
-.meas tran b2 find v(c2) at={tstop}
-.meas tran b1 find v(c1) at={tstop}
-.meas tran b0 find v(c0) at={tstop}
+.meas tran b5 find v(c5) at={tstop-2n}
+.meas tran b4 find v(c4) at={tstop-2n}
+.meas tran b3 find v(c3) at={tstop-2n}
+.meas tran b2 find v(c2) at={tstop-2n}
+.meas tran b1 find v(c1) at={tstop-2n}
+.meas tran b0 find v(c0) at={tstop-2n}
 
 .control
 set num_threads=1
@@ -80,6 +81,7 @@ run
 let code_end = 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
 let steps = 63 - code_end
 print code_end steps
+rusage time
 quit
 .endc
 .end

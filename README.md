@@ -45,12 +45,16 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
 
-CPU time (finding DR-7 of the design review): the whole modulator on transistors (about 1,150 MOS,
-6,700 equations) takes about 5 s a clock on one ngspice thread with KLU and trapezoidal integration
-(20-25 s with the default solver), about 8 s a clock with five runs at once; so a 1,152-clock
-record takes 1.6-2.6 hours, and the loop benches stop at a 15-minute cap in CI and stay pending.
-The co-simulation of the logic with adc_core (`cosim`) runs past 50 minutes for its 300 clocks, so
-it too stops at its 15-minute cap in CI and stays pending. CI itself (`.ci/run`, from a clean clone) took 22 minutes (1,325 s) on 8 cores.
+CPU time (finding DR-7 of the design review), measured on one transient pass (`rusage` in the
+decks, tt, four to six runs at once on the 8-core machine): the whole modulator on transistors
+takes about 98 accepted time points and 7 Newton iterations a clock (most of them within 10 ns of
+the two clock edges), 3.5-4.5 s a clock with device bypass and 4-6 s without; so the 1,168-clock
+record of `loop` and `loop_cal` takes 70-90 minutes and the 136-clock co-simulation `cosim` about
+COSIM_MIN minutes. The loop benches stop at a 20-minute cap in CI and stay pending;
+`make loop-record` runs them whole. `loop50` (50 clocks, 3-5 minutes) runs at every corner in CI
+and holds the loop's digital state: no latch or flop with constant inputs flips, every retime
+latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every clock. CI itself
+(`.ci/run`, from a clean clone) took CI_MIN minutes on 8 cores.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 
