@@ -12,7 +12,7 @@ comp_offset: input offset of comparator 3 (threshold +0.75 a) inside the quantiz
 * K2 = 10, DT = 10) from kit tie cells. QP - QN ramps from t3 - 27 mV to t3 + 27 mV (+-5 sigma) in
 * 36 clocks (1.5 mV a clock: 0.43 mV rms of quantization against a ~5 mV sigma, adding 0.4 %).
 * Clock: 2.56 MHz through a kit AND (held low while RST_N is low) and a kit clock buffer.
-* Load: Q3 drives a kit flip-flop clocked on the falling edge, as in retime.
+* Load: Q3 drives a kit latch as in retime; every SET/RES drives clkgen's completion gate.
 * Figures:
 *   offset_mv  (QP - QN) just before the clock edge whose decision first sets Q3, minus the ideal
 *              threshold 6/52 (VREFP - VREFN); signed, in mV
@@ -37,7 +37,6 @@ VRST  rst_n 0 pwl(0 0 1.5u 0 1.502u {vdd})
 VCK   ckin  0 pulse(0 {vdd} 2u 0.2n 0.2n {tclk/2-0.2n} {tclk})
 XGCK  ckin rst_n 0 0 vdd vdd ckg sky130_fd_sc_hd__and2_1
 XBCK  ckg 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
-XICK  clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkinv_1
 
 * static logic inputs at differential zero, from kit tie cells
 XTIE  0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
@@ -50,14 +49,19 @@ VO2N  o2n 0 pwl(0 {vcm-(t3-wramp/2)/alpha/2} {tr0} {vcm-(t3-wramp/2)/alpha/2} {t
 VMQ   vdd vddq 0
 *      VDD  VSS VREFP VREFN VCM CLK O1P O1N O2P O2N D3 D2 D1 D0 DB3 DB2 DB1 DB0 K2A K2B K2AB K2BB DTA DTB DTAB DTBB
 XQ    vddq 0   vrefp vrefn vcm clk vcm vcm o2p o2n lo lo hi hi hi hi lo lo hi  lo  lo   hi   hi  lo  lo   hi
-+     q3 q2 q1 q0 qb3 qb2 qb1 qb0 quantizer
++     q3 q2 q1 q0 qb3 qb2 qb1 qb0 s3 r3 s2 r2 s1 r1 s0 r0 quantizer
 
-* next stage: retime's falling-edge flop on Q3; Q2..Q0 carry a kit inverter each, of about the
-* flop's D-pin capacitance (2 fF), to keep the run short
-XF3   clkb q3 0 0 vdd vdd r3 sky130_fd_sc_hd__dfxtp_1
-XL2   q2 0 0 vdd vdd r2 sky130_fd_sc_hd__inv_1
-XL1   q1 0 0 vdd vdd r1 sky130_fd_sc_hd__inv_1
-XL0   q0 0 0 vdd vdd r0 sky130_fd_sc_hd__inv_1
+* next stage: retime's latch on Q3 (open just after the CLK falling edge: here while CLK is low);
+* Q2..Q0 carry a kit inverter each, of about the latch's D-pin capacitance (2 fF), to keep the
+* run short
+XF3   q3 clk 0 0 vdd vdd l3 l3b sky130_fd_sc_hd__dlxbn_1
+XL2   q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
+XL1   q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
+XL0   q0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1
+* SET/RES of every comparator: clkgen's completion gates (o22ai_1, one input per line); the
+* gates' inputs are the same on both lines of each comparator
+XCD32 s3 r3 s2 r2 0 0 vdd vdd nd32 sky130_fd_sc_hd__o22ai_1
+XCD10 s1 r1 s0 r0 0 0 vdd vdd nd10 sky130_fd_sc_hd__o22ai_1
 
 .options reltol=1e-4
 

@@ -8,7 +8,8 @@
 .subckt adc_core VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLKIN RST_N CAL_DONE
 + C5 C4 C3 C2 C1 C0 K1A K1B K2A K2B DTA DTB Q3 Q2 Q1 Q0 LCLK
 
-XCLK VDD VSS CLKIN RST_N CAL_DONE clk clkb clkd phi1 phi1b phi2 phi2b LCLK rst rstb clkgen
+XCLK VDD VSS CLKIN RST_N CAL_DONE s3 r3 s2 r2 s1 r1 s0 r0
++ clk clkd clkh phi1 phi1b phi2 phi2b LCLK rst rstb clkgen
 XBIAS VDD VSS IBIAS nb1 nb2 bias
 
 * The code lines reach both integrators' four arrays (24 TG-pair inverters): one kit buffer each.
@@ -24,8 +25,9 @@ XI1 VDD VSS VINP VINN o1p o1n VCM VREFP VREFN nb1 phi1 phi1b phi2 phi2b rst rstb
 XI2 VDD VSS o1p o1n o2p o2n VCM VREFP VREFN nb2 phi1 phi1b phi2 phi2b rst rstb
 + d3 d2 d1 d0 db3 db2 db1 db0 cb5 cb4 cb3 cb2 cb1 cb0 int2
 XQ VDD VSS VREFP VREFN VCM clk o1p o1n o2p o2n d3 d2 d1 d0 db3 db2 db1 db0
-+ k2da k2db k2dab k2dbb dtda dtdb dtdab dtdbb cq3 cq2 cq1 cq0 cqb3 cqb2 cqb1 cqb0 quantizer
-XRT VDD VSS clk clkb clkd RST_N cq3 cq2 cq1 cq0 K1A K1B K2A K2B DTA DTB
++ k2da k2db k2dab k2dbb dtda dtdb dtdab dtdbb cq3 cq2 cq1 cq0 cqb3 cqb2 cqb1 cqb0
++ s3 r3 s2 r2 s1 r1 s0 r0 quantizer
+XRT VDD VSS clk clkh clkd cq3 cq2 cq1 cq0 K1A K1B K2A K2B DTA DTB
 + d3 d2 d1 d0 db3 db2 db1 db0 k1da k1db k1dab k1dbb k2da k2db k2dab k2dbb dtda dtdb dtdab dtdbb retime
 
 * Output drivers of Q3..Q0 (the pins and the logic's input), so the DAC nets see no pin load.

@@ -1,87 +1,126 @@
-* clkgen: clock buffers, 10-20 ns delayed clock, non-overlapping CMFB phases, gated logic clock and reset buffers
+* clkgen: clock buffers, self-timed DACk1 clock, non-overlapping CMFB phases, gated logic clock and reset buffers
 *
-* Kit standard cells (sky130_fd_sc_hd, transistor level through the kit's netlists), and one
-* res_high_po / cap_mim_m3_1 RC ramp for the delay.
+* Kit standard cells only (sky130_fd_sc_hd, transistor level through the kit's netlists). Every
+* clock here is a kit gate's output switched by sharp edges (CLK, the delay line's cells, the
+* comparators' SET/RES): no RC or slow ramp reaches any gate. The clocks are also placed so that
+* no storage cell's data moves near one of its clock edges (rule in doc/design_notes.rst).
 *
-*   CLK, CLKB  CLKIN buffered and inverted: comparators sample on the CLK rising edge, the retime
-*              flops take the main-DAC data on the CLKB rising (= CLK falling) edge.
-*   CLKD       CLK delayed 10-20 ns at every corner: an RC ramp (kit res_high_po and MIM) trips
-*              kit delay cells. CLKD clocks the DACk1 flop in retime after the comparators decide.
-*   PHI1/PHI2  non-overlapping at fs for the OTAs' switched-capacitor CMFB. TAP = CLKD before its
-*              buffer: PHI2 = CLK.TAP (CLK high phase, from TAP rising), PHI1 = not(CLK + TAP)
-*              (CLK low phase, from TAP falling), so either gap is the CLKD delay, 10-25 ns:
-*              each phase keeps > 170 ns. PHI1B/PHI2B: complements from the same node.
-*   RSYNC      RST_N resampled twice on the TAP falling edge, the instant at which CLK and TAP
-*              are both low and PHI1 is already high: entering and leaving reset never cuts a phase.
-*              While RSYNC is low (from the second clock after RST_N falls): PHI1 = 1, PHI2 = 0,
-*              the CMFB capacitors stay precharged.
+*   CLK        CLKIN buffered: the comparators sample on its rising edge, the retime latches
+*              follow their data while it is low.
+*   DL         CLK through ten kit delay cells, t_DL (about 2.5-3.7 ns), with taps DL2 and DL4
+*              (two and four cells). Only the phase gates see DL itself.
+*   CLKD       rises after the last of the four comparators has decided: CLK AND (SET + RES of
+*              every StrongARM), so at every corner and input the DACk1 drive latches in retime
+*              open after the decisions, whatever their time, with no delay chain. If a
+*              comparator has not decided by the CLK falling edge (a latch held at its metastable
+*              point), CLKD rises there instead, so the drive latches open in every clock. Falls
+*              with DL2, two cells after CLK falls, closing them.
+*   CLKH       not(CLK + DL4): high from four cells after CLK falls to CLK rising; opens the DACk1
+*              hold latches in retime after CLKD has fallen, closes them before the logic moves k1.
+*   PHI1/PHI2  non-overlapping at fs for the OTAs' switched-capacitor CMFB:
+*                PHI2 = CLK.DL.RSYNC                 (t_DL after CLK rises, to CLK falling)
+*                PHI1 = not((CLK + DL).RSN1.RSYNC)    (t_DL after CLK falls, to CLK rising)
+*              Either gap is t_DL less at most one driver stage (2.4-3.6 ns at 10 %/90 % of VDD
+*              over the corners); each phase keeps > 190 ns.
+*              PHI1B/PHI2B: complements from the same nodes. They do not wait for the
+*              comparators, so no comparator can stop them.
+*   RSN1,      RST_N through two kit latches on CLK, a rising-edge flop whose master output is used
+*   RSYNC      too: RSN1 follows RST_N while CLK is low, RSYNC takes RSN1 while CLK is high. In
+*              reset (RSN1 or RSYNC low) PHI1 = 1 and PHI2 = 0: the CMFB capacitors stay
+*              precharged. Entering, RSN1 falls in a CLK low phase, when PHI2 is already low, and
+*              holds PHI1 high from there (a PHI1 rise in the gap after the falling edge comes
+*              early, at worst); leaving, RSYNC rises as CLK rises, when PHI1 falls and PHI2 is
+*              still low anyway: no phase is ever cut. A sample of the asynchronous RST_N caught
+*              metastable as CLK rises can only delay PHI1's fall by its resolution time; PHI2
+*              looks at RSYNC t_DL later, some 50-80 time constants of a kit latch's regeneration.
 *   LCLK       logic clock through the kit clock gate dlclkp_1 with GATE = not CAL_DONE: the latch
 *              takes GATE while CLK is low, so the clock stops glitch-free after the freeze edge
 *              and restarts on the first CLK rising edge after CAL_DONE falls (reset).
 *   RST, RSTB  RST = not RST_N, RSTB = RST_N, buffered for the integrator reset switches.
+*   CLKB       (no longer a port) CLK inverted, local to the CLKD gates: retime's latches take
+*              CLK itself.
+*
+* Every storage cell here and in retime is a latch that closes on a CLK edge or within ~0.6 ns
+* after one, where the bench clock's breakpoints keep the simulator's steps short, and opens onto
+* data that have been still for a half clock or more, which no step can upset. Kit flops and
+* latches whose clock moved at a quiet instant (t_DL or more after an edge, or with the decisions),
+* when the steps have grown to 0.5-1.3 ns, lost or missed their data under the loop benches'
+* tolerances (doc/design_notes.rst).
 *
 * Ports: VDD VSS, CLKIN (bench clock, 2.56 MHz), RST_N (active-low reset), CAL_DONE (from the
-* logic), CLK, CLKB, CLKD, PHI1, PHI1B, PHI2, PHI2B, LCLK, RST, RSTB (outputs as above).
+* logic), S3 R3 S2 R2 S1 R1 S0 R0 (SET/RES of comparators 3..0, in the quantizer), CLK, CLKD,
+* CLKH, PHI1, PHI1B, PHI2, PHI2B, LCLK, RST, RSTB (outputs as above).
 * Wire loads: estimated routes to the analog blocks (0.5-1 mm of metal 2-3 at ~0.05 fF/um).
-.subckt clkgen VDD VSS CLKIN RST_N CAL_DONE CLK CLKB CLKD PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB
+* 235 transistors, 80 of them the delay line (210 in the first cut with its RC-ramp delay).
+.subckt clkgen VDD VSS CLKIN RST_N CAL_DONE S3 R3 S2 R2 S1 R1 S0 R0
++ CLK CLKD CLKH PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB
 
-* --- Clock input and main buffers -------------------------------------------------------------
-* Input stage: one small load for the bench's buffer, sharp edge into the drivers.
+* --- Clock input and buffers ------------------------------------------------------------------
+* Input stage: one small load for the pin's driver, sharp edge into the two drivers.
 XBIN   CLKIN VSS VSS VDD VDD CIN   sky130_fd_sc_hd__clkbuf_1
 * CLK drives 4 StrongARM clock inputs (tail W = 2 um + 4 precharge PMOS W = 0.5 um: ~8 fF each),
-* the retime/clock-gate/phase-gate pins (~40 flop clock pins' worth, ~80 fF) and ~50 fF of route:
-* ~170 fF, clkbuf_4 gives ~0.15 ns edges at ss_cold.
+* 8 retime latch gates (~1.5 fF each), the clock gate, the reset latches, the delay line and the
+* phase gates (~15 fF) and ~50 fF of route: ~110 fF; clkbuf_4 gives ~0.15 ns edges at ss_cold.
 XBCLK  CIN   VSS VSS VDD VDD CLK   sky130_fd_sc_hd__clkbuf_4
-* CLKB: the same node inverted, one stage less than CLK: leads CLK's inverse by ~30 ps, which is
-* nothing against the half period it marks. Load: the retime's falling-edge flops (~10 pins).
-XBCLKB CIN   VSS VSS VDD VDD CLKB  sky130_fd_sc_hd__clkinv_4
 Cw_clk   CLK  VSS 50f
-Cw_clkb  CLKB VSS 30f
+* CLKB: the same node inverted (one stage less than CLK: leads its inverse by ~30 ps), local to
+* the CLKD gates (two inputs, ~3 fF): clkinv_1.
+XBCLKB CIN   VSS VSS VDD VDD CLKB  sky130_fd_sc_hd__clkinv_1
 
-* --- Delay: an RC ramp from CLK into kit delay cells ---------------------------------------------
-* CLKD is CLK delayed by an RC (res_high_po, cap_mim_m3_1) whose ramp trips a dlygate4sd3_1,
-* followed by 6 more dlygate4sd3_1. The RC moves 0.74-1.24 over the corners (res and cap move
-* together with the transistors); dlygate4sd3_1 is nearly as fast at ss_cold as at ff (its
-* L = 0.5 um stages), so the cells flatten the spread: 10.7-18.5 ns (RC alone: 10.0-18.8 ns).
-* A chain of ~40 kit delay cells alone would also meet 10-20 ns, but its 40 staggered edges cost
-* ~350 simulator time points per clock (8 s/clock at tt for clkgen alone); the ramp needs a few.
-* Driver: its own clkbuf_1, so the RC loads neither CLK nor the input stage.
-XBRC   CIN   VSS VSS VDD VDD CRC   sky130_fd_sc_hd__clkbuf_1
-* R = 88 um / 0.35 um of res_high_po (~82 kOhm), C = 10 x 10 um MIM (~200 fF): RC ~ 17 ns.
-* Their mismatch (0.37 %, 0.05 %) moves CLKD by < 0.1 ns.
-XRD    CRC DRC VSS sky130_fd_pr__res_high_po w=0.35 l=88
-XCD    DRC VSS     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Cw_drc   DRC VSS 2f
-* Trip element: dlygate4sd3_1's minimum input inverter (W = 0.42 um each) keeps the crossbar
-* current of the ramp to ~20 uA peak for a few ns; its L = 0.5 um stages square the edge up.
-XTD    DRC  VSS VSS VDD VDD DT0  sky130_fd_sc_hd__dlygate4sd3_1
-* Flat part: 6 x 0.25-0.38 ns.
-XDL1   DT0  VSS VSS VDD VDD DT1  sky130_fd_sc_hd__dlygate4sd3_1
-XDL2   DT1  VSS VSS VDD VDD DT2  sky130_fd_sc_hd__dlygate4sd3_1
-XDL3   DT2  VSS VSS VDD VDD DT3  sky130_fd_sc_hd__dlygate4sd3_1
-XDL4   DT3  VSS VSS VDD VDD DT4  sky130_fd_sc_hd__dlygate4sd3_1
-XDL5   DT4  VSS VSS VDD VDD DT5  sky130_fd_sc_hd__dlygate4sd3_1
-XDL6   DT5  VSS VSS VDD VDD TAP  sky130_fd_sc_hd__dlygate4sd3_1
-* CLKD drives 2 flop clock pins in retime and ~10 fF of route.
-XBCLKD TAP  VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_1
+* --- DL: CLK delayed for the phase gaps and the DACk1 latch gates ---------------------------------
+* Five clkdlybuf4s50_1 and five dlygate4sd3_1, alternately: the first is slowest at ss_cold, the
+* second at tt (its 0.5 um stages), so their sum moves less over the corners than either
+* (0.25-0.50 and 0.24-0.37 ns a cell in the kit's netlists, which carry no wiring or junction
+* capacitance; the kit's timing tables give about 0.5 ns each at tt). Ten cells: each PHI gap is
+* t_DL less one driver stage on one side, and at ff_hot eight cells left 1.8 ns at the 90 % level
+* of the complements (doc/notes_logic.rst); ten keep every gap above 2 ns.
+XDL1   CLK  VSS VSS VDD VDD DL1  sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL2   DL1  VSS VSS VDD VDD DL2  sky130_fd_sc_hd__dlygate4sd3_1
+XDL3   DL2  VSS VSS VDD VDD DL3  sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL4   DL3  VSS VSS VDD VDD DL4  sky130_fd_sc_hd__dlygate4sd3_1
+XDL5   DL4  VSS VSS VDD VDD DL5  sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL6   DL5  VSS VSS VDD VDD DL6  sky130_fd_sc_hd__dlygate4sd3_1
+XDL7   DL6  VSS VSS VDD VDD DL7  sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL8   DL7  VSS VSS VDD VDD DL8  sky130_fd_sc_hd__dlygate4sd3_1
+XDL9   DL8  VSS VSS VDD VDD DL9  sky130_fd_sc_hd__clkdlybuf4s50_1
+XDL10  DL9  VSS VSS VDD VDD DL   sky130_fd_sc_hd__dlygate4sd3_1
+
+* --- DACk1 hold latch gate ------------------------------------------------------------------------
+* CLKH = not(CLK + DL4) drives 2 latch gates in retime (~3 fF) and ~10 fF of route: nor2_1.
+XCKH   CLK  DL4 VSS VSS VDD VDD CLKH sky130_fd_sc_hd__nor2_1
+Cw_clkh  CLKH VSS 10f
+
+* --- CLKD: the DACk1 drive latch gate -------------------------------------------------------------
+* ND32 = not((S3 + R3).(S2 + R2)), ND10 likewise: low once both comparators of the pair have
+* decided. Each SET and each RES sees one o22ai input (one 0.65 um NMOS and one 1 um PMOS gate,
+* the same on both sides of a comparator), after the StrongARM's output inverters, so the load
+* cannot reach the decision. DEC = not(ND32 + ND10 + CLKB) = CLK.(all four decided).
+XND32  S3 R3 S2 R2 VSS VSS VDD VDD ND32  sky130_fd_sc_hd__o22ai_1
+XND10  S1 R1 S0 R0 VSS VSS VDD VDD ND10  sky130_fd_sc_hd__o22ai_1
+XDEC   ND32 ND10 CLKB VSS VSS VDD VDD DEC sky130_fd_sc_hd__nor3_1
+* CLKD = DEC + CLKB.DL2: rises 0.3-0.8 ns after the last SET/RES edge, or with CLK falling if a
+* comparator is still undecided (then a pulse two cells, ~0.6 ns, wide); falls with DL2, ~0.6 ns
+* before the hold latches in retime open (CLKH). No glitch where DEC hands over to CLKB.DL2:
+* both follow the same CLKB edge, CLKB directly into the AND term and DEC one gate later, so the
+* AND term is on first. a21o_1's output stage drives the two latch gates and ~10 fF of route
+* (sub-0.3 ns edges).
+XCKD   CLKB DL2 DEC VSS VSS VDD VDD CLKD sky130_fd_sc_hd__a21o_1
 Cw_clkd  CLKD VSS 10f
 
 * --- Reset resampling for the phase generator ---------------------------------------------------
-* Two flops on the TAP falling edge (rising edge of TAPB): the second resolves any metastability
-* of the first within a clock period.
-XITAP  TAP   VSS VSS VDD VDD TAPB  sky130_fd_sc_hd__inv_1
-XRS1   TAPB  RST_N VSS VSS VDD VDD RS1   sky130_fd_sc_hd__dfxtp_1
-XRS2   TAPB  RS1   VSS VSS VDD VDD RSYNC sky130_fd_sc_hd__dfxtp_1
+* Two latches without set/reset (their data is the reset): dlxtn_1 open while CLK is low, dlxtp_1
+* open while CLK is high.
+XRS1   RST_N CLK VSS VSS VDD VDD RSN1  sky130_fd_sc_hd__dlxtn_1
+XRS2   RSN1  CLK VSS VSS VDD VDD RSYNC sky130_fd_sc_hd__dlxtp_1
 
 * --- Non-overlapping phases ----------------------------------------------------------------------
-* P1N = not(RSYNC.(CLK + TAP)) is PHI1's node (high while CLK and TAP are both low, or in reset);
-* P2B = not(CLK.TAP.RSYNC) is PHI2's complement node. Both gates are single-stage with similar
-* delay, so each gap follows the TAP delay (10-25 ns, the falling one longer).
-XP1    CLK TAP RSYNC VSS VSS VDD VDD P1N sky130_fd_sc_hd__o21ai_1
-XP2    CLK TAP RSYNC VSS VSS VDD VDD P2B sky130_fd_sc_hd__nand3_1
+* P1N = not((CLK + DL).RSN1.RSYNC) is PHI1's node (high while CLK and DL are both low, or in
+* reset); P2B = not(CLK.DL.RSYNC) is PHI2's complement node. Single-stage gates of similar delay.
+XP1    CLK DL RSN1 RSYNC VSS VSS VDD VDD P1N sky130_fd_sc_hd__o211ai_1
+XP2    CLK DL RSYNC VSS VSS VDD VDD P2B sky130_fd_sc_hd__nand3_1
 * Output drivers: each phase line drives the SC CMFB switch gates of both OTAs (~8 switches,
 * ~40 fF) and ~30 fF of route. Buffer and inverter from the same node: true and complement
-* within one stage (~40 ps) of each other.
+* within one stage of each other.
 XBP1   P1N VSS VSS VDD VDD PHI1  sky130_fd_sc_hd__clkbuf_2
 XBP1B  P1N VSS VSS VDD VDD PHI1B sky130_fd_sc_hd__clkinv_2
 XBP2   P2B VSS VSS VDD VDD PHI2  sky130_fd_sc_hd__clkinv_2
@@ -92,13 +131,13 @@ Cw_phi2  PHI2  VSS 30f
 Cw_phi2b PHI2B VSS 30f
 
 * --- Gated logic clock ---------------------------------------------------------------------------
+* The clock gate's own output stage (0.65 um NMOS, 1 um PMOS) drives the root of the logic's
+* clock tree and its ~30 fF of route with ~0.3 ns edges: no separate buffer.
 XIGATE CAL_DONE VSS VSS VDD VDD GATE sky130_fd_sc_hd__inv_1
-XCG    CLK GATE VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
-* LCLK feeds the root of the logic's clock tree (its own buffers): clkbuf_2 for the route.
-XBLCLK GCLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkbuf_2
+XCG    CLK GATE VSS VSS VDD VDD LCLK sky130_fd_sc_hd__dlclkp_1
 Cw_lclk  LCLK VSS 30f
 
-* --- Reset buffers ---------------------------------------------------------------------------------
+* --- Reset buffers --------------------------------------------------------------------------------
 * RST/RSTB drive the integrators' reset transmission gates (~4 TGs each side, ~40 fF) and route.
 XBRSTB RST_N VSS VSS VDD VDD RSTB sky130_fd_sc_hd__buf_2
 XBRST  RST_N VSS VSS VDD VDD RST  sky130_fd_sc_hd__inv_2

@@ -8,9 +8,11 @@
 * StrongARM precharges (OUTP/OUTN high, SET/RES low). No static path in either phase: dynamic only.
 *
 * Ports: VDD VSS, CLK (evaluate high), INP INN (signal pair, CM 0.9 V), REFP REFN (threshold pair,
-* CM 0.9 V), Q (1 when INP - INN > REFP - REFN), QB (its complement).
+* CM 0.9 V), Q (1 when INP - INN > REFP - REFN), QB (its complement), SET RES (the output
+* inverters: both low in precharge, one high once the latch has decided; clkgen ORs them into its
+* completion detector, so each carries one kit gate input of the same size, symmetric).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
-.subckt comparator VDD VSS CLK INP INN REFP REFN Q QB
+.subckt comparator VDD VSS CLK INP INN REFP REFN Q QB SET RES
 
 * Tail switch: conducts 4 x ~6 uA at the start of evaluation with < 20 mV drop; W = 2 keeps the
 * common source node low so the pairs see the full VGS at ss_cold (1.7 V, -20 C).
@@ -52,6 +54,9 @@ XMR4  DY   CLK  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.
 * inverters are skewed (NMOS W/L = 13, PMOS 1.7): switching point ~0.6 V, below the latch's
 * metastable point (~0.9 V), so the common-mode dip of OUTP/OUTN near threshold does not fire
 * SET and RES together and Q does not glitch (it did with a 0.85 V inverter: design note).
+* SET and RES also leave the cell for clkgen's completion gate (one o22ai input, ~2 fF, and ~5 fF
+* of route on each, the same on both): they switch only once the latch has decided, so the load
+* cannot reach the offset (comp_offset at tt, nominal devices: -3.927 mV before, -3.921 mV after).
 XIN1 SET OUTN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP1 SET OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIN2 RES OUTP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,15 +5,16 @@
 * summer's ladder), so Q0 is the lowest. All four sample on the CLK rising edge.
 * Ports: VDD VSS, VREFP VREFN VCM (references), CLK (comparator clock, from clkgen),
 * O1P O1N O2P O2N (int1 and int2 outputs), D3..D0 DB3..DB0 (ELD drive, from retime),
-* K2A K2B K2AB K2BB (DACk2), DTA DTB DTAB DTBB (dither), Q3..Q0, QB3..QB0 (to retime).
+* K2A K2B K2AB K2BB (DACk2), DTA DTB DTAB DTBB (dither), Q3..Q0, QB3..QB0 (to retime),
+* S3 R3 .. S0 R0 (each comparator's SET and RES, to clkgen's completion detector: CLKD).
 .subckt quantizer VDD VSS VREFP VREFN VCM CLK O1P O1N O2P O2N D3 D2 D1 D0 DB3 DB2 DB1 DB0
-+ K2A K2B K2AB K2BB DTA DTB DTAB DTBB Q3 Q2 Q1 Q0 QB3 QB2 QB1 QB0
++ K2A K2B K2AB K2BB DTA DTB DTAB DTBB Q3 Q2 Q1 Q0 QB3 QB2 QB1 QB0 S3 R3 S2 R2 S1 R1 S0 R0
 XSUM VDD VSS VREFP VREFN VCM O1P O1N O2P O2N QP QN RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3
 + D3 D2 D1 D0 DB3 DB2 DB1 DB0 K2A K2B K2AB K2BB DTA DTB DTAB DTBB summer
-XC0 VDD VSS CLK QP QN RP0 RN0 Q0 QB0 comparator
-XC1 VDD VSS CLK QP QN RP1 RN1 Q1 QB1 comparator
-XC2 VDD VSS CLK QP QN RP2 RN2 Q2 QB2 comparator
-XC3 VDD VSS CLK QP QN RP3 RN3 Q3 QB3 comparator
+XC0 VDD VSS CLK QP QN RP0 RN0 Q0 QB0 S0 R0 comparator
+XC1 VDD VSS CLK QP QN RP1 RN1 Q1 QB1 S1 R1 comparator
+XC2 VDD VSS CLK QP QN RP2 RN2 Q2 QB2 S2 R2 comparator
+XC3 VDD VSS CLK QP QN RP3 RN3 Q3 QB3 S3 R3 comparator
 * Wire loads: the clock spine to four comparators (~200 um) and the Q/QB runs to retime (~100 um)
 Cw_clk CLK VSS 20f
 Cw_q3 Q3 VSS 10f
@@ -24,4 +25,14 @@ Cw_qb3 QB3 VSS 10f
 Cw_qb2 QB2 VSS 10f
 Cw_qb1 QB1 VSS 10f
 Cw_qb0 QB0 VSS 10f
+* SET/RES runs to clkgen's completion gates beside the comparators (~50 um), the same on both
+* sides of each comparator
+Cw_s3 S3 VSS 5f
+Cw_r3 R3 VSS 5f
+Cw_s2 S2 VSS 5f
+Cw_r2 R2 VSS 5f
+Cw_s1 S1 VSS 5f
+Cw_r1 R1 VSS 5f
+Cw_s0 S0 VSS 5f
+Cw_r0 R0 VSS 5f
 .ends quantizer

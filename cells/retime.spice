@@ -1,77 +1,87 @@
-* retime: kit flops that time the DAC drives: quantizer data and DACk2/dither on the CLK falling edge, DACk1 one clock later
+* retime: kit latches that time the DAC drives: quantizer data and DACk2/dither on the CLK falling edge, DACk1 one clock later
 *
-* Kit standard cells only (sky130_fd_sc_hd, transistor level through the kit's netlists). The flops
-* are dfrbp_1 (rising edge, asynchronous reset, Q and Q_N) where the reset value is 0 and
-* dfsbp_1 (the same with set) where it is 1: 32-34 transistors each against 40 for a set-and-reset
-* flop. Clock to output (dfrbp_1 + buf_1): 0.44-0.87 ns over the corners.
+* Kit standard cells only (sky130_fd_sc_hd, transistor level through the kit's netlists): latches
+* only. Each drives its loads from its own Q and Q_N output stages (0.65 um NMOS, 1 um PMOS:
+* stronger than the buf_1 the first cut put after each output), and none has a set or reset.
 *
-*   D3..D0, DB3..DB0      comparator outputs Q3..Q0 taken on the CLKB rising (= CLK falling) edge:
-*                         the main DACs and the ELD elements switch Ts/2 after the comparators
-*                         sample (NRZ, delayed exactly half a clock).
-*   K2D*, DTD*            the logic's k2 and dither, on the same falling edge.
-*   K1D*                  the logic's k1 through a falling-edge flop (CLKB) and then a rising-edge
-*                         flop clocked by CLKD (CLK + 10-20 ns): k1 launched at edge n drives the
-*                         DAC from n + 1 + 10..20 ns to n + 2 + 10..20 ns, exactly one clock, after
-*                         the comparators of edge n + 1 have decided. The falling-edge stage holds
-*                         k1 from n + 1/2 to n + 3/2, so the CLKD flop cannot catch the next sample
-*                         (a single delayed rising-edge flop would, since k1 moves a few ns after
-*                         each rising edge).
-*   Reset (RST_N low)     D = 0011 (D1 = D0 = 1), K1D = K2D = DTD = 10 (A = 1, B = 0): every DAC
-*                         at a differential zero. Asynchronous: the flops' set/reset pins.
+*   D3..D0, DB3..DB0      comparator outputs Q3..Q0 through latches open while CLK is low
+*                         (dlxbn_1, GATE_N = CLK). The comparators' SR latches hold Q through the
+*                         whole low phase and change only after a decision (>= 2.6 ns after the
+*                         rising edge), when these latches have closed: each comparator's SR
+*                         latch is the master of a falling-edge flop whose slave is here. D
+*                         changes on the CLK falling edge and holds for one clock: the main DACs
+*                         and the ELD elements switch Ts/2 after the comparators sample (NRZ,
+*                         delayed exactly half a clock).
+*   K2D*, DTD*            the logic's k2 and dither through the same latches. The logic launches
+*                         them from flops on LCLK (CLK through the clock gate), so they move a
+*                         clock gate, a clock tree and a flop after the CLK rising edge, when these
+*                         latches have closed (~0.1 ns after it): a lock-up latch between the
+*                         logic and the DACs, as in a scan chain.
+*   K1D*                  the logic's k1 through a latch open while CLKH is high (from four delay
+*                         cells, ~1.2 ns, after CLK falls, to CLK rising), then a latch open while
+*                         CLKD is high (from the last comparator decision of the next clock to two
+*                         delay cells, ~0.6 ns, after CLK falls; from clkgen). k1 launched at edge
+*                         n drives the DAC from n + 1 + t_CLKD to n + 2 + t_CLKD, exactly one
+*                         clock, after the comparators of edge n + 1 have decided. The hold latch
+*                         closes at edge n + 1, before k1 moves, and holds k1(n) to n + 3/2 +
+*                         1.2 ns, past the drive latch's closing (n + 3/2 + 0.6 ns, also when a
+*                         comparator is undecided and CLKD is only the short pulse after CLK
+*                         falls), so the drive latch cannot catch the next sample. The pair is
+*                         the first cut's falling-edge flop and delayed rising-edge flop, with
+*                         the master of the second folded into the first.
+*   Latches only          each latch closes on a CLK edge or within ~0.6 ns after one, where the
+*                         bench clock's breakpoints keep the simulator's steps short, and opens
+*                         (CLKH, CLKD) onto data that have been still for ~190 ns, which no step
+*                         can upset. A flop clocked by CLKD, whose edge moves with the decisions,
+*                         missed captures when the loop benches' tolerances let a 1.3 ns step
+*                         cross the edge (doc/design_notes.rst).
+*   No set or reset       CLK runs during reset (clkgen does not gate it), and the logic holds
+*                         k1 = k2 = dither = 10 (differential zero) from RST_N falling until two
+*                         clocks after it rises (its asynchronous reset). So the K2/DT latches are
+*                         at 10 half a clock after RST_N falls and the K1 latches one and a half
+*                         clocks after, and they stay there until the logic's first sample; the
+*                         integrators are shorted by RST (straight from RST_N) meanwhile, so
+*                         nothing of those 1.5 clocks is integrated. D follows the comparators in
+*                         reset as at any time: it is the loop's state, with no idle value to
+*                         force. With no asynchronous pin nothing can go metastable on RST_N's
+*                         release, and each cell is 4-12 transistors smaller.
 *
-* Ports: VDD VSS, CLK (not used: the falling edge is taken as the CLKB rising edge), CLKB, CLKD,
-* RST_N, Q3..Q0 (comparators), K1A K1B K2A K2B DTA DTB (logic, enc: +1 = 11, 0 = 10, -1 = 00),
-* D3..D0 DB3..DB0, K1DA K1DB K1DAB K1DBB, K2DA K2DB K2DAB K2DBB, DTDA DTDB DTDAB DTDBB (outputs;
-* xB = complement, for the N-side element of each differential DAC pair).
-* Output drivers: buf_1 on Q and on Q_N of each flop (true and complement within 0.15-0.4 ns:
-* Q_N is one inverter nearer the slave latch than Q, for either edge). Each drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each) plus
-* ~30 fF of route: ~50 fF, edges ~0.3 ns at ss_cold, nothing against the 195 ns half period;
-* a buf_2 would only add transistors to every simulation of the loop.
-.subckt retime VDD VSS CLK CLKB CLKD RST_N Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB
+* Ports: VDD VSS, CLK (latch gate: open while low), CLKH (DACk1 hold latch gate), CLKD (DACk1 drive
+* latch gate), Q3..Q0 (comparators), K1A K1B K2A K2B DTA DTB (logic, enc: +1 = 11, 0 = 10,
+* -1 = 00), D3..D0 DB3..DB0, K1DA K1DB K1DAB K1DBB, K2DA K2DB K2DAB K2DBB, DTDA DTDB DTDAB DTDBB
+* (outputs; xB = complement, for the N-side element of each differential DAC pair).
+* Output loads: each Q/Q_N drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each)
+* plus ~30 fF of route, ~50 fF: edges ~0.3 ns at ss_cold. True and complement: in dlxbn_1 and
+* dlxbp_1 Q_N is one inverter (0.42/0.64 um) further from the storage node than Q, but Q's 1 um
+* pull-up into ~50 fF is slower than that inverter and Q_N's pull-down together: Q_N leads a
+* rising Q by 0.3-0.55 ns and lags a falling one by 0.35-0.66 ns over the corners. The mean of the
+* two crossings, the element's switching instant, moves by <= 0.1 ns between rising and falling
+* data (doc/notes_logic.rst): a fixed delay, not a data-dependent error.
+* 256 transistors (476 in the first cut with set/reset flops and 20 buf_1 drivers).
+.subckt retime VDD VSS CLK CLKH CLKD Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB
 + D3 D2 D1 D0 DB3 DB2 DB1 DB0 K1DA K1DB K1DAB K1DBB K2DA K2DB K2DAB K2DBB DTDA DTDB DTDAB DTDBB
 
-* --- Quantizer data, falling edge. Reset 0011: D3, D2 cleared, D1, D0 set. ----------------------
-XF3   CLKB Q3  RST_N VSS VSS VDD VDD F3  FB3  sky130_fd_sc_hd__dfrbp_1
-XF2   CLKB Q2  RST_N VSS VSS VDD VDD F2  FB2  sky130_fd_sc_hd__dfrbp_1
-XF1   CLKB Q1  RST_N VSS VSS VDD VDD F1  FB1  sky130_fd_sc_hd__dfsbp_1
-XF0   CLKB Q0  RST_N VSS VSS VDD VDD F0  FB0  sky130_fd_sc_hd__dfsbp_1
+* --- Quantizer data: latches open while CLK is low (dlxbn_1: 22 transistors, Q and Q_N). ----------
+XL3   Q3  CLK VSS VSS VDD VDD D3   DB3   sky130_fd_sc_hd__dlxbn_1
+XL2   Q2  CLK VSS VSS VDD VDD D2   DB2   sky130_fd_sc_hd__dlxbn_1
+XL1   Q1  CLK VSS VSS VDD VDD D1   DB1   sky130_fd_sc_hd__dlxbn_1
+XL0   Q0  CLK VSS VSS VDD VDD D0   DB0   sky130_fd_sc_hd__dlxbn_1
 
-* --- DACk2 and dither, falling edge. Reset 10: A set, B cleared. -----------------------------------
-XFK2A CLKB K2A RST_N VSS VSS VDD VDD K2FA  K2FAB sky130_fd_sc_hd__dfsbp_1
-XFK2B CLKB K2B RST_N VSS VSS VDD VDD K2FB  K2FBB sky130_fd_sc_hd__dfrbp_1
-XFDTA CLKB DTA RST_N VSS VSS VDD VDD DTFA  DTFAB sky130_fd_sc_hd__dfsbp_1
-XFDTB CLKB DTB RST_N VSS VSS VDD VDD DTFB  DTFBB sky130_fd_sc_hd__dfrbp_1
+* --- DACk2 and dither: the same latches. ----------------------------------------------------------
+XK2A  K2A CLK VSS VSS VDD VDD K2DA K2DAB sky130_fd_sc_hd__dlxbn_1
+XK2B  K2B CLK VSS VSS VDD VDD K2DB K2DBB sky130_fd_sc_hd__dlxbn_1
+XDTA  DTA CLK VSS VSS VDD VDD DTDA DTDAB sky130_fd_sc_hd__dlxbn_1
+XDTB  DTB CLK VSS VSS VDD VDD DTDB DTDBB sky130_fd_sc_hd__dlxbn_1
 
-* --- DACk1: falling edge, then the CLKD rising edge. Reset 10 in both stages. ----------------------
-XK1HA CLKB K1A RST_N VSS VSS VDD VDD K1HA  K1HAB sky130_fd_sc_hd__dfsbp_1
-XK1HB CLKB K1B RST_N VSS VSS VDD VDD K1HB  K1HBB sky130_fd_sc_hd__dfrbp_1
-XK1FA CLKD K1HA RST_N VSS VSS VDD VDD K1FA K1FAB sky130_fd_sc_hd__dfsbp_1
-XK1FB CLKD K1HB RST_N VSS VSS VDD VDD K1FB K1FBB sky130_fd_sc_hd__dfrbp_1
+* --- DACk1: hold latch open while CLKH is high (dlxtp_1, 18: Q only, it feeds the next latch), then
+* --- the drive latch open while CLKD is high (dlxbp_1, 22: Q and Q_N). ----------------------------
+XK1HA K1A  CLKH VSS VSS VDD VDD K1HA sky130_fd_sc_hd__dlxtp_1
+XK1HB K1B  CLKH VSS VSS VDD VDD K1HB sky130_fd_sc_hd__dlxtp_1
+XK1FA K1HA CLKD VSS VSS VDD VDD K1DA K1DAB sky130_fd_sc_hd__dlxbp_1
+XK1FB K1HB CLKD VSS VSS VDD VDD K1DB K1DBB sky130_fd_sc_hd__dlxbp_1
 * Short local nets between the two K1 stages.
 Cw_k1ha K1HA VSS 2f
 Cw_k1hb K1HB VSS 2f
-
-* --- Output drivers ---------------------------------------------------------------------------------
-XBD3   F3    VSS VSS VDD VDD D3    sky130_fd_sc_hd__buf_1
-XBD2   F2    VSS VSS VDD VDD D2    sky130_fd_sc_hd__buf_1
-XBD1   F1    VSS VSS VDD VDD D1    sky130_fd_sc_hd__buf_1
-XBD0   F0    VSS VSS VDD VDD D0    sky130_fd_sc_hd__buf_1
-XBDB3  FB3   VSS VSS VDD VDD DB3   sky130_fd_sc_hd__buf_1
-XBDB2  FB2   VSS VSS VDD VDD DB2   sky130_fd_sc_hd__buf_1
-XBDB1  FB1   VSS VSS VDD VDD DB1   sky130_fd_sc_hd__buf_1
-XBDB0  FB0   VSS VSS VDD VDD DB0   sky130_fd_sc_hd__buf_1
-XBK1A  K1FA  VSS VSS VDD VDD K1DA  sky130_fd_sc_hd__buf_1
-XBK1B  K1FB  VSS VSS VDD VDD K1DB  sky130_fd_sc_hd__buf_1
-XBK1AB K1FAB VSS VSS VDD VDD K1DAB sky130_fd_sc_hd__buf_1
-XBK1BB K1FBB VSS VSS VDD VDD K1DBB sky130_fd_sc_hd__buf_1
-XBK2A  K2FA  VSS VSS VDD VDD K2DA  sky130_fd_sc_hd__buf_1
-XBK2B  K2FB  VSS VSS VDD VDD K2DB  sky130_fd_sc_hd__buf_1
-XBK2AB K2FAB VSS VSS VDD VDD K2DAB sky130_fd_sc_hd__buf_1
-XBK2BB K2FBB VSS VSS VDD VDD K2DBB sky130_fd_sc_hd__buf_1
-XBDTA  DTFA  VSS VSS VDD VDD DTDA  sky130_fd_sc_hd__buf_1
-XBDTB  DTFB  VSS VSS VDD VDD DTDB  sky130_fd_sc_hd__buf_1
-XBDTAB DTFAB VSS VSS VDD VDD DTDAB sky130_fd_sc_hd__buf_1
-XBDTBB DTFBB VSS VSS VDD VDD DTDBB sky130_fd_sc_hd__buf_1
 
 * Routes to the DAC switch rows (main DACs, ELD, DACk1 in int1, DACk2 and dither in the summer).
 Cw_d3    D3    VSS 30f

@@ -96,10 +96,14 @@ def deck(corner, kit, vdd, temp, passive, data):
             f"RIN{k} in{k} inn{k} {R_SRC}", f"CIN{k} inn{k} 0 {C_SRC}",
             f"RRP{k} rp refp{k} {R_SRC}", f"CRP{k} refp{k} 0 {C_SRC}",
             f"RRN{k} rn refn{k} {R_SRC}", f"CRN{k} refn{k} 0 {C_SRC}",
-            f"X{k} vdd 0 clk inp{k} inn{k} refp{k} refn{k} q{k} qb{k} comparator",
-            # next stage: a retime flop's D pin, about a kit inverter's input
+            f"X{k} vdd 0 clk inp{k} inn{k} refp{k} refn{k} q{k} qb{k} s{k} r{k} comparator",
+            # next stage: a retime latch's D pin, about a kit inverter's input
             f"XL{k} q{k} 0 0 vdd vdd ql{k} sky130_fd_sc_hd__inv_1",
             f"XLB{k} qb{k} 0 0 vdd vdd qbl{k} sky130_fd_sc_hd__inv_1",
+            # SET/RES into clkgen's completion gate (one o22ai input: the gate area of an inv_1)
+            # over ~5 fF of route
+            f"XS{k} s{k} 0 0 vdd vdd sl{k} sky130_fd_sc_hd__inv_1", f"CS{k} s{k} 0 5f",
+            f"XR{k} r{k} 0 0 vdd vdd rl{k} sky130_fd_sc_hd__inv_1", f"CR{k} r{k} 0 5f",
         ]
     vectors = " ".join(["v(clk)"] + [f"v(q{k})" for k in range(len(OVERDRIVES_MV))])
     lines += [".control", "set num_threads=1", f"save {vectors}",

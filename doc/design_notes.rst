@@ -249,3 +249,90 @@ Open points
   capacitance; extraction (distributed) will move the kick balance and so the thresholds by a few
   mV.
 - Not run: offset over mismatch at ss_cold and ff_hot; the quantizer ramp at ss_cold and ff_hot.
+
+Clock generator and retime, second cut
+--------------------------------------
+
+Blocks: clkgen, retime (cells), with the comparator's SET/RES brought out through the quantizer.
+What changed from the first cut and why is in the cells' header comments; the figures are in
+``doc/notes_logic.rst``. The benches were scratch decks run through ``signoff sim`` with the kit's
+models (clkgen + retime + the quantizer with adc_core's loads, 46 clocks with a reset pulse, a
+moving k1 and a quantizer input stepped every clock; and a 40-clock copy of ``loop_bench.inc``
+ending in ``quit``); they are not committed.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+1. **Self-timed CLKD alone: a missing CLKD and PHI2 in some clocks.** First try: CLKD = CLK AND
+   all four comparators decided, PHI2 = CLKD AND the delay line. With trap or gear at reltol 1e-3
+   and no step limit, a comparator started near balance stayed at its metastable point for the
+   whole high phase (the steps grew to 100 ns across it; an implicit step much longer than the
+   latch's regeneration time damps the unstable mode instead of growing it), so that clock had no
+   CLKD and no PHI2 (1 clock in 44 at tt with trap, 1 at ff_hot, 1 at tt with gear). Fix: CLKD
+   also rises when CLK falls if a comparator is still undecided (CLKB.DL2), and the phases come
+   from CLK and the delay line only. The stalled comparator itself still gives its previous
+   decision in that clock: a simulator setting, as in the first cut.
+2. **Kit delay cells are fast in the kit's netlists.** dlygate4sd3_1 is 0.24-0.37 ns and
+   clkdlybuf4s50_1 0.25-0.50 ns a cell over the corners (no wiring or junction capacitance in the
+   netlists; the kit's timing tables give about 0.5 ns at tt). Four cells gave a 1.3 ns PHI gap at
+   tt; eight gave 2.6 ns at tt but 1.83 ns at ff_hot at the complements' 90 % level (one driver
+   stage less on that side). Fix: ten cells.
+3. **Kit flops glitched at every CLK falling edge under trap.** dfxbp_1 flops on CLKB holding 1
+   (K2A, dither A) dropped to 0 for about 1 ns at each falling edge with trap and the loop benches'
+   tolerances (abstol 1e-10, vntol 1e-5, chgtol 1e-13): a stack node inside the flop rang to
+   -2.3 V at the first short step after the clock's breakpoint (the kit netlists give those
+   nodes no junction capacitance). Fix: the retime cells are latches; none glitched in the same
+   runs.
+4. **A flop let new data through at its inactive edge.** The DACk1 hold flop on not(DL) saw k1 move
+   (3 ns after the CLK rising edge, master closed) 0.7 ns before its clock's falling edge; with
+   gear and the loop tolerances the new value went through master and slave in one 0.2 ns step
+   (the cells' internal delays are ~30 ps, so the solver cannot order master opening and slave
+   closing). Fix: a storage cell's data may move only after the cell has closed, never while a
+   flop's master is closed.
+5. **Storage cells clocked at quiet instants lost their state.** With retime's latches open during
+   a pulse from CLK falling to DL falling (3 ns later), RSYNC on DL falling and the DACk1 flop's
+   clock falling with DL4, trap with the loop tolerances at tt gave 13 wrong quantizer-data
+   samples in 164 (all four bits in three clocks: latches closing onto still data took the other
+   value) and a RSYNC flip before the reset release; with latches on CLK and the DACk1 flop on
+   CLKD, 1-2 DACk1 errors in 36 clocks at every corner and method, where the flop missed a capture
+   as a 1.3 ns step crossed CLKD's rising edge (ff_hot, gear). Cause: 3 ns after an edge the steps have grown to
+   0.5-1.3 ns, ten or more times the cells' internal delays, so the state of a cell that switches
+   then is whatever the end-point solve settles on. Fix: every storage cell is a latch that closes
+   on a CLK edge or within ~0.6 ns of one (where the bench clock's breakpoints keep the steps
+   short) and opens onto still data; the DACk1 second stage is a latch open while CLKD is high.
+   With that, 6 runs (trap and gear at tt, ss_cold, ff_hot, 41 clocks each) gave no K1 error and
+   no change of a latch with constant input (<= 0.2 mV), and one quantizer-data error in 984
+   samples (below).
+6. **Not fixed: a latch whose input moves while it is closed can still flip under the loop
+   tolerances.** One retime latch in 984 followed its comparator's output while closed (gear,
+   ss_cold): the comparator's SR latch switched within a 0.3 ns step and the closed latch's
+   storage node followed through its off input stage. Flops have the same exposure (the slave
+   while the master moves: one error in 164 in a flop variant). With ngspice's default abstol,
+   vntol and chgtol there was no error in the clock bench (trap and gear, tt, an earlier variant
+   with the same exposure) and the loop's retime outputs moved only on CLK falling edges.
+7. **Not fixed in the cells: the loop benches step over the delay line.** In the whole loop with
+   trap and the loop tolerances, ngspice took one ~1 ns step across the CLK rising edge in 5 of 31
+   clocks, and the ten-cell line (~3 ns) went high in that same step: PHI2 rose with CLK. No solved
+   point had both phases above 10 % of VDD (the switch states jump from PHI1 to PHI2 between two
+   points, so the CMFB sees no overlap), but no gate delay survives a step longer than itself.
+   A bench that resolves the clock edges (steps of ~0.1-0.2 ns for a few ns after each CLK edge)
+   keeps every delay; ngspice's default tolerances alone did not (4 of 31 clocks).
+
+Open points
+~~~~~~~~~~~
+
+- The loop benches' settings: under them the kit cells' delays and states are not resolved
+  (items 5-7). Candidates measured on the 40-clock loop: default tolerances (6.2 s a clock, the
+  retime outputs right, PHI2 with CLK in 4 of 31 clocks), ``bypass=1`` (3.0 s a clock, as the
+  loop settings otherwise). Not tried yet: breakpoints or a step limit for a few ns after each CLK
+  edge only.
+- Speed: the second cut did not make the loop faster (4.11 against 4.03 s a clock, same deck back
+  to back): 17 % fewer MOS and equations, but 7 % more Newton iterations and 12 % more time points.
+  The 1 s a clock of the plan is not met by the cells; the time is in the device loads of all
+  932 MOS at about 540 iterations a clock.
+- The delay line is 80 of clkgen's 235 transistors: the kit's delay cells are 0.24-0.5 ns each
+  in their netlists, and both phase gaps need >= 2 ns at ff_hot.
+- Not rerun with the second cut: the smoke run (``make smoke``), ``cosim``, the comparator's
+  offset over mismatch (the nominal offset is unchanged) and ``design/comp_delay.py``'s table
+  (its netlist now carries the SET/RES loads).
+

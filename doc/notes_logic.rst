@@ -67,76 +67,111 @@ the bench.
 clkgen
 ------
 
-Ports: ``VDD VSS CLKIN RST_N CAL_DONE CLK CLKB CLKD PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB``.
+Ports: ``VDD VSS CLKIN RST_N CAL_DONE S3 R3 S2 R2 S1 R1 S0 R0 CLK CLKD CLKH PHI1 PHI1B PHI2 PHI2B
+LCLK RST RSTB`` (second cut; S3..R0 are the comparators' SET/RES, CLKH is new, CLKB is local now).
 
-- CLK = clkbuf_4, CLKB = clkinv_4 from one input clkbuf_1.
-- CLKD: an RC ramp (res_high_po 0.35 x 88 um, MIM 10 x 10 um) from its own clkbuf_1 trips a
-  dlygate4sd3_1, then 6 more dlygate4sd3_1 and a clkbuf_1.
-- PHI2 = CLK.TAP, PHI1 = not(CLK + TAP), TAP = CLKD before its buffer, gated by RST_N resampled
-  twice on the TAP falling edge; complements from the same nodes.
-- LCLK = dlclkp_1(CLK, GATE = not CAL_DONE) + clkbuf_2. RST = inv_2(RST_N), RSTB = buf_2(RST_N).
-- 210 transistors, one resistor, one MIM capacitor.
-
-Scratch bench (clkgen with next-stage loads: 120 fF on CLK, 40 fF on CLKB and each phase, 100 fF
-on LCLK, 40 fF on RST/RSTB; CLKIN and RST_N through kit buffers; VDD ramp; RST_N low to 3 us;
-CAL_DONE high from 9.97 to 12 us), gear, reltol 1e-4, 1 ns step limit:
-
-===============================  =========  =========  =========  =========
-figure                           tt         ss_cold    ff_hot     ff_cold*
-===============================  =========  =========  =========  =========
-CLKD delay, CLK rise (ns)        14.9       18.5       11.4       10.7
-CLKD delay, CLK fall (ns)        19.3       25.7       15.2       14.6
-gap PHI1 fall -> PHI2 rise (ns)  14.2       17.5       10.8       10.2
-gap PHI2 fall -> PHI1 rise (ns)  18.9       25.1       14.8       14.3
-(gaps at 10 % of VDD; complements at 90 %: within 0.1 ns of these)
-PHI true/complement skew (ns)    < 0.09     < 0.17     < 0.09     < 0.11
-PHI1 / PHI2 in reset (V)         1.8 / 0    1.7 / 0    1.9 / 0    1.9 / 0
-LCLK max while gated (V)         0.04       0.03       0.17       0.04
-LCLK restarts (first CLK edge)   yes        yes        yes        yes
-I(VDD), running (uA)             5.0        5.4        5.6        5.2
-I(VDD), LCLK gated (uA)          4.4        4.8        4.9        4.6
-===============================  =========  =========  =========  =========
-
-\* ff_cold (ff, 1.9 V, -20 C, res/cap low) is not a locked corner; it is the fastest point for
-the RC and is shown because it sets the lower end of CLKD. Budget 10 uA: met with margin.
-Other crossings of the RC-only delay (earlier cut, same RC): ss at 85 C 18.4 ns, ff at 1.7 V
-85 C 11.3 ns; the cells narrowed the spread from 1.87:1 to 1.76:1.
+- CLK = clkbuf_4 from an input clkbuf_1; CLKB = clkinv_1, local to the CLKD gates.
+- CLKD = CLK.(all comparators decided) + CLKB.DL2: two o22ai_1 on the eight SET/RES lines, a
+  nor3_1 with CLKB, an a21o_1. It rises ~0.4 ns after the last SET/RES edge; when a comparator
+  has not decided by the CLK falling edge it rises there (a ~0.6 ns pulse); it falls two delay
+  cells after CLK falls.
+- DL: ten kit delay cells (clkdlybuf4s50_1 and dlygate4sd3_1 alternately) from CLK, taps DL2 and
+  DL4. PHI2 = CLK.DL.RSYNC (nand3_1), PHI1 = not((CLK + DL).RSN1.RSYNC) (o211ai_1);
+  complements from the same nodes (clkbuf_2 / clkinv_2).
+- CLKH = not(CLK + DL4) (nor2_1): gate of retime's DACk1 hold latches.
+- RSN1, RSYNC: RST_N through dlxtn_1 (open while CLK is low) and dlxtp_1 (open while CLK is high).
+- LCLK = dlclkp_1(CLK, GATE = not CAL_DONE), no output buffer. RST = inv_2(RST_N), RSTB = buf_2.
+- 235 transistors (first cut: 210 with its RC ramp, 7 delay cells, 2 reset flops and buffers),
+  80 of them the delay line.
 
 retime
 ------
 
-Ports: ``VDD VSS CLK CLKB CLKD RST_N Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB D3 D2 D1 D0 DB3 DB2
-DB1 DB0 K1DA K1DB K1DAB K1DBB K2DA K2DB K2DAB K2DBB DTDA DTDB DTDAB DTDBB`` (CLK unused: the
-falling edge is the CLKB rising edge).
+Ports: ``VDD VSS CLK CLKH CLKD Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB D3 D2 D1 D0 DB3 DB2 DB1 DB0
+K1DA K1DB K1DAB K1DBB K2DA K2DB K2DAB K2DBB DTDA DTDB DTDAB DTDBB`` (no RST_N, no CLKB).
 
-- dfrbp_1 (reset value 0) / dfsbp_1 (reset value 1) on CLKB for D, K2, DT and the first K1
-  stage; dfsbp_1 / dfrbp_1 on CLKD for the second K1 stage; buf_1 on every Q and Q_N.
-- 476 transistors.
+- D, K2, dither: dlxbn_1 latches open while CLK is low (the comparators' SR latches and the
+  logic's LCLK flops are the masters). DACk1: dlxtp_1 hold latches open while CLKH is high, then
+  dlxbp_1 drive latches open while CLKD is high. Outputs straight from the latches' Q and Q_N.
+- No set or reset: CLK runs in reset, the logic holds k1 = k2 = dither = 10 asynchronously, and
+  the integrators are shorted by RST meanwhile (cell header).
+- 256 transistors (first cut: 476).
 
-Scratch bench (retime with clkgen, comparator outputs changing 5 ns and logic outputs 3 ns after
-the CLK rising edge, 18 fF of rail-inverter gates on each output), gear, reltol 1e-4, 1 ns:
+Figures (second cut). Scratch bench: clkgen + retime + the quantizer (summer, ladder, four
+StrongARMs) with adc_core's loads, int1 at VCM, int2's output stepped every clock over +-1.3 V
+(overloads and near-threshold cases included), k1 moving every clock 3 ns after the rising edge
+through kit buffers, k2 and dither held at 10, VDD ramp, RST_N low to 2 us and again from 8.1 to
+9.3 us, CAL_DONE high 11.05-12.2 us; 46 clocks. Run with ``signoff sim`` (the kit's models at the
+locked corners) at reltol 1e-4 with a 0.1 ns step limit (gear), the whole run at tt and 16 clocks
+at ss_cold and ff_hot. Gaps at 10 % of VDD, complements at 90 %:
 
-===================================  =========  =========  =========
-figure                               tt         ss_cold    ff_hot
-===================================  =========  =========  =========
-D after CLK fall (ns)                0.55       0.87       0.44
-D / DB skew, DB first (ns)           0.19       0.37       0.15
-K1D after the launching CLK edge     406.5 ns   410.6 ns   402.7 ns
-  (= Ts + CLKD + flop delay)         Ts + 15.9  Ts + 20.0  Ts + 12.1
-K1D after its CLKD edge (ns)         0.82       1.31       0.61
-K2D after the launching CLK edge     195.9 ns   196.2 ns   195.7 ns
-Reset: D / K1D / K2D / DTD           0011 / 10 / 10 / 10 at every corner
-I(VDD), toggling inputs (uA)         1.95       1.81       2.17
-===================================  =========  =========  =========
+======================================  ==============  ==============  ==============
+figure (schematic)                      tt              ss_cold         ff_hot
+======================================  ==============  ==============  ==============
+gap PHI1 fall -> PHI2 rise (ns), min    3.11            3.26            2.44
+gap PHI2 fall -> PHI1 rise (ns), min    3.38            3.63            2.68
+same, complements at 90 % (ns), min     3.20 / 3.10     3.31 / 3.16     2.51 / 2.43
+PHI1 / PHI2 width at 90 % (ns), min     191.0 / 191.1   190.4 / 190.7   191.9 / 191.9
+last decision after CLK rise (ns)       2.73-7.69       2.92-8.42       2.82-7.44
+CLKD rise after CLK rise (ns)           3.32-8.10       3.73-9.20       3.34-7.81
+CLKD rise after last decision (ns)      0.35-0.50       0.64-0.78       0.27-0.38
+K1D edge after its CLK rise (ns)        3.66-8.44       4.20-9.99       3.61-8.22
+D / DB crossing skew (ns)               -0.32/+0.39     -0.55/+0.66     -0.30/+0.35
+D mean edge after CLK fall, r / f (ns)  0.81 / 0.75     1.20 / 1.10     0.66 / 0.61
+data, DACk1, CLKD, PHI each clock       all right       all right       all right
+constant-input latches, p-p (mV)        <= 0.18         <= 0.11         <= 0.30
+PHI1 / PHI2 in reset                    VDD / 0         VDD / 0         VDD / 0
+======================================  ==============  ==============  ==============
 
-The D / DB skew (measured on a rising D) comes from the flop: Q_N is one inverter from the slave
-node, Q two, so Q_N leads for either transition. It is a fixed 0.15-0.4 ns delay between the two
-halves of each differential element, linear, not a data-dependent error.
+The D / DB skew sign follows the data: in dlxbn_1 Q_N is one small inverter further from the
+storage node than Q, and Q's pull-up is slower than its pull-down into ~50 fF, so DB leads on a
+rising D and lags on a falling one. The element's switching instant is the mean of its two
+crossings, which moves by < 0.1 ns between rising and falling data: a fixed delay, not a
+data-dependent error.
 
-Budget 15 uA: met with margin (the outputs' loads are charged from this supply).
+The same bench under the loop benches' settings (``.option method=trap`` or ``gear``, ``klu
+abstol=1e-10 vntol=1e-5 chgtol=1e-13``, reltol 1e-3, no step limit: the step grows to the run's
+tstop/50), 41 clocks, at each corner: every clock had its PHI1, PHI2 and CLKD; no latch with a
+constant input moved (<= 0.2 mV); the DACk1 sequence was right in all 36 checked clocks; one
+comparator stalled at its metastable point (ff_hot, trap) and CLKD came at the CLK falling edge in
+that clock; one quantizer-data sample in 984 was wrong (ss_cold, gear: a closed latch followed its
+comparator, design note). Against the tight run at tt, clock by clock: the DACk1, DACk2 and dither
+drives, PHI2 and CLKD were the same in all 37 clocks after reset; the quantizer data differed in
+two clocks (gear), where the comparators themselves decided differently on near-threshold inputs
+(the quantizer's reltol note). At ss_cold and ff_hot the 7 clocks that the short tight runs share
+with the loose ones matched in every item.
+
+Whole loop (adc_core, code 63, tt, -3 dBFS tone, k1 = k2 = dither = 10): a 40-clock copy of
+``loop_bench.inc`` from time 0 whose control block ends in ``quit``, run with ``signoff sim``, one
+ngspice thread, on a machine shared with other jobs (the same deck's transient time varied by 15 %
+between two runs):
+
+==========================================  ================  ================
+figure (schematic, tt)                      first cut         second cut
+==========================================  ================  ================
+MOS in adc_core (clkgen / retime)           1,127 (210/476)   932 (235/256)
+circuit equations                           6,341             5,305
+transient time, s a clock (back to back)    4.03              4.11
+Newton iterations / time points             20,325 / 2,480    21,724 / 2,768
+clocks without PHI2 (of 31 after reset)     27                0
+clocks without CLKD                         0                 0
+K1/K2/dither drives, constant input, p-p    14 mV             11 mV
+==========================================  ================  ================
+
+In the first cut the reset synchroniser flipped and held the phases still; in the second cut
+every clock has its phases and CLKD, but in 5 of the 31 clocks the simulator took one ~1 ns step
+across the CLK rising edge and the whole delay line went high in it, so PHI2 rose with CLK: no
+solved point had both phases above 10 % of VDD, but the gap was not resolved (design note 7).
+The same with ngspice's default abstol, vntol and chgtol: 4 of 31 clocks, 6.2 s a clock; with
+gear: 2 of 31, 6.5 s a clock; with ``bypass=1`` added to the loop settings: 5 of 31, 3.0 s a
+clock. The retime outputs changed only on CLK falling edges except for one 3.4 ns glitch on Q3
+under the loop settings (none with the default tolerances).
 
 Smoke run
 ---------
+
+(First cut; ``tests/cosim/smoke.sp`` now instantiates the second cut's ports, with the comparator
+stand-ins' decision line on clkgen's SET inputs, and has not been rerun.)
 
 ``make smoke`` (``tests/cosim/smoke.sp``, tt): the logic in d_cosim (Verilator test build
 ``build/cosim_smoke``: SETTLE = 4, WDIV4 = 1, so FAST windows of 16 clocks with the threshold

@@ -7,15 +7,16 @@
 * comes 22 clocks after the reset is released (11.4 us) and then one every 16 clocks (6.25 us);
 * otherwise the default parameters. 26 us, 63 clocks: 3 steps, 63 -> 60.
 *
-* The comparators are stood in for by kit flops on the CLK rising edge that take the retimed
-* DACk2 drive back as the quantizer decision, v(n + 1) = -w2(n) (Q = 0 K2DB K2DA 1): the
-* quantizer sees DACk2 alone, so the correlation with w2(n - 2) is negative and the logic steps
-* the code down from 63 every 64-clock window. The logic reads D3..D0 from retime (falling edge),
-* its outputs reach retime and clkgen through dac_bridge and kit buffers (real edges).
+* The comparators are stood in for by kit flops on the CLK rising edge (a delay cell later) that
+* take the retimed DACk2 drive back as the quantizer decision, v(n + 1) = -w2(n)
+* (Q = 0 K2DB K2DA 1): the quantizer sees DACk2 alone, so the correlation with w2(n - 2) is
+* negative and the logic steps the code down from 63 every 64-clock window. The logic reads
+* D3..D0 from retime (falling edge), its outputs reach retime and clkgen through dac_bridge and
+* kit buffers (real edges).
 *
 * Prints: the code after the run and its steps, the DACk1 and DACk2 drive edges for one sample
 * (DACk1 one clock plus the CLKD delay after the launching CLK edge, DACk2 half a clock), the
-* CLKD delay and the PHI1/PHI2 gaps.
+* CLKD delay (here set by the stand-ins' decision line) and the PHI1/PHI2 gaps.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -24,8 +25,8 @@
 .temp 27
 .param vdd=1.8
 * gear, reltol 1e-4 and a 1 ns step limit (tran below): with reltol 1e-3 at 0.5-1 ns, or with
-* 10 ns steps, kit flop latches were seen to flip with static inputs (numerical); trap rings on
-* the kit cells' internal nodes and misplaces clkgen's RC trip by up to 2 ns.
+* 10 ns steps, kit flop latches were seen to flip with static inputs (numerical, with the first
+* cut's RC-ramp clock); trap rings on the kit cells' internal nodes.
 .option method=gear reltol=1e-4
 
 * --- Supplies and stimuli ------------------------------------------------------------------------
@@ -43,19 +44,25 @@ XBRS RSTS 0 0 VDD VDD RST_N sky130_fd_sc_hd__buf_2
 XBCF VDD 0 0 VDD VDD CAL_FAST sky130_fd_sc_hd__buf_1
 
 * --- Blocks under test ---------------------------------------------------------------------------
-XCG VDDC 0 CLKIN RST_N CAL_DONE CLK CLKB CLKD PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB clkgen
-XRT VDDR 0 CLK CLKB CLKD RST_N Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB
+XCG VDDC 0 CLKIN RST_N CAL_DONE DECS 0 DECS 0 DECS 0 DECS 0
++   CLK CLKD CLKH PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB clkgen
+XRT VDDR 0 CLK CLKH CLKD Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB
 +   D3 D2 D1 D0 DB3 DB2 DB1 DB0 K1DA K1DB K1DAB K1DBB K2DA K2DB K2DAB K2DBB DTDA DTDB DTDAB DTDBB retime
 
 * --- Comparator stand-ins: rising-edge kit flops, Q3 = 0, Q2 = K2DB, Q1 = K2DA, Q0 = 1 ------------
-XQ2 CLK K2DB 0 0 VDD VDD Q2I sky130_fd_sc_hd__dfxtp_1
-XQ1 CLK K2DA 0 0 VDD VDD Q1I sky130_fd_sc_hd__dfxtp_1
+* clocked by the stand-ins' decision line DECS (below), a kit delay cell after CLK: like a
+* StrongARM they change a few tenths of a ns after CLK rises, after retime's latches have closed
+XQ2 DECS K2DB 0 0 VDD VDD Q2I sky130_fd_sc_hd__dfxtp_1
+XQ1 DECS K2DA 0 0 VDD VDD Q1I sky130_fd_sc_hd__dfxtp_1
 XBQ3 0   0 0 VDD VDD Q3 sky130_fd_sc_hd__buf_1
 XBQ2 Q2I 0 0 VDD VDD Q2 sky130_fd_sc_hd__buf_1
 XBQ1 Q1I 0 0 VDD VDD Q1 sky130_fd_sc_hd__buf_1
 XBQ0 VDD 0 0 VDD VDD Q0 sky130_fd_sc_hd__buf_1
 * 4 StrongARM clock inputs (~8 fF each) on CLK
 Cl_clk CLK 0 32f
+* The stand-ins' "decided" line (SET of each comparator, RES held low) is CLK through one kit delay
+* cell, low again as CLK falls, into clkgen's completion gates (so CLKD rises ~1 ns after CLK here)
+XDEC CLK 0 0 VDD VDD DECS sky130_fd_sc_hd__dlygate4sd3_1
 
 * --- Logic: cal_ctrl in d_cosim ------------------------------------------------------------------
 * Inputs, MSB first: din[6:0] = {clk, rst_n, cal_fast, q3, q2, q1, q0}

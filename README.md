@@ -41,14 +41,19 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Comparator offset sigma | 3.07 mV (30 mismatch samples, tt) | <= 10 mV | same run (comp_offset) | schematic |
 | First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
 | Supply current, converting | 185.9 uA at code 63 over clocks 5-20 after reset | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
-| Whole modulator SNDR on transistors | not measured yet: the loop runs at about 5-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
+| Whole modulator SNDR on transistors | not measured yet: the loop runs at about 4-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
 
-CPU time (finding DR-7 of the design review): the whole modulator on transistors (about 1,150 MOS,
-6,700 equations) takes about 5 s a clock on one ngspice thread with KLU and trapezoidal integration
-(20-25 s with the default solver), about 8 s a clock with five runs at once; so a 1,152-clock
-record takes 1.6-2.6 hours, and the loop benches stop at a 15-minute cap in CI and stay pending.
+CPU time (finding DR-7 of the design review): the whole modulator on transistors takes about 4 s a
+clock on one ngspice thread with the loop benches' settings (KLU, trapezoidal integration,
+tolerances for microamp currents), 20-25 s with the default solver; so a 1,152-clock record takes
+1.3-2.6 hours, and the loop benches stop at a 15-minute cap in CI and stay pending. The second cut
+of clkgen and retime (latches only, no RC ramp) took the core from 1,127 to 932 MOS and 6,341 to
+5,305 equations, but not the time: 4.11 s a clock against 4.03 s for the first cut, the two run
+back to back on a shared machine (a 40-clock copy of `loop_bench.inc` ending in `quit`, code 63,
+tt; the same deck varied by 15 % between runs), because the Newton iterations went from 20,325
+to 21,724 (doc/notes_logic.rst).
 The co-simulation of the logic with adc_core (`cosim`) runs past 50 minutes for its 300 clocks, so
 it too stops at its 15-minute cap in CI and stays pending. CI itself (`.ci/run`, from a clean clone) took 22 minutes (1,325 s) on 8 cores.
 
