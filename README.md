@@ -41,7 +41,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Comparator offset sigma | 3.07 mV (30 mismatch samples, tt) | <= 10 mV | same run (comp_offset) | schematic |
 | First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
 | Supply current, converting | 185.9 uA at code 63 over clocks 5-20 after reset | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
-| Whole modulator SNDR on transistors | not measured yet: the loop runs at about 5-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
+| Whole modulator SNDR on transistors | not measured yet: the loop runs at about 4-8 s a clock (see below) | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
 
@@ -49,12 +49,16 @@ CPU time (finding DR-7 of the design review), measured on one transient pass (`r
 decks, tt, four to six runs at once on the 8-core machine): the whole modulator on transistors
 takes about 98 accepted time points and 7 Newton iterations a clock (most of them within 10 ns of
 the two clock edges), 3.5-4.5 s a clock with device bypass and 4-6 s without; so the 1,168-clock
-record of `loop` and `loop_cal` takes 70-90 minutes and the 136-clock co-simulation `cosim` about
-COSIM_MIN minutes. The loop benches stop at a 20-minute cap in CI and stay pending;
+record of `loop` and `loop_cal` takes 70-90 minutes and the 121-clock co-simulation `cosim` about
+17 minutes. The loop benches stop at a 20-minute cap in CI and stay pending;
 `make loop-record` runs them whole. `loop50` (50 clocks, 3-5 minutes) runs at every corner in CI
 and holds the loop's digital state: no latch or flop with constant inputs flips, every retime
 latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every clock. CI itself
 (`.ci/run`, from a clean clone) took CI_MIN minutes on 8 cores.
+The second cut of clkgen and retime (latches only, no RC ramp) took the core from 1,127 to 932 MOS
+and 6,341 to 5,305 equations, but not the time (4.11 s a clock against 4.03 s for the first cut, a
+40-clock copy of `loop_bench.inc` at code 63, tt, run back to back on a shared machine), because
+the Newton iterations went from 20,325 to 21,724 (doc/notes_logic.rst).
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 
