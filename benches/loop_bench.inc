@@ -23,8 +23,8 @@
 * and PHI1, PHI2 and CLKD fire in every clock.
 *
 * Solver: signoff's method=gear (the deck sets no method: trapezoidal integration rings on the
-* kit cells' internal nodes) with KLU; time step limited to tmax (set by each deck) and by the
-* bench clock's edges (breakpoints).
+* kit cells' internal nodes) with KLU and the default tolerances; time step limited to tmax (set by
+* each deck, 20 ns) and by the bench clock's edges (breakpoints).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
@@ -96,7 +96,9 @@ CLQ1 q1 vss 5f
 CLQ0 q0 vss 5f
 CLCK lclk vss 5f
 
-.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* KLU; ngspice's default abstol, vntol and chgtol: with the first cut's looser ones (1e-10 A, 10 uV,
+* 1e-13 C) retime latches whose input moved while closed were seen to follow it (doc/design_notes.rst).
+.option klu
 * The macro's supply current in uA, as a voltage (a bench meter, not part of the circuit).
 HIDD iddmon 0 VDD -1e6
 .save v(iddmon) v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)

@@ -237,12 +237,17 @@ def describe(result):
     return f"{result['check']} {result['node']}: {counts}, {fault}"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Digital state of a loop bench's record: held flops, followed flops, firing phases")
-    parser.add_argument("file", help="wrdata record (wr_singlescale, wr_vecnames) on a uniform grid")
+def record_arguments(parser, grid):
+    """The arguments every reader of a loop bench's record takes: the file, V, TS and T0."""
+    parser.add_argument("file", help=f"wrdata record (wr_singlescale, wr_vecnames) {grid}")
     parser.add_argument("--vdd", type=float, required=True, help="the supply V in volts")
     parser.add_argument("--period", type=float, required=True, help="the clock period TS in seconds")
     parser.add_argument("--edge", type=float, required=True, help="the time T0 of one rising CLK edge in seconds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Digital state of a loop bench's record: held flops, followed flops, firing phases")
+    record_arguments(parser, "on a uniform grid")
     parser.add_argument("--hold", action="append", default=[], metavar="NODE", help="a flop or latch with constant inputs")
     parser.add_argument("--follow", action="append", default=[], metavar="Q=D@PHASE", help="a flop clocked at T0 + (n + PHASE) TS")
     parser.add_argument("--fires", action="append", default=[], metavar="NODE", help="a clock phase: high and low in every clock")

@@ -205,10 +205,7 @@ def check_segments(on, off, clocks):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Depth of cancellation of the fs/16 test line: DACk2 on against off")
-    parser.add_argument("file", help="wrdata record (wr_singlescale, wr_vecnames), 8 samples a clock")
-    parser.add_argument("--vdd", type=float, required=True, help="the supply V in volts")
-    parser.add_argument("--period", type=float, required=True, help="the clock period TS in seconds")
-    parser.add_argument("--edge", type=float, required=True, help="the time T0 of one rising CLK edge in seconds")
+    digital.record_arguments(parser, "of 8 samples a clock")
     parser.add_argument("--slot", type=int, required=True, help="the sample of a clock that reads its output, 0..7")
     parser.add_argument("--on", required=True, metavar="A:B", help="whole clocks A..B-1 with DACk2 on")
     parser.add_argument("--off", required=True, metavar="C:D", help="whole clocks C..D-1 with DACk2 idle")

@@ -40,6 +40,36 @@ Loop design and integration
    ``.save`` had not kept, and ngspice's error voids the whole run. Fix: a bench meter (a current-
    controlled source) turns the supply current into a saved voltage in uA.
 
+8. **The loop benches ran their transient twice** (design review RV-2). ``ngspice -b`` runs a deck's
+   ``.tran`` card again after a ``.control`` block that has ``run``. Fix: every loop deck's
+   ``.control`` block ends with ``quit``; the seconds a clock were measured again on one pass.
+9. **A 1,024-sample rectangular FFT read the loop's SNDR 4-36 dB low** (design review RV-3): shaped
+   noise is not periodic in the record and leaks into the eight in-band bins. Fix:
+   ``ctsd.decimated`` (sinc^4 decimator by 16, least-squares fit of the tone, three sine tapers of
+   the residual, a correction for the noise the fit removes); on the behavioural loop's sequences
+   its estimate lies -0.12 +- 1.75 dB from the 65,536-sample reference at 1,024 samples and
+   -0.12 +- 1.33 dB at 2,048 (80 records, ``python3 -m ctsd.loopcases --seeds 20 --fft``).
+10. **The loop cannot run in CI at the planned length.** With the second cut of clkgen and retime
+    the transistor loop still takes about 98 accepted time points and 7 Newton iterations a clock
+    (tt, code 30, ``rusage`` on one pass): 39 of the points fall within 10 ns of the rising edge
+    (four StrongARM decisions, CLKD, the phase gates, the delay line), 34 within 10 ns of the
+    falling edge (retime latches, up to 24 DAC and ELD elements, the delay line), and the 20 ns
+    step limit sets the rest. Neither a 100 ns step limit nor reltol = 2e-3 changed the cost by
+    more than 5 %, trtol = 15 by 10 %, device bypass by 30-45 %. The 1,168-clock record takes
+    70-90 minutes on one thread: the loop rows stay pending in CI (20-minute cap) and run whole
+    with ``make loop-record``; ``loop50`` (50 clocks) holds the loop's digital state at every
+    corner in CI. Not done: a leaner clock path (the ten-cell delay line and the kit latches'
+    internal stages are most of the edge events).
+11. **The loose tolerances of the first cut let latches follow a moving input.** The loop benches
+    had abstol = 1e-10, vntol = 1e-5, chgtol = 1e-13 for speed; with them a closed retime latch
+    was seen to follow its comparator's output (see Clock generator and retime, second cut,
+    failure 6). Fix: the loop benches use ngspice's default tolerances with KLU and gear.
+12. **The co-simulation does not fit CI with the product's windows.** Its 300 clocks ran past 30
+    minutes; with a test build of the logic (SETTLE = 32, WDIV4 = 1: 16-clock FAST windows) its
+    121 clocks take 17 minutes at tt, and the code stepped once (63 -> 62): the next 16-clock
+    window held, which ends the FAST phase, and the first 64-clock COARSE window ends past the run
+    (``signoff sim signoff/adc.toml cosim --corner tt``). cosim_steps (3 steps) stays pending.
+
 Integrators
 -----------
 
