@@ -17,3 +17,12 @@
   code 63). In CI the bench stops at 15 minutes: no figure.
 - Run: `signoff sim records/loop_record.toml loop --corner tt` (make loop-record), started in
   this session; its result is written below when it has one.
+
+## Attempt 3 — clocking that no setting corrupts, one transient, a short-record estimator (2026-12-21)
+- What changed: as attempt 3 of loop_sndr_typical (runs/attempts/loop_sndr_typical.md): the second
+  cut of clkgen and retime, one transient a run, gear with the default tolerances, the grid record
+  with its digital-state check, the decimating SNDR estimator.
+- Figure: no 1,168-clock record at code 63 was run in this attempt (70-120 minutes a corner). loop50
+  (code 63, 50 clocks) holds the digital state at tt, ss_cold and ff_hot (flips 0, missing phases
+  0; idd_ua 186.8, 181.5, 190.8): `signoff sim signoff/adc.toml loop50 --corner C`.
+- In CI the bench stops at its 20-minute cap: the row stays pending.

@@ -21,7 +21,7 @@
 ## Attempt 3 — clocking that no setting corrupts, one transient, a short-record estimator (2026-12-21)
 - What changed: clkgen and retime without any RC ramp (CLKD self-timed from the four comparators'
   decisions, phase gaps and the DACk1 hold from kit delay cells, retime of kit latches without set
-  or reset; 408 MOS in the two cells against 686); the loop benches run one transient (`quit`),
+  or reset; the core 932 MOS against 1,127); the loop benches run one transient (`quit`),
   integrate with gear (the deck no longer forces trapezoidal integration), record every saved node
   on a grid of Ts/8 (rec.txt) and judge the digital state with ctsd.digital; SNDR from
   ctsd.decimated (sinc^4 decimator, tone fit, multitaper noise) instead of a 1,024-point
@@ -32,3 +32,22 @@
   bypass, 3.5-4.5 s with `.option bypass=1`; neither the step limit (20 ns against 100 ns) nor
   reltol 2e-3 changes the cost by more than 5 %, trtol = 15 by 10 %. The 1,168-clock record takes
   70-90 minutes: past the 20-minute cap of the CI run, so the row stays pending there.
+- Record (run `ca`): adc_core at code 30, tt, 1,168 clocks (1,024 analysed after 128), gear with
+  KLU, `.option bypass=1`, 20 ns step limit and the first cut's loose tolerances (abstol 1e-10,
+  vntol 1e-5, chgtol 1e-13); scratch deck equal to benches/loop_cal.sp with those options, run with
+  `signoff sim` at tt: 5,331 s (4.6 s a clock, four to six runs at once). Figure: sndr_db = 47.1
+  (tone -3.01 dBFS, in-band noise and distortion -50.1 dBFS), idd_ua = 186.9. The spectrum's
+  in-band floor is flat at about -60 to -65 dB a bin (decimated), as the review's RV-12 saw. The
+  digital state is not right in it (ctsd.digital over the 1,152 recorded clocks): 5 retime
+  captures differ from the comparators' decisions (a closed latch followed its input) and 24
+  clocks have no CLKD pulse (a comparator still undecided at the CLK falling edge, the stall of
+  the second-cut design notes). So the figure does not count: it is numerical, of these settings.
+- Same record with device bypass off (run `cb`) and with a 5 ns step limit (run `cc`): RUN_CB_CC
+- The committed loop benches now use ngspice's default tolerances (which held every latch in
+  clkgen and retime benches at three corners) and no bypass; loop50 with them holds the digital
+  state at tt, ss_cold and ff_hot (flips 0, missing phases 0, 34 clocks each). A 1,168-clock
+  record with them takes about 5-6 s a clock (100-120 minutes): not run in this attempt.
+- Analysis: the row is not shown out of reach. A circuit floor would not move with the
+  simulator's settings; what this attempt shows is that the loose settings corrupt the digital
+  state. Next: the record at the committed settings and at two tighter ones, outside CI
+  (`make loop-record`), then the floor's cause in the circuit (DAC edges, kickback: RV-13).
