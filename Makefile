@@ -63,7 +63,7 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 # --- Project targets ------------------------------------------------------------------------------
 #   make setup        Python packages of requirements.txt and the d_cosim libraries
 #   make run          the main job: the whole modulator on transistors at typical (loop_cal, 1,168
-#                     clocks at about 4 s a clock on one thread: 75-90 minutes), its SNDR and
+#                     clocks: two to four hours on one thread), its SNDR and
 #                     spectrum plot (build/run/)
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)

@@ -6,7 +6,8 @@
 * the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1, T0_Q4 = 8
 * (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
 * kit buffers. Prints the code's steps down from 63 after 120 clocks. One transient (the .control
-* block ends with quit); solver as the loop benches (signoff's gear, KLU, 20 ns step limit).
+* block ends with quit); signoff's gear, KLU, a 20 ns step limit and the first cut's looser tolerances
+* (the loop benches' default ones double the time, past the CI cap): its digital state is not checked.
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice

@@ -55,15 +55,17 @@ Loop design and integration
     (four StrongARM decisions, CLKD, the phase gates, the delay line), 34 within 10 ns of the
     falling edge (retime latches, up to 24 DAC and ELD elements, the delay line), and the 20 ns
     step limit sets the rest. Neither a 100 ns step limit nor reltol = 2e-3 changed the cost by
-    more than 5 %, trtol = 15 by 10 %, device bypass by 30-45 %. The 1,168-clock record takes
-    70-90 minutes on one thread: the loop rows stay pending in CI (20-minute cap) and run whole
+    more than 5 %, trtol = 15 by 10 %, device bypass by 30-45 % (all with the first cut's loose
+    tolerances). The 1,168-clock record takes 70-90 minutes on one thread at those settings, two to
+    four hours at the benches' default tolerances (item 11): the loop rows stay pending in CI (20-minute cap) and run whole
     with ``make loop-record``; ``loop50`` (50 clocks) holds the loop's digital state at every
     corner in CI. Not done: a leaner clock path (the ten-cell delay line and the kit latches'
     internal stages are most of the edge events).
 11. **The loose tolerances of the first cut let latches follow a moving input.** The loop benches
     had abstol = 1e-10, vntol = 1e-5, chgtol = 1e-13 for speed; with them a closed retime latch
     was seen to follow its comparator's output (see Clock generator and retime, second cut,
-    failure 6). Fix: the loop benches use ngspice's default tolerances with KLU and gear.
+    failure 6). Fix: the loop benches use ngspice's default tolerances with KLU and gear; this
+    doubles their time (loop50: 580-640 s against 299 s at tt, ss_cold, ff_hot).
 12. **The co-simulation does not fit CI with the product's windows.** Its 300 clocks ran past 30
     minutes; with a test build of the logic (SETTLE = 32, WDIV4 = 1: 16-clock FAST windows) its
     121 clocks take 17 minutes at tt, and the code stepped once (63 -> 62): the next 16-clock

@@ -50,10 +50,13 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 CPU time (finding DR-7 of the design review), measured on one transient pass (`rusage` in the
 decks, tt, four to six runs at once on the 8-core machine): the whole modulator on transistors
 takes about 98 accepted time points and 7 Newton iterations a clock (most of them within 10 ns of
-the two clock edges), 3.5-4.5 s a clock with device bypass and 4-6 s without; so the 1,168-clock
-record of `loop` and `loop_cal` takes 70-90 minutes and the 121-clock co-simulation `cosim` about
-17 minutes. The loop benches stop at a 20-minute cap in CI and stay pending;
-`make loop-record` runs them whole. `loop50` (50 clocks, 3-5 minutes) runs at every corner in CI
+the two clock edges), 3.5-4.6 s a clock with device bypass and the first cut's loose tolerances,
+4-6 s without bypass. The benches' setting (gear, KLU, ngspice's default tolerances, no bypass)
+costs about twice that: `loop50` took 580-640 s for its 50 clocks at tt, ss_cold and ff_hot (six
+to eight runs at once) against 299 s with the loose tolerances. So the 1,168-clock record of
+`loop` and `loop_cal` takes two to four hours and the 121-clock co-simulation `cosim` 17 minutes
+or more. The loop benches stop at a 20-minute cap in CI and stay pending;
+`make loop-record` runs them whole. `loop50` (50 clocks, about 10 minutes) runs at every corner in CI
 and holds the loop's digital state: no latch or flop with constant inputs flips, every retime
 latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every clock. CI itself
 (`.ci/run`, from a clean clone) took CI_MIN minutes on 8 cores.
@@ -90,7 +93,7 @@ On a fresh machine of this kind, from the repository's root:
 | `benches/` | plain ngspice decks, one a bench, named as the locked rows name them |
 | `rtl/` | the calibration controller in SystemVerilog and its d_cosim wrapper |
 | `design/` | loop design (NTF, g-sweep, component values, calibration constants) and gm/ID and delay tables |
-| `ctsd/` | spectrum, SNDR and bitstream code used by the loop benches |
+| `ctsd/` | spectrum, short-record SNDR, bitstream, digital-state and test-line code used by the loop benches |
 | `tests/` | pytest tests, the logic's Icarus bench, a d_cosim smoke deck, planted faults |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
 | `doc/` | datasheet, design review table, design notes, plots |

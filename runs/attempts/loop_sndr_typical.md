@@ -46,7 +46,8 @@
 - The committed loop benches now use ngspice's default tolerances (which held every latch in
   clkgen and retime benches at three corners) and no bypass; loop50 with them holds the digital
   state at tt, ss_cold and ff_hot (flips 0, missing phases 0, 34 clocks each). A 1,168-clock
-  record with them takes about 5-6 s a clock (100-120 minutes): not run in this attempt.
+  record with them takes two to four hours (loop50: 580-640 s against 299 s with the loose
+  tolerances): not run in this attempt.
 - Analysis: the row is not shown out of reach. A circuit floor would not move with the
   simulator's settings; what this attempt shows is that the loose settings corrupt the digital
   state. Next: the record at the committed settings and at two tighter ones, outside CI
