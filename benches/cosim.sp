@@ -72,6 +72,9 @@ CLSAT l_sat vss 1f
 .meas tran b2 find v(c2) at={tstop-2n}
 .meas tran b1 find v(c1) at={tstop-2n}
 .meas tran b0 find v(c0) at={tstop-2n}
+* The code at the end and its steps from 63 (.meas results are not vectors of the control block).
+.meas tran code_end param='32*(b5 > 0.9 ? 1 : 0) + 16*(b4 > 0.9 ? 1 : 0) + 8*(b3 > 0.9 ? 1 : 0) + 4*(b2 > 0.9 ? 1 : 0) + 2*(b1 > 0.9 ? 1 : 0) + (b0 > 0.9 ? 1 : 0)'
+.meas tran steps param='63 - code_end'
 
 .control
 set num_threads=1
@@ -79,9 +82,6 @@ set num_threads=1
 * steps in the transistors); xtrtol keeps the loop benches' time-step control.
 set xtrtol=7
 run
-let code_end = 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
-let steps = 63 - code_end
-print code_end steps
 rusage time
 quit
 .endc
