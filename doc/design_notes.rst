@@ -364,7 +364,8 @@ Open points
   932 MOS at about 540 iterations a clock.
 - The delay line is 80 of clkgen's 235 transistors: the kit's delay cells are 0.24-0.5 ns each
   in their netlists, and both phase gaps need >= 2 ns at ff_hot.
-- Not rerun with the second cut: the smoke run (``make smoke``), ``cosim``, the comparator's
-  offset over mismatch (the nominal offset is unchanged) and ``design/comp_delay.py``'s table
-  (its netlist now carries the SET/RES loads).
+- Rerun with the second cut: the smoke run (``make smoke``: the same code steps as before,
+  ``doc/notes_logic.rst``) and comp_offset at tt with nominal devices (-3.921 mV, -3.927 mV
+  before). Not rerun: ``cosim``, the loop records, the comparator's offset over mismatch and
+  ``design/comp_delay.py``'s table (its netlist now carries the SET/RES loads).
 

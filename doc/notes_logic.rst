@@ -170,8 +170,13 @@ under the loop settings (none with the default tolerances).
 Smoke run
 ---------
 
-(First cut; ``tests/cosim/smoke.sp`` now instantiates the second cut's ports, with the comparator
-stand-ins' decision line on clkgen's SET inputs, and has not been rerun.)
+Second cut (``make smoke``, the same deck with the new ports: the comparator stand-ins are clocked
+by a "decided" line, CLK through one kit delay cell, which also drives clkgen's SET inputs): code
+60 after 26 us (3 steps, at 11.36, 17.61 and 23.86 us, as before); DACk2 drive 195.78 ns after the
+launching edge (Ts/2 + 0.47 ns); DACk1 drive 392.02 ns after it (Ts + 1.40 ns: CLKD follows the
+stand-ins' decision line, 0.88 ns after CLK, here); PHI1 fall -> PHI2 rise 3.39 ns, PHI2 fall ->
+PHI1 rise 3.32 ns; clkgen / retime supply current 3.17 / 0.62 uA; 78,587 time points, 31 min.
+The first cut's figures follow.
 
 ``make smoke`` (``tests/cosim/smoke.sp``, tt): the logic in d_cosim (Verilator test build
 ``build/cosim_smoke``: SETTLE = 4, WDIV4 = 1, so FAST windows of 16 clocks with the threshold
