@@ -321,20 +321,19 @@ Design failures
    (the cells' internal delays are ~30 ps, so the solver cannot order master opening and slave
    closing). Fix: a storage cell's data may move only after the cell has closed, never while a
    flop's master is closed.
-5. **Storage cells clocked at quiet instants lost their state.** With retime's latches open during
-   a pulse from CLK falling to DL falling (3 ns later), RSYNC on DL falling and the DACk1 flop's
-   clock falling with DL4, trap with the loop tolerances at tt gave 13 wrong quantizer-data
-   samples in 164 (all four bits in three clocks: latches closing onto still data took the other
-   value) and a RSYNC flip before the reset release; with latches on CLK and the DACk1 flop on
-   CLKD, 1-2 DACk1 errors in 36 clocks at every corner and method, where the flop missed a capture
-   as a 1.3 ns step crossed CLKD's rising edge (ff_hot, gear). Cause: 3 ns after an edge the steps have grown to
-   0.5-1.3 ns, ten or more times the cells' internal delays, so the state of a cell that switches
-   then is whatever the end-point solve settles on. Fix: every storage cell is a latch that closes
-   on a CLK edge or within ~0.6 ns of one (where the bench clock's breakpoints keep the steps
-   short) and opens onto still data; the DACk1 second stage is a latch open while CLKD is high.
-   With that, 6 runs (trap and gear at tt, ss_cold, ff_hot, 41 clocks each) gave no K1 error and
-   no change of a latch with constant input (<= 0.2 mV), and one quantizer-data error in 984
-   samples (below).
+5. **Storage cells clocked at quiet instants lost their state.** With retime's latches open during a
+   pulse from CLK falling to DL falling (3 ns later), RSYNC on DL falling and the DACk1 flop's clock
+   falling with DL4, trap with the loop tolerances at tt gave 13 wrong quantizer-data samples in 164
+   (all four bits in three clocks: latches closing onto still data took the other value) and a RSYNC
+   flip before the reset release; with latches on CLK and the DACk1 flop on CLKD, 1-2 DACk1 errors
+   in 36 clocks at every corner and method, where the flop missed a capture as a 1.3 ns step crossed
+   CLKD's rising edge (ff_hot, gear). Cause: 3 ns after an edge the steps have grown to 0.5-1.3 ns,
+   ten or more times the cells' internal delays, so the state of a cell that switches then is
+   whatever the end-point solve settles on. Fix: every storage cell is a latch that closes on a CLK
+   edge or within ~0.6 ns of one (where the bench clock's breakpoints keep the steps short) and
+   opens onto still data; the DACk1 second stage is a latch open while CLKD is high. With that, 6
+   runs (trap and gear at tt, ss_cold, ff_hot, 41 clocks each) gave no K1 error and no change of a
+   latch with constant input (<= 0.2 mV), and one quantizer-data error in 984 samples (below).
 6. **Not fixed: a latch whose input moves while it is closed can still flip under the loop
    tolerances.** One retime latch in 984 followed its comparator's output while closed (gear,
    ss_cold): the comparator's SR latch switched within a 0.3 ns step and the closed latch's
@@ -347,8 +346,8 @@ Design failures
    clocks, and the ten-cell line (~3 ns) went high in that same step: PHI2 rose with CLK. No solved
    point had both phases above 10 % of VDD (the switch states jump from PHI1 to PHI2 between two
    points, so the CMFB sees no overlap), but no gate delay survives a step longer than itself.
-   A bench that resolves the clock edges (steps of ~0.1-0.2 ns for a few ns after each CLK edge)
-   keeps every delay; ngspice's default tolerances alone did not (4 of 31 clocks).
+   A bench that resolves the clock edges keeps every delay (breakpoints every 0.25 ns for 5 ns
+   after each edge: no gap lost in 31 clocks); ngspice's default tolerances alone did not (4 of 31).
 
 Open points
 ~~~~~~~~~~~
@@ -356,8 +355,9 @@ Open points
 - The loop benches' settings: under them the kit cells' delays and states are not resolved
   (items 5-7). Candidates measured on the 40-clock loop: default tolerances (6.2 s a clock, the
   retime outputs right, PHI2 with CLK in 4 of 31 clocks), ``bypass=1`` (3.0 s a clock, as the
-  loop settings otherwise). Not tried yet: breakpoints or a step limit for a few ns after each CLK
-  edge only.
+  loop settings otherwise), and the bench clock as a PWL with breakpoint vertices every 0.25 ns
+  for 5 ns after each edge (loop tolerances otherwise: every gap resolved, 3.5-3.6 ns at tt, the
+  retime outputs right, 7.3 s a clock).
 - Speed: the second cut did not make the loop faster (4.11 against 4.03 s a clock, same deck back
   to back): 17 % fewer MOS and equations, but 7 % more Newton iterations and 12 % more time points.
   The 1 s a clock of the plan is not met by the cells; the time is in the device loads of all

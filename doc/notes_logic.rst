@@ -158,14 +158,15 @@ clocks without CLKD                         0                 0
 K1/K2/dither drives, constant input, p-p    14 mV             11 mV
 ==========================================  ================  ================
 
-In the first cut the reset synchroniser flipped and held the phases still; in the second cut
-every clock has its phases and CLKD, but in 5 of the 31 clocks the simulator took one ~1 ns step
-across the CLK rising edge and the whole delay line went high in it, so PHI2 rose with CLK: no
-solved point had both phases above 10 % of VDD, but the gap was not resolved (design note 7).
-The same with ngspice's default abstol, vntol and chgtol: 4 of 31 clocks, 6.2 s a clock; with
-gear: 2 of 31, 6.5 s a clock; with ``bypass=1`` added to the loop settings: 5 of 31, 3.0 s a
-clock. The retime outputs changed only on CLK falling edges except for one 3.4 ns glitch on Q3
-under the loop settings (none with the default tolerances).
+In the first cut the reset synchroniser flipped and held the phases still; in the second cut every
+clock has its phases and CLKD, but in 5 of the 31 clocks the simulator took one ~1 ns step across
+the CLK rising edge and the whole delay line went high in it, so PHI2 rose with CLK: no solved point
+had both phases above 10 % of VDD, but the gap was not resolved (design note 7). The same with
+ngspice's default abstol, vntol and chgtol: 4 of 31 clocks, 6.2 s a clock; with gear: 2 of 31, 6.5 s
+a clock; with ``bypass=1`` added to the loop settings: 5 of 31, 3.0 s a clock; with the bench clock
+as a PWL with breakpoint vertices every 0.25 ns for 5 ns after each edge (loop settings otherwise):
+none, gaps 3.5-3.6 ns, 7.3 s a clock. The retime outputs changed only on CLK falling edges except
+for one 3.4 ns glitch on Q3 under the loop settings (none with the default tolerances).
 
 Smoke run
 ---------
