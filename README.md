@@ -42,7 +42,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
 | Supply current, converting | 186.9 uA at code 63 over 34 clocks after reset (loop50, not the locked loop_cal figure) | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
 | Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
-| Whole modulator SNDR on transistors | not yet counted: 47.1 and 47.2 dB at code 30, tt (bypass and loose tolerances; 20 ns and 5 ns step limits), in records whose digital state is wrong (5 wrong captures, 24 and 7 clocks without CLKD); the committed settings not run whole yet | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` (runs/attempts/loop_sndr_typical.md) | schematic |
+| Whole modulator SNDR on transistors | not yet counted: 47.1 and 47.2 dB at code 30, tt (bypass and loose tolerances; 20 ns and 5 ns step limits), 53.1 dB without bypass, in records whose digital state is wrong (2-5 wrong captures, 7-24 clocks without CLKD); the committed settings not run whole yet | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` (runs/attempts/loop_sndr_typical.md) | schematic |
 | Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows) | >= 3 | `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |

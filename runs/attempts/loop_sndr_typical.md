@@ -45,13 +45,17 @@
 - Same record with a 5 ns step limit (run `cc`, otherwise as `ca`; 6,715 s): sndr_db = 47.2 (tone
   -3.00 dBFS, noise -50.2 dBFS), within 0.1 dB of `ca`; its digital state is wrong too (5 retime
   captures off, 7 clocks without CLKD). A fourth step limit does not move the floor, so it is not
-  the step control's; whether it is the bypass, the loose tolerances or the circuit is not settled:
-  the same record without bypass (run `cb`) had not finished when this attempt was written.
+  the step control's.
+- Same record without device bypass (run `cb`, otherwise as `ca`; 8,797 s, 7.5 s a clock):
+  sndr_db = 53.1 (noise -56.1 dBFS), 6 dB above `ca`: the floor moves with bypass, so it is at
+  least partly numerical, as RV-12 said. Its digital state is wrong too (2 retime captures off, 16
+  clocks without CLKD), so it does not count either.
 - The committed loop benches now use ngspice's default tolerances (which held every latch in
   clkgen and retime benches at three corners) and no bypass; loop50 with them holds the digital
   state at tt, ss_cold and ff_hot (flips 0, missing phases 0, 34 clocks each). A 1,168-clock
   record with them takes two to four hours (loop50: 580-640 s against 299 s with the loose
   tolerances): not run in this attempt.
-- Analysis: the row is not shown out of reach. The floor (about 47 dB, flat in band) held at two
-  step limits; the loose settings corrupt the digital state, so neither record counts. Next: the record at the committed settings and at two tighter ones, outside CI
+- Analysis: the row is not shown out of reach. The flat in-band floor (47-53 dB) moves with
+  device bypass, not with the step limit; the loose tolerances corrupt the digital state, so no
+  record of this attempt counts. Next: the record at the committed settings and at two tighter ones, outside CI
   (`make loop-record`), then the floor's cause in the circuit (DAC edges, kickback: RV-13).
