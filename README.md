@@ -59,7 +59,8 @@ or more. The loop benches stop at a 20-minute cap in CI and stay pending;
 `make loop-record` runs them whole. `loop50` (50 clocks, about 10 minutes) runs at every corner in CI
 and holds the loop's digital state: no latch or flop with constant inputs flips, every retime
 latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every clock. CI itself
-(`.ci/run`, from a clean clone) took CI_MIN minutes on 8 cores.
+(`.ci/run`, from a clean clone) took 28 minutes (1,692 s) on 8 cores, with two other simulations
+running beside it; loop50 took 703-735 s a corner there and cosim 1,067 s (steps = 1).
 The second cut of clkgen and retime (latches only, no RC ramp) took the core from 1,127 to 932 MOS
 and 6,341 to 5,305 equations, but not the time (4.11 s a clock against 4.03 s for the first cut, a
 40-clock copy of `loop_bench.inc` at code 63, tt, run back to back on a shared machine), because
