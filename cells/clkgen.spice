@@ -7,16 +7,19 @@
 *
 *   CLK        CLKIN buffered: the comparators sample on its rising edge, the retime latches
 *              follow their data while it is low.
-*   DL         CLK through ten kit delay cells, t_DL (about 2.5-3.7 ns), with taps DL2 and DL4
-*              (two and four cells). Only the phase gates see DL itself.
+*   DL         CLK through two kit delay cells (DL1, DL2) and two long-channel inverters closed
+*              by two kit inverters, t_DL (about 2.5-4.8 ns over the corners): a delay with few
+*              switching nodes (8 a clock edge, against 40 in a chain of ten kit delay cells,
+*              which set most of the loop's time points). Only the phase gates and CLKH see DL.
 *   CLKD       rises after the last of the four comparators has decided: CLK AND (SET + RES of
 *              every StrongARM), so at every corner and input the DACk1 drive latches in retime
 *              open after the decisions, whatever their time, with no delay chain. If a
 *              comparator has not decided by the CLK falling edge (a latch held at its metastable
 *              point), CLKD rises there instead, so the drive latches open in every clock. Falls
 *              with DL2, two cells after CLK falls, closing them.
-*   CLKH       not(CLK + DL4): high from four cells after CLK falls to CLK rising; opens the DACk1
-*              hold latches in retime after CLKD has fallen, closes them before the logic moves k1.
+*   CLKH       not(CLK + DL): high from t_DL after CLK falls to CLK rising; opens the DACk1 hold
+*              latches in retime onto still data after CLKD has fallen (DL2), closes them on the
+*              CLK rising edge, before the logic moves k1.
 *   PHI1/PHI2  non-overlapping at fs for the OTAs' switched-capacitor CMFB:
 *                PHI2 = CLK.DL.RSYNC                 (t_DL after CLK rises, to CLK falling)
 *                PHI1 = not((CLK + DL).RSN1.RSYNC)    (t_DL after CLK falls, to CLK rising)
@@ -51,7 +54,8 @@
 * logic), S3 R3 S2 R2 S1 R1 S0 R0 (SET/RES of comparators 3..0, in the quantizer), CLK, CLKD,
 * CLKH, PHI1, PHI1B, PHI2, PHI2B, LCLK, RST, RSTB (outputs as above).
 * Wire loads: estimated routes to the analog blocks (0.5-1 mm of metal 2-3 at ~0.05 fF/um).
-* 235 transistors, 80 of them the delay line (210 in the first cut with its RC-ramp delay).
+* 179 transistors, 24 of them the delay line (235 with a line of ten kit delay cells, 210 in the
+* first cut with its RC-ramp delay).
 .subckt clkgen VDD VSS CLKIN RST_N CAL_DONE S3 R3 S2 R2 S1 R1 S0 R0
 + CLK CLKD CLKH PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB
 
@@ -68,26 +72,26 @@ Cw_clk   CLK  VSS 50f
 XBCLKB CIN   VSS VSS VDD VDD CLKB  sky130_fd_sc_hd__clkinv_1
 
 * --- DL: CLK delayed for the phase gaps and the DACk1 latch gates ---------------------------------
-* Five clkdlybuf4s50_1 and five dlygate4sd3_1, alternately: the first is slowest at ss_cold, the
-* second at tt (its 0.5 um stages), so their sum moves less over the corners than either
-* (0.25-0.50 and 0.24-0.37 ns a cell in the kit's netlists, which carry no wiring or junction
-* capacitance; the kit's timing tables give about 0.5 ns each at tt). Ten cells: each PHI gap is
-* t_DL less one driver stage on one side, and at ff_hot eight cells left 1.8 ns at the 90 % level
-* of the complements (doc/notes_logic.rst); ten keep every gap above 2 ns.
+* Two kit delay cells give DL2 (CLKD's fall, ~0.5-1 ns after CLK), then two long-channel inverters
+* and two kit inverters give DL. The long-channel pair carries most of the delay with two switching
+* nodes: each drives only the next gate (~3 fF), so L = 2 um (W = 0.42 N, 0.84 P: weak, slow
+* ramps) gives ~0.8-1.6 ns a stage over the corners, about as much as three to four kit delay
+* cells, whose delay spreads more (clk_gaps: smallest gap 2.35 ns at ff_hot, 3.11 ns at ss_cold).
+* The kit clkinv_1 squares the ramp and inv_1 restores the polarity, so the phase gates see a
+* sharp edge. A line of ten kit delay cells (0.24-0.5 ns each in the kit's netlists) made 40
+* switching nodes a clock edge.
 XDL1   CLK  VSS VSS VDD VDD DL1  sky130_fd_sc_hd__clkdlybuf4s50_1
 XDL2   DL1  VSS VSS VDD VDD DL2  sky130_fd_sc_hd__dlygate4sd3_1
-XDL3   DL2  VSS VSS VDD VDD DL3  sky130_fd_sc_hd__clkdlybuf4s50_1
-XDL4   DL3  VSS VSS VDD VDD DL4  sky130_fd_sc_hd__dlygate4sd3_1
-XDL5   DL4  VSS VSS VDD VDD DL5  sky130_fd_sc_hd__clkdlybuf4s50_1
-XDL6   DL5  VSS VSS VDD VDD DL6  sky130_fd_sc_hd__dlygate4sd3_1
-XDL7   DL6  VSS VSS VDD VDD DL7  sky130_fd_sc_hd__clkdlybuf4s50_1
-XDL8   DL7  VSS VSS VDD VDD DL8  sky130_fd_sc_hd__dlygate4sd3_1
-XDL9   DL8  VSS VSS VDD VDD DL9  sky130_fd_sc_hd__clkdlybuf4s50_1
-XDL10  DL9  VSS VSS VDD VDD DL   sky130_fd_sc_hd__dlygate4sd3_1
+XLCN1  DLA  DL2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLCP1  DLA  DL2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLCN2  DLB  DLA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLCP2  DLB  DLA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDLI1  DLB  VSS VSS VDD VDD DLC  sky130_fd_sc_hd__clkinv_1
+XDLI2  DLC  VSS VSS VDD VDD DL   sky130_fd_sc_hd__inv_1
 
 * --- DACk1 hold latch gate ------------------------------------------------------------------------
-* CLKH = not(CLK + DL4) drives 2 latch gates in retime (~3 fF) and ~10 fF of route: nor2_1.
-XCKH   CLK  DL4 VSS VSS VDD VDD CLKH sky130_fd_sc_hd__nor2_1
+* CLKH = not(CLK + DL) drives 2 latch gates in retime (~3 fF) and ~10 fF of route: nor2_1.
+XCKH   CLK  DL  VSS VSS VDD VDD CLKH sky130_fd_sc_hd__nor2_1
 Cw_clkh  CLKH VSS 10f
 
 * --- CLKD: the DACk1 drive latch gate -------------------------------------------------------------

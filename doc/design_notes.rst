@@ -362,10 +362,49 @@ Open points
   to back): 17 % fewer MOS and equations, but 7 % more Newton iterations and 12 % more time points.
   The 1 s a clock of the plan is not met by the cells; the time is in the device loads of all
   932 MOS at about 540 iterations a clock.
-- The delay line is 80 of clkgen's 235 transistors: the kit's delay cells are 0.24-0.5 ns each
-  in their netlists, and both phase gaps need >= 2 ns at ff_hot.
+- The delay line was 80 of clkgen's 235 transistors: the kit's delay cells are 0.24-0.5 ns each
+  in their netlists, and both phase gaps need >= 2 ns at ff_hot. Replaced by a shorter line with
+  long-channel inverters (next section).
 - Rerun with the second cut: the smoke run (``make smoke``: the same code steps as before,
   ``doc/notes_logic.rst``) and comp_offset at tt with nominal devices (-3.921 mV, -3.927 mV
   before). Not rerun: ``cosim``, the loop records, the comparator's offset over mismatch and
   ``design/comp_delay.py``'s table (its netlist now carries the SET/RES loads).
 
+
+Where the loop's time goes; a delay line with few switching nodes
+-----------------------------------------------------------------
+
+Runs: copies of the deck that ``signoff sim signoff/adc.toml loop50 --corner tt`` writes, cut to
+20 and 40 clocks (code 63, tt), one option changed at a time, ``rusage all`` and the accepted time
+points written before ``linearize``; scratch decks, not committed. Counts of time points and Newton
+iterations do not depend on the machine's load; seconds do (three to eight runs at once here).
+
+- At the loop benches' setting (gear, KLU, ngspice's default tolerances, 20 ns step limit) the loop
+  took 208 accepted and 83 rejected time points and about 1,500 Newton iterations a clock; device
+  loads were 78 % of the time, factoring 11 %. 98 of the accepted points fell within 10 ns after
+  the rising edge and 88 after the falling edge: the ten-cell delay line (40 switching nodes an
+  edge), the comparators, the retime latches and the DAC elements.
+- One option at a time: chgtol = 1e-13 halved the time points (abstol = 1e-10 and vntol = 1e-5 did
+  nothing to them); trtol = 20 cut them by 43 %; a 50 ns step limit by about 12 a clock; device
+  bypass cut the time by about 35 % at the same iteration count; itl4 = 40 changed nothing (the
+  rejections are truncation-error rejections, not Newton failures).
+- Failure: **looser charge or truncation tolerances stall the comparators.** With chgtol = 1e-13,
+  reltol = 3e-3 or trtol = 20 (each with bypass), 6 to 9 of 24 recorded clocks had no CLKD: a
+  comparator stayed at its metastable point for the whole high phase. Cause: with a small initial
+  imbalance the regenerating nodes' truncation error is below the absolute charge tolerance, the
+  steps grow, and an implicit step much longer than the latch's time constant damps the unstable
+  mode instead of growing it. A 50 ns step limit with bypass let one retime latch follow a moving
+  input (24 clocks). Fix: the loop benches keep the default tolerances and the 20 ns limit; the
+  cost is taken out of the circuit's switching instead.
+- Fix for the delay line: DL is now two kit delay cells (DL2 for CLKD's fall) and two
+  long-channel inverters (L = 2 um) closed by two kit inverters (``cells/clkgen.spice``): 8
+  switching nodes an edge instead of 40, 24 transistors instead of 80. CLKH now opens at DL
+  (3.6-5.4 ns after CLK falls) onto still data, and still closes on the CLK rising edge.
+  Iterations: 46,739 against 61,001 for the same 40 clocks (-24 %). The new bench ``clk_gaps``
+  holds the plan's 2 ns non-overlap as the project's row ``phase_gap``: smallest gap 2.68 ns at tt,
+  3.11 at ss_cold, 2.35 at ff_hot (``signoff sim signoff/adc.toml clk_gaps --corner
+  tt,ss_cold,ff_hot``; the ten-cell line gave 2.37 ns at ff_hot in a scratch copy of the same
+  deck). loop50 with it: flips 0 and missing phases 0 at tt, ss_cold and ff_hot, idd_ua 186.4,
+  180.9, 190.4; 410-433 s a corner with about eight runs on the machine, against 573 s for the
+  ten-cell line at tt with fewer (``signoff sim signoff/adc.toml loop50 --corner
+  tt,ss_cold,ff_hot``).
