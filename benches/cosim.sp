@@ -6,14 +6,21 @@
 * the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1, T0_Q4 = 8
 * (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
 * kit buffers. Prints the code's steps down from 63 after 120 clocks. One transient (the .control
-* block ends with quit); signoff's gear, KLU, a 20 ns step limit and the first cut's looser tolerances
-* (the loop benches' default ones double the time, past the CI cap): its digital state is not checked.
+* block ends with quit); signoff's gear, KLU, a 20 ns step limit and ngspice's default tolerances,
+* as the loop benches (benches/loop_bench.inc).
+*
+* Record: as the loop benches, every saved node on a grid of Ts/8 from (16 + 1/16) Ts in rec.txt,
+* for the digital state (ctsd.digital, the post command in signoff/adc.toml): the reset flop of the
+* phase generator holds, the retime latches take the comparators' decisions, the logic's k2 and
+* dither at the CLK falling edge and its k1 through the hold and drive latches, and PHI1, PHI2
+* and CLKD fire in every clock. The steps count only with that state right.
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
 .include ../cells/adc_core.spice
 
 .param fs=2.56e6 ts={1/fs} fin={3*fs/1024} amp={10**(-3/20)} clocks=120 tstop={(clocks+0.75)*ts}
+.param tstart={(16+1/16)*ts}
 
 VDD vdd 0 pwl(0 0 1u {vdd})
 VBENCH vbench 0 pwl(0 0 1u {vdd})
@@ -63,9 +70,12 @@ XBC1 l_c1 vss vss vbench vbench c1 sky130_fd_sc_hd__buf_2
 XBC0 l_c0 vss vss vbench vbench c0 sky130_fd_sc_hd__buf_2
 CLSAT l_sat vss 1f
 
-.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
-.save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_done)
-.tran {ts} {tstop} 0 20n
+.option klu
+.save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_done) v(k1a) v(k1b) v(k2a) v(k2b) v(dta) v(dtb)
++ v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1)
++ v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da)
++ v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
+.tran {ts/8} {tstop} {tstart} 20n
 .meas tran b5 find v(c5) at={tstop-2n}
 .meas tran b4 find v(c4) at={tstop-2n}
 .meas tran b3 find v(c3) at={tstop-2n}
@@ -81,8 +91,12 @@ set num_threads=1
 * XSPICE A devices make ngspice cut trtol from 7 to 1 for the whole circuit (seven times finer time
 * steps in the transistors); xtrtol keeps the loop benches' time-step control.
 set xtrtol=7
+set wr_singlescale
+set wr_vecnames
 run
 rusage time
+linearize
+wrdata rec.txt v(k1a) v(k1b) v(k2a) v(k2b) v(dta) v(dtb) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
 quit
 .endc
 .end
