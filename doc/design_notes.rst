@@ -71,6 +71,17 @@ Loop design and integration
     121 clocks take 17 minutes at tt, and the code stepped once (63 -> 62): the next 16-clock
     window held, which ends the FAST phase, and the first 64-clock COARSE window ends past the run
     (``signoff sim signoff/adc.toml cosim --corner tt``). cosim_steps (3 steps) stays pending.
+13. **The co-simulation's figure was not judged by its digital state.** It ran with the first
+    cut's loose tolerances and recorded nothing but the code. Fix: the loop benches' setting
+    (default tolerances) and their record and check (``ctsd.digital`` with the test DACs' and the
+    dither's latches following the logic's outputs), held by the project's rows cosim_flips and
+    cosim_missing_phases. First run with the new delay line (``signoff sim signoff/adc.toml cosim
+    --corner tt``, 954 s with about seven other runs on the machine): steps = 1 again, no missing
+    phase, and one wrong capture in 104 clocks: retime's D1 latch took comparator 1's new decision
+    in the CLK high phase, 4-5 ns after the rising edge, with its gate closed (the comparators
+    decide 4.4 ns or more after the edge, so this is no race between the two). Not fixed: both
+    rows stay pending; the same failure as item 6 of the second cut's clock notes, now at the
+    default tolerances, once in 104 clocks (loop50: none in 102 clocks over three corners).
 
 Integrators
 -----------
