@@ -2,8 +2,8 @@ comp_offset: input offset of comparator 3 (threshold +0.75 a) inside the quantiz
 *
 * One mismatch sample (signoff draws the seeds; this deck sets none). The whole quantizer
 * (summer, ladder, four comparators) is simulated, so comparator 3 sees its real source: the
-* summer's 38 kOhm Thevenin impedance with its resistor parasitics, the evaluation kickback of the
-* three other comparators on QP/QN, and its own reference filter from the ladder.
+* summer's 38 kOhm Thevenin impedance with its resistor parasitics, the three other comparators'
+* inputs on QP/QN (their hold capacitors while tracking), and its own reference filter from the ladder.
 * Comparator 3 is the one measured: its threshold t3 = 6/52 (VREFP - VREFN) = 0.115 V runs both
 * of its pairs furthest from balance, where the offset per unit of VT mismatch is largest.
 *

@@ -1,4 +1,4 @@
-* comparator: StrongARM latch with a signal and a reference NMOS pair, buffered NOR SR latch on its outputs
+* comparator: StrongARM latch with a signal and a reference NMOS pair behind four track-and-hold switches, buffered NOR SR latch on its outputs
 *
 * Decides sign((INP - INN) - (REFP - REFN)) on the CLK rising edge: CLK high evaluates, CLK low
 * precharges OUTP/OUTN and the drain nodes DX/DY to VDD. DX collects INP and REFN, DY collects
@@ -6,6 +6,17 @@
 * the threshold is exact whatever the pairs' non-linearity. The first side to discharge pulls its
 * output low: INP - INN > REFP - REFN -> OUTN low -> Q = 1. The SR latch holds Q/QB while the
 * StrongARM precharges (OUTP/OUTN high, SET/RES low). No static path in either phase: dynamic only.
+* Kickback isolation (design review, RV-13): each of the four inputs reaches its gate through a
+* transmission gate onto its own 42 fF hold capacitor, tracking while CLK is low: opened by the
+* CLK rising edge before the tail conducts (the tail and precharge switches take CLK through four
+* local inverters) and closed after the tail has opened again. The evaluation kick then lands on four identical hold nodes, none on the summer
+* node or the ladder: at the threshold INP = REFP and INN = REFN (common mode 0.9 V on both), so
+* both pairs lose the same voltage and the threshold stays where it was sampled at every corner.
+* Without it the kick shrank QP - QN (four gates through the summer's 38 kOhm) and RPi - RNi (one
+* gate on its 10 kOhm + 42 fF filter) by amounts that matched only at one corner: the thresholds
+* read 1-3 % (1-4 mV) small at tt, ss_cold and ff_hot (comp_decisions; design notes). With the
+* switches (and TAIL precharged, below) comp_decisions finds no wrong decision down to 0.3 mV of
+* overdrive at tt, ss_cold and ff_hot.
 *
 * Ports: VDD VSS, CLK (evaluate high), INP INN (signal pair, CM 0.9 V), REFP REFN (threshold pair,
 * CM 0.9 V), Q (1 when INP - INN > REFP - REFN), QB (its complement), SET RES (the output
@@ -14,22 +25,69 @@
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
 .subckt comparator VDD VSS CLK INP INN REFP REFN Q QB SET RES
 
+* Local clocks: CKE = CLK through four inverters (CKB, C2, C3, CKE: ~0.3 ns later at tt) turns the
+* tail on and the precharge off. The input switches track while TRK = NOR(CLK, CKE) is high (NMOS
+* halves; TRKB = not TRK drives the PMOS halves): they open with CLK rising, before CKE starts the
+* evaluation, and close only after CKE has fallen, so the channel charge that the pairs give back
+* when the tail opens returns to the hold capacitors and not into the summer node or the ladder.
+* Minimum devices (each node drives < 5 fF) except CKE's inverter, which drives the tail and four
+* precharge gates (~8 fF).
+XCI1N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCI1P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCI2N C2  CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCI2P C2  CKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCI3N C3  C2  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCI3P C3  C2  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCI4N CKE C3  VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCI4P CKE C3  VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* TRK = NOR(CLK, CKE); TRKB = not TRK
+XTRN1 TRK CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTRN2 TRK CKE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTRP1 NTR CLK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTRP2 TRK CKE NTR VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTBN  TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTBP  TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Input track-and-hold: one transmission gate and one hold capacitor per input, all four alike, so
+* the signal and reference gates see the same source during the kick. Minimum TGs (NMOS and PMOS
+* W = 0.42 L = 0.15: the inputs span 0.7-1.1 V, where one device alone is weak at ss_cold); their
+* opening charge is the same on INP and REFP at the threshold. Hold capacitors 42 fF MIM
+* (4.43 x 4.43 um) plus the gate: the kick divides the held difference by ~1.3 (simulated at tt
+* before the TAIL precharge: 60.2 -> 47.2 mV; the pairs' common mode fell ~160 mV), as the summer
+* node did, and kT/C is ~0.3 mV rms a node. Tracking through the TG (estimated 10-20 kOhm at ss_cold) onto
+* ~0.1 pF: a few ns, far inside the 195 ns low phase. While tracking, each input adds ~45 fF to
+* its source (QP/QN: four comparators, ~0.2 pF).
+XSIN  GP  TRK INP  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIP  GP  TRKB INP  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCHI  GP  VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XSNN  GN  TRK INN  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNP  GN  TRKB INN  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCHN  GN  VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XSRPN GRP TRK REFP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSRPP GRP TRKB REFP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCHRP GRP VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XSRNN GRN TRK REFN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSRNP GRN TRKB REFN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCHRN GRN VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+
 * Tail switch: conducts 4 x ~6 uA at the start of evaluation with < 20 mV drop; W = 2 keeps the
 * common source node low so the pairs see the full VGS at ss_cold (1.7 V, -20 C).
-XMT   TAIL CLK  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT   TAIL CKE  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input pairs: W L = 8 um^2 each, sigma VT 1.3 mV per device (kit mismatch model). At the
 * +-0.75 a thresholds the pairs run 0.35 V from balance: the device at CM + t/2 carries most of
 * the gm (the one at CM - t/2 is near weak inversion, 0.3 of it), and the evaluation kick divides
-* the signal by ~1.4 on the summer node, so each high-side device's VT reaches the input with a
-* weight of 2.2 (simulated in the quantizer): 2 x (2.2 x 1.3)^2 -> 4.1 mV rms from the pairs.
-* L = 4 rather than a wider device: half the overlap capacitance (regeneration kickback onto the
-* 57 kOhm summer node), and a slower integration whose larger gain hides the latch's offset; the
-* decision stays at 4.4-6.6 ns at tt, <= 9.7 ns at ss_cold (design/tables/comp_delay.csv).
-XM1   DX  INP   TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1R  DX  REFN  TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2   DY  INN   TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2R  DY  REFP  TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the signal by ~1.4 (then on the summer node; ~1.3 on the hold capacitors now), so each high-side
+* device's VT reaches the input with a weight of 2.2 (simulated in the quantizer before the input
+* switches): 2 x (2.2 x 1.3)^2 -> 4.1 mV rms from the pairs.
+* L = 4 rather than a wider device: half the overlap capacitance (regeneration kickback, now onto
+* the hold capacitors), and a slower integration whose larger gain hides the latch's offset; the
+* decision stays at 4.4-6.6 ns at tt, <= 9.7 ns at ss_cold (design/tables/comp_delay.csv, made
+* before the input switches, whose local clock adds ~0.3 ns; not made again).
+XM1   DX  GP    TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1R  DX  GRN   TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2   DY  GN    TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2R  DY  GRP   TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Regenerative latch. NMOS W L = 2 um^2 (sigma VT 2.8 mV); its VT offset reaches the input with
 * a weight of ~0.3 (simulated): ~1.2 mV rms. At W=1 L=0.3 (sigma 10.6 mV) it was half of the
@@ -41,12 +99,18 @@ XM4   OUTP OUTN DY  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XM5   OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6   OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Precharge switches (CLK low): minimum L; W = 0.5 restores the 20-30 fF nodes in < 1 ns, far
+* Precharge switches (CKE low): minimum L; W = 0.5 restores the 20-30 fF nodes in < 1 ns, far
 * inside the 195 ns low phase, and adds little capacitance to slow the decision.
-XMR1  OUTP CLK  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR2  OUTN CLK  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR3  DX   CLK  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR4  DY   CLK  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR1  OUTP CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR2  OUTN CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR3  DX   CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR4  DY   CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* TAIL too: left floating, it crept up through the pairs' subthreshold current for the whole low
+* phase (0.3 V at 20 ns, still rising at the next edge), so the gates kept drawing charge through
+* the tracking switches, ~20 nA into the ladder's ~140 kOhm: the reference pairs sat 3.4 mV above
+* the signal pairs in common mode at the edge, which moved the +-0.75 a thresholds by ~2 mV through
+* the pairs' unequal gm (design notes). At VDD the pairs are off in precharge and draw nothing.
+XMR5  TAIL CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Output buffers then NOR SR latch. Each StrongARM output drives one inverter, whose input
 * capacitance does not depend on the latch state: a NAND latch on OUTP/OUTN directly loads them by

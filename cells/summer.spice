@@ -16,11 +16,14 @@
 *   comparator 2: LT2 - LT1 = +2/52 = +0.038 V = +0.25 a
 *   comparator 1: LT1 - LT2 = -2/52 = -0.038 V = -0.25 a
 *   comparator 0: LT0 - LT3 = -6/52 = -0.115 V = -0.75 a
-* Each comparator reference input gets its own RC (10 kOhm + 42 fF MIM): it isolates the four
-* comparators' kickback from each other, and its capacitor is about a quarter of the QP node's
-* capacitance, so a reference gate loses the same share of its voltage to the evaluation kick as a
-* signal gate does on QP (four comparators share QP): the kick then scales both sides alike and
-* leaves the threshold in place (42 fF tuned in the quantizer at tt: thresholds within 2 mV).
+* Each comparator reference input gets its own RC (10 kOhm + 42 fF MIM): it keeps the four
+* comparators' reference inputs apart and takes the charge that a comparator's hold capacitor
+* (42 fF) exchanges with it when its input switch closes, so the ladder taps stay quiet. The
+* evaluation kick itself no longer reaches QP/QN or these nodes: each comparator holds its four
+* inputs on identical capacitors behind switches that open before it evaluates (comparator cell;
+* design review, RV-13). Before the switches the 42 fF was sized to a quarter of the QP node so
+* that the kick scaled signal and reference alike; that balance held only near tt (thresholds
+* 1-3 % small at tt, ss_cold and ff_hot in comp_decisions).
 *
 * Ports: VDD VSS, VREFP VREFN (references), VCM (not used inside; kept for the fixed interface),
 * O1P O1N (int1 outputs), O2P O2N (int2 outputs), QP QN (quantizer inputs), RPi/RNi (reference
@@ -28,7 +31,8 @@
 * DTA DTB DTAB DTBB (dither).
 *
 * Resistor values (one line each; all summer resistors res_high_po W = 0.35 so their ratios track
-* and their substrate capacitance (0.106 fF/um^2) stays ~0.2 pF on QP: Rth x C ~ 15 ns; lengths
+* and their substrate capacitance (0.106 fF/um^2) stays ~0.2 pF on QP: Rth x C ~ 15 ns, before the
+* comparators' hold capacitors (~0.2 pF more on QP while they track: not re-measured); lengths
 * include the 0.96 kOhm contact heads, fitted at tt 27 C):
 *   Rs2 = 50 kOhm   : W=0.35 L=49.29   (int2: y unit = 0.198 V; 0.769 of Gtot)
 *   Rs1 = 1.262 MOhm: W=0.35 L=1267.4  (d2 = 0.2)

@@ -158,7 +158,7 @@ Quantizer
 ---------
 
 Blocks: ``comparator`` and ``summer`` (cells), and the parent ``quantizer`` (summer, threshold
-ladder and four comparators). Bench: ``comp_offset``. Table: ``design/tables/comp_delay.csv`` from
+ladder and four comparators). Benches: ``comp_offset``, ``comp_decisions``. Table: ``design/tables/comp_delay.csv`` from
 ``design/comp_delay.py``. All figures are schematic (junction areas and estimated wire loads).
 
 Circuit
@@ -169,7 +169,11 @@ Circuit
   threshold both sides hold one device at CM + t/2 and one at CM - t/2 and the threshold does not
   depend on the pairs' non-linearity. Outputs go through skewed inverters (switching point about
   0.6 V) into a NOR SR latch that holds Q/QB while the StrongARM precharges. Input pairs W/L = 2/4,
-  latch NMOS 2/1, latch PMOS 2/0.3.
+  latch NMOS 2/1, latch PMOS 2/0.3. Since the kickback fix below: each of the four inputs reaches
+  its gate through a minimum transmission gate onto its own 42 fF MIM hold capacitor; the
+  switches track while NOR(CLK, CKE) is high, CKE being CLK through four local inverters that
+  drives the tail and the precharge switches, so they open before the evaluation and close after
+  it; TAIL is precharged to VDD with the drain nodes.
 - Summer, per side, first cut (the values these notes' figures were measured with): Rs2 = 100 kOhm
   (int2), Rs1 = 700 kOhm (int1, d2 path), 4 x Rs3 = 1.6 MOhm (ELD, D/DB), 2 x Rsk = 1.1 MOhm (DACk2),
   2 x Rsd = 1.1 MOhm (dither); Thevenin 56.9 kOhm. Since replaced by the loop design's values
@@ -224,10 +228,61 @@ decision time, 100 mV overdrive (ns)        4.4-4.7     5.0-5.3     4.4-4.6
 - Supply: dynamic only; 0.47 uA per comparator at tt (VDD current of the quantizer / 4 during the
   ramp, 2.56 MHz), budget 3 uA. The summer draws nothing from VDD; the ladder takes 2.9 uA from the
   references.
-- Kickback: at the evaluation edge the four comparators' gate charge pulls QP/QN down by about
-  120 mV (common mode) and shrinks QP - QN by 20-30 % for the first nanosecond; the reference
-  filter capacitors (42 fF, about a quarter of the QP node) make the reference inputs lose the same
-  share, so the thresholds stay within 2 mV (tt).
+- Kickback (first cut, before the input switches): at the evaluation edge the four comparators'
+  gate charge pulled QP/QN down by about 120 mV (common mode) and shrank QP - QN by 20-30 % for
+  the first nanosecond; the reference filter capacitors (42 fF, about a quarter of the QP node)
+  made the reference inputs lose about the same share. With the summer's final values that
+  balance left the thresholds 1-3 % small (below, and failure 8).
+
+Decisions against overdrive (design review, RV-13)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/comp_decisions.sp`` drives the quantizer through the summer's own inputs: int2's outputs
+from ideal sources behind the OTA's output impedance, taken as Rhf || L with Rhf = Rz + 1/gm2
+(9.3 kOhm for ota2, 7.8 kOhm for ota1: the Miller capacitor closes stage 2 into a diode through
+Rz above the loop's crossover) and L = Rhf / (2 pi 6 MHz), so the source is stiff at DC and
+9.3 kOhm at the kick's frequencies; only the routes' capacitance sits on those nodes (the OTAs' own
+would make them stiffer). int1's outputs rest at VCM; ELD, DACk2 and dither are frozen at
+differential zero; references through 10 Ohm. CLK comes through clkgen's buffers (clkbuf_1,
+clkbuf_4) with its route and lumped gate loads; SET/RES drive clkgen's completion gates. QP - QN
+is set for one clock each at every threshold plus +-60, 30, 10, 3, 1.2 and 0.3 mV (48 clocks,
+the level moving 10-20 ns after the falling edge); each comparator's overdrive is read 1 ns
+before the bench clock's rising edge, before the kick, and its Q 175 ns after it. Every decision
+of every comparator is judged (192, of which 184 at 1 mV or more). reltol = 1e-4, 20 ns
+maximum step, as in ``comp_offset``. The row ``comparator_decisions`` holds
+``comp_decisions.decision_errors`` (wrong decisions at 1 mV or more) to 0 at every corner.
+
+``signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot`` (schematic, nominal
+devices):
+
+==========================================  ==========  ==========  ==========
+Figure                                      tt          ss_cold     ff_hot
+==========================================  ==========  ==========  ==========
+first cut: decision_errors (>= 1 mV)        6           4           6
+first cut: worst_wrong_mv                   3.12        1.19        3.03
+first cut: errors below 1 mV (of 16)        4           4           4
+first cut: kick_mv (QP - QN, 3 ns)          34.9        31.6        38.6
+with input switches: decision_errors        0           0           0
+with input switches: worst_wrong_mv         0           0           0
+with input switches: errors below 1 mV      0           0           0
+with input switches: kick_mv                0.03        0.11        0.01
+==========================================  ==========  ==========  ==========
+
+- First cut (comparator of commit 9a15325, same bench with 1 mV in place of 1.2 mV): every
+  wrong decision had the threshold pulled toward zero: comparator 3 said 1 at -3.1 mV (tt) and
+  comparator 0 said 0 at +3.1 mV, comparators 2 and 1 at 1.1 mV; no decision was wrong at 10 mV
+  or more at any corner. So the kick cost decisions only within 1-3 % of the threshold (1-4 mV
+  at +-0.75 a), under the 5.1 mV sigma of the random offset and far inside the 77 mV level
+  spacing; ``comp_offset`` (nominal devices) read -3.92 / -2.44 / -5.36 mV at tt / ss_cold /
+  ff_hot. It was mended all the same, since the error was systematic and moved with the corner.
+- With the input switches and the TAIL precharge every decision is right down to 0.3 mV at the
+  three corners; ``comp_offset --corner tt --samples 0`` reads +0.58 mV (was -3.92 mV) and
+  icomp_ua 0.54 (was 0.48; budget 3).
+- Solver: the tt run's deck with reltol = 1e-5 in place of 1e-4 (scratch copy, not committed;
+  20 ns maximum step, 180 s against 125 s) gave the same figures, the same 192 decisions and
+  overdrives within 0.03 mV. A copy with reltol = 1e-5 and a 5 ns maximum step was stopped
+  unfinished (about 40 minutes projected).
+
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -268,6 +323,24 @@ Design failures
 7. **Delay-table source model.** A lone comparator on the summer's full 220 fF against a 42 fF
    reference saw a threshold 0.1 V off and never decided one way; the table now drives all four
    inputs through 57 kOhm onto 55 fF (a quarter of the node, as each gate sees in the quantizer).
+8. **Evaluation kick moved the thresholds by 1-3 % at every corner (design review, RV-13).** With
+   the summer's final values (38.4 kOhm, thresholds +-0.038 and +-0.115 V) the 42 fF reference
+   filters no longer matched the QP node, and a capacitance ratio (MIM against poly-to-substrate
+   and gate) cannot match at all corners: ``comp_decisions`` found 4-6 wrong decisions at 1-3 mV
+   of overdrive at tt, ss_cold and ff_hot. Fix: isolation, not a new balance: each comparator
+   input tracks onto its own 42 fF hold capacitor through a transmission gate that opens before
+   the tail conducts, so the kick lands on four identical nodes and, at the threshold (INP = REFP,
+   INN = REFN), takes the same voltage from both pairs.
+9. **With the switches, the +-0.75 a thresholds still read ~2 mV large: TAIL crept up all
+   through the low phase.** A floating TAIL charged through the pairs' subthreshold current (0.3 V
+   after 20 ns, still rising at the next edge), so the gates kept drawing charge through the
+   tracking switches, ~20 nA; through the ladder's ~140 kOhm that held the reference pairs 3.4 mV
+   above the signal pairs in common mode at the edge (QP/QN: 0.6 mV through 38 kOhm), and the
+   pairs' unequal gm at 0.35 V from balance turned it into ~2 mV of threshold (comparators 3 and 0
+   wrong at 1.2 mV). Closing the switches only after the tail had opened (NOR(CLK, CKE)) did not
+   change it. Fix: TAIL precharged to VDD with DX/DY (one more 0.5 um PMOS): the pairs are off in
+   precharge and draw nothing; no wrong decision at 0.3 mV.
+
 
 Open points
 ~~~~~~~~~~~
@@ -277,9 +350,12 @@ Open points
   2/52 and 6/52 are 1 % above it).
 - QP/QN form a pole with the summer: 56.9 kOhm with about 0.25 pF (0.4 pF during evaluation):
   14-23 ns, plus the evaluation kick above. The loop's excess-delay budget should include it.
-- The reference filter capacitance matches the lumped model of the resistors' substrate
-  capacitance; extraction (distributed) will move the kick balance and so the thresholds by a few
-  mV.
+- Closed by the input switches: the reference filter capacitance no longer has to match the
+  summer node's for the thresholds (it did in the first cut, to within a few mV at one corner).
+- Not run with the input switches: comp_offset over mismatch (30 samples), the decision-time
+  table (``design/comp_delay.py``), the quantizer ramp, and the loop benches (loop50, loop,
+  loop_cal, cosim). The hold capacitors add ~0.2 pF to QP/QN while tracking: the summer's pole
+  (above) is to be measured again for the excess-delay budget.
 - Not run: offset over mismatch at ss_cold and ff_hot; the quantizer ramp at ss_cold and ff_hot.
 
 Clock generator and retime, second cut

@@ -169,6 +169,12 @@ RV-11 are listed with the part that will carry them.
    * - RV-13
      - Comparator kickback shrinks QP - QN by about 36 mV within 0.4 ns of the clock edge.
      - major
-     - Not mended yet: the retime captures are checked against the comparators' own decisions in
-       every loop run (a wrong decision with real overdrive is not counted there yet).
-     - pending (``signoff/pending``, kickback: a figure of decision errors against overdrive).
+     - Held in part: measured through the summer's inputs with the integrators' output impedance,
+       the kick cost decisions only at 1-3 mV of overdrive (thresholds 1-3 % small at tt, ss_cold
+       and ff_hot; none wrong at 10 mV or more). Mended by isolation: each comparator input tracks
+       onto its own 42 fF hold capacitor through a transmission gate that opens before the tail
+       conducts, and TAIL is precharged to VDD; no wrong decision down to 0.3 mV at the three
+       corners, and the kick on QP - QN falls from 32-39 mV to under 0.2 mV.
+     - ``comp_decisions`` prints ``decision_errors`` (wrong decisions at 1 mV or more),
+       ``worst_wrong_mv`` and ``kick_mv``; row comparator_decisions holds decision_errors to 0 at
+       every corner.

@@ -38,7 +38,8 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | OTA1 CM loop phase margin | 122.4 deg (worst corner) | >= 45 deg | same run (ota1_loop) | schematic |
 | OTA2 phase margin / CM phase margin | 70.9 / 127.1 deg (worst corner) | >= 60 / 45 deg | same run (ota2_loop) | schematic |
 | Capacitor-array step DNL (capbank1) | 0.0006 LSB (worst corner); 0.0115 LSB worst of 20 mismatch samples, monotonic in all | <= 0.5 LSB | same run (capbank) | schematic |
-| Comparator offset sigma | 3.07 mV (30 mismatch samples, tt) | <= 10 mV | same run (comp_offset) | schematic |
+| Comparator offset sigma | 3.07 mV (30 mismatch samples, tt; comparator before its input switches, not run again) | <= 10 mV | same run (comp_offset) | schematic |
+| Comparator decisions against overdrive (design review RV-13) | 0 wrong at 1 mV or more, and none at 0.3 mV, at tt, ss_cold and ff_hot (192 decisions a corner, through the summer's inputs) | 0 (project's row comparator_decisions) | `signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot` | schematic |
 | First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
 | Supply current, converting | 186.9 uA at code 63 over 34 clocks after reset (loop50, not the locked loop_cal figure) | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
 | Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
