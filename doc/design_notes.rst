@@ -364,8 +364,10 @@ Open points
 - Closed by the input switches: the reference filter capacitance no longer has to match the
   summer node's for the thresholds (it did in the first cut, to within a few mV at one corner).
 - Not run with the input switches: comp_offset over mismatch (30 samples), the decision-time
-  table (``design/comp_delay.py``), the quantizer ramp, and the loop benches (loop50, loop,
-  loop_cal, cosim). The hold capacitors add ~0.2 pF to QP/QN while tracking: the summer's pole
+  table (``design/comp_delay.py``), the quantizer ramp, and the long loop records. The switches
+  cost the loop's simulation about 18 % (a 40-clock copy of the loop50 deck with device bypass,
+  run side by side with the previous comparator: 178 s against 151 s, 48,734 against 46,910
+  Newton iterations; scratch decks) and add 92 transistors. The hold capacitors add ~0.2 pF to QP/QN while tracking: the summer's pole
   (above) is to be measured again for the excess-delay budget.
 - Not run: offset over mismatch at ss_cold and ff_hot; the quantizer ramp at ss_cold and ff_hot.
 
