@@ -101,3 +101,95 @@ design:
 
 loop-record: cosim-bench
 	signoff sim records/loop_record.toml loop_cal loop cancel --corner tt --out build/records/loop
+
+# --- Numerical charge error of integrator 1 (doc/design_notes.rst, of that title) -------------------
+#   make int1-numerr  benches/int1_numerr.sp (int1 open loop at code 30, driven as in the loop) at
+#                     every solver setting below, at most 3 runs at a time, one ngspice thread each;
+#                     then the table of ctsd.numerr against the reference "ref" (build/int1_numerr/)
+# Each setting: NUMERR_OPT_x (.option line after signoff's `.option seed=1 method=gear`), NUMERR_TMAX_x
+# (the .tran's maximum step), NUMERR_NAME_x (the table's label). The kit's models are included
+# directly (as signoff's run.sp does, without the slower .lib call), with ngbehavior=hsa set in the
+# run folder's .spiceinit before the deck is read.
+PDK_ROOT      ?= /opt/pdk
+NUMERR_DIR    := build/int1_numerr
+NUMERR_CLOCKS ?= 514
+NUMERR_SETTINGS ?= ref ref2 a b c d e f g h i j
+NUMERR_KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined
+NUMERR_NAME_ref  := ref: reltol 1e-5 abstol 1e-14 vntol 1e-8 chgtol 1e-17, tmax 5n
+NUMERR_OPT_ref   := klu reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+NUMERR_TMAX_ref  := 5n
+NUMERR_NAME_ref2 := ref2: ref with reltol 3e-6
+NUMERR_OPT_ref2  := klu reltol=3e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+NUMERR_TMAX_ref2 := 5n
+NUMERR_NAME_a    := a: loop benches today (defaults), tmax 20n
+NUMERR_OPT_a     := klu
+NUMERR_TMAX_a    := 20n
+NUMERR_NAME_b    := b: a + chgtol 1e-13
+NUMERR_OPT_b     := klu chgtol=1e-13
+NUMERR_TMAX_b    := 20n
+NUMERR_NAME_c    := c: b + bypass=1
+NUMERR_OPT_c     := klu chgtol=1e-13 bypass=1
+NUMERR_TMAX_c    := 20n
+NUMERR_NAME_d    := d: b with tmax 50n
+NUMERR_OPT_d     := klu chgtol=1e-13
+NUMERR_TMAX_d    := 50n
+NUMERR_NAME_e    := e: abstol 1e-10 vntol 1e-5 chgtol 1e-13 (old loose)
+NUMERR_OPT_e     := klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+NUMERR_TMAX_e    := 20n
+NUMERR_NAME_f    := f: a + reltol 1e-4
+NUMERR_OPT_f     := klu reltol=1e-4
+NUMERR_TMAX_f    := 20n
+NUMERR_NAME_g    := g: a + trtol 1
+NUMERR_OPT_g     := klu trtol=1
+NUMERR_TMAX_g    := 20n
+NUMERR_NAME_h    := h: a with tmax 5n
+NUMERR_OPT_h     := klu
+NUMERR_TMAX_h    := 5n
+NUMERR_NAME_i    := i: a + bypass=1
+NUMERR_OPT_i     := klu bypass=1
+NUMERR_TMAX_i    := 20n
+NUMERR_NAME_j    := j: e + bypass=1 (the first cut's loop setting)
+NUMERR_OPT_j     := klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 bypass=1
+NUMERR_TMAX_j    := 20n
+NUMERR_CELLS  := cells/int1.spice cells/ota1.spice cells/dac1.spice cells/capbank1.spice cells/bias.spice
+NUMERR_RECORDS := $(foreach s,$(NUMERR_SETTINGS),$(NUMERR_DIR)/$(s)/rec.txt)
+
+.PHONY: int1-numerr int1-numerr-runs
+int1-numerr:
+	$(MAKE) -j3 int1-numerr-runs
+	$(PYTHON) -m ctsd.numerr $(NUMERR_DIR)/ref $(filter-out $(NUMERR_DIR)/ref,$(NUMERR_RECORDS:/rec.txt=)) \
+	    --plot $(NUMERR_DIR)/numerr_spectra.png
+
+int1-numerr-runs: $(NUMERR_RECORDS)
+
+# The DAC sequence of the behavioural loop over every clock the deck runs (the first 16, the record,
+# and one more).
+$(NUMERR_DIR)/seq/numerr_dac.spice: design/int1_sequence.py design/loop.py design/loop_design.json
+	$(PYTHON) -m design.int1_sequence $$(( $(NUMERR_CLOCKS) + 18 )) $(NUMERR_DIR)/seq
+
+$(NUMERR_DIR)/models_tt.spice:
+	mkdir -p $(@D)
+	printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n' > $@
+	for f in continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom \
+	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells \
+	    rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin; do \
+	    test -f $(NUMERR_KIT)/$$f.spice || { echo "missing $(NUMERR_KIT)/$$f.spice"; exit 1; }; \
+	    echo ".include $(NUMERR_KIT)/$$f.spice" >> $@; done
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> $@
+
+# A run is redone when the deck, a cell or the sequence changes; after changing a setting here,
+# remove its folder (the reference's take an hour).
+$(NUMERR_DIR)/%/rec.txt: benches/int1_numerr.sp $(NUMERR_CELLS) $(NUMERR_DIR)/models_tt.spice \
+    $(NUMERR_DIR)/seq/numerr_dac.spice
+	@test -n "$(NUMERR_OPT_$*)" || { echo "no setting '$*' (NUMERR_OPT_$*)"; exit 1; }
+	mkdir -p $(@D)
+	rm -f $@ $(@D)/run.log
+	cp $(NUMERR_DIR)/seq/numerr_dac.spice $(NUMERR_DIR)/seq/numerr_seq.txt $(@D)/
+	{ echo '* setting $(NUMERR_NAME_$*)'; cat $(NUMERR_DIR)/models_tt.spice; \
+	  echo '.option seed=1 method=gear'; echo '.option $(NUMERR_OPT_$*)'; echo '.temp 27'; \
+	  echo '.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10e-6'; \
+	  echo '.param tmax=$(NUMERR_TMAX_$*) clocks=$(NUMERR_CLOCKS)'; } > $(@D)/numerr_run.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
+	cd $(@D) && SPICE_USERINIT_DIR=. $(NGSPICE) -b $(CURDIR)/benches/int1_numerr.sp -o run.log > /dev/null
+	test -s $@
