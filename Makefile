@@ -113,7 +113,7 @@ loop-record: cosim-bench
 PDK_ROOT      ?= /opt/pdk
 NUMERR_DIR    := build/int1_numerr
 NUMERR_CLOCKS ?= 514
-NUMERR_SETTINGS ?= ref ref2 a b c d e f g h i j
+NUMERR_SETTINGS ?= ref ref2 a b c d e f g h i j k l
 NUMERR_KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined
 NUMERR_NAME_ref  := ref: reltol 1e-5 abstol 1e-14 vntol 1e-8 chgtol 1e-17, tmax 5n
 NUMERR_OPT_ref   := klu reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
@@ -148,19 +148,36 @@ NUMERR_TMAX_h    := 5n
 NUMERR_NAME_i    := i: a + bypass=1
 NUMERR_OPT_i     := klu bypass=1
 NUMERR_TMAX_i    := 20n
-NUMERR_NAME_j    := j: e + bypass=1 (the first cut's loop setting)
+NUMERR_NAME_j    := j: e + bypass=1 (the first cut loop records)
 NUMERR_OPT_j     := klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 bypass=1
 NUMERR_TMAX_j    := 20n
+NUMERR_NAME_k    := k: a with tmax 10n
+NUMERR_OPT_k     := klu
+NUMERR_TMAX_k    := 10n
+NUMERR_NAME_l    := l: b with tmax 5n
+NUMERR_OPT_l     := klu chgtol=1e-13
+NUMERR_TMAX_l    := 5n
+# ref3: ref with a 2 ns step limit, over the first 128 clocks only (about 15 minutes): shows how far
+# ref has converged in the step limit (make int1-numerr-tmax).
+NUMERR_NAME_ref3 := ref3: ref with tmax 2n (128 clocks)
+NUMERR_OPT_ref3  := klu reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+NUMERR_TMAX_ref3 := 2n
+NUMERR_CLOCKS_ref3 := 128
 NUMERR_CELLS  := cells/int1.spice cells/ota1.spice cells/dac1.spice cells/capbank1.spice cells/bias.spice
 NUMERR_RECORDS := $(foreach s,$(NUMERR_SETTINGS),$(NUMERR_DIR)/$(s)/rec.txt)
 
-.PHONY: int1-numerr int1-numerr-runs
+.PHONY: int1-numerr int1-numerr-runs int1-numerr-tmax
 int1-numerr:
 	$(MAKE) -j3 int1-numerr-runs
 	$(PYTHON) -m ctsd.numerr $(NUMERR_DIR)/ref $(filter-out $(NUMERR_DIR)/ref,$(NUMERR_RECORDS:/rec.txt=)) \
 	    --plot $(NUMERR_DIR)/numerr_spectra.png
 
 int1-numerr-runs: $(NUMERR_RECORDS)
+
+int1-numerr-tmax:
+	$(MAKE) -j3 int1-numerr-runs $(NUMERR_DIR)/ref3/rec.txt
+	$(PYTHON) -m ctsd.numerr $(NUMERR_DIR)/ref $(NUMERR_DIR)/ref3 $(NUMERR_DIR)/ref2 \
+	    $(filter-out $(NUMERR_DIR)/ref $(NUMERR_DIR)/ref2,$(NUMERR_RECORDS:/rec.txt=)) --clocks 128
 
 # The DAC sequence of the behavioural loop over every clock the deck runs (the first 16, the record,
 # and one more).
@@ -189,7 +206,7 @@ $(NUMERR_DIR)/%/rec.txt: benches/int1_numerr.sp $(NUMERR_CELLS) $(NUMERR_DIR)/mo
 	{ echo '* setting $(NUMERR_NAME_$*)'; cat $(NUMERR_DIR)/models_tt.spice; \
 	  echo '.option seed=1 method=gear'; echo '.option $(NUMERR_OPT_$*)'; echo '.temp 27'; \
 	  echo '.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcm=0.9 ibias=10e-6'; \
-	  echo '.param tmax=$(NUMERR_TMAX_$*) clocks=$(NUMERR_CLOCKS)'; } > $(@D)/numerr_run.spice
+	  echo '.param tmax=$(NUMERR_TMAX_$*) clocks=$(or $(NUMERR_CLOCKS_$*),$(NUMERR_CLOCKS))'; } > $(@D)/numerr_run.spice
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
 	cd $(@D) && SPICE_USERINIT_DIR=. $(NGSPICE) -b $(CURDIR)/benches/int1_numerr.sp -o run.log > /dev/null
 	test -s $@

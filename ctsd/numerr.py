@@ -103,8 +103,8 @@ def periodogram(d):
     """One-sided power of each bin of d with its mean out, Hann-tapered, scaled so that for a white d
     each bin but DC holds 2 var(d) / N on average (the bins then sum to var(d))."""
     d = np.asarray(d, float)
-    if d.ndim != 1 or len(d) < 2 * OSR:
-        raise ValueError(f"need a one-dimensional sequence of at least {2 * OSR} values, got shape {d.shape}")
+    if d.ndim != 1 or len(d) < 16:
+        raise ValueError(f"need a one-dimensional sequence of at least 16 values, got shape {d.shape}")
     if not np.all(np.isfinite(d)):
         raise ValueError("the sequence holds a value that is not a finite number")
     n = len(d)
@@ -270,14 +270,17 @@ def analyse(ref_folder, run_folders, slot=2, clocks=None, scale=None):
             t, x = read_record(folder / "rec.txt")
             x_run = clock_samples(t, x, slot, len(x_ref))
             d = per_clock_error(x_run, x_ref, scale)
-            p, k = in_band_power(d)
+            if math.floor(F_HIGH * len(d) / FS + 1e-9) >= 1:
+                p, k = in_band_power(d)
+            else:  # a record shorter than 128 clocks has no bin in the band: rms and max|e| only
+                p, k = math.nan, 0
             band = octaves(d)
             row.update({"clocks": len(d), "bins": k, "rms_pct": 100 * float(np.std(d)),
                         "e_max_mv": 1e3 * float(np.max(np.abs(x_run - x_ref))),
                         "mean_pct": 100 * float(np.mean(d)), "in_band_rms_pct": 100 * math.sqrt(p),
-                        "ceiling_db": ceiling_db(p) if p > 0 else math.inf,
+                        "ceiling_db": ceiling_db(p) if p > 0 else (math.nan if k == 0 else math.inf),
                         "white_db_ceiling": ceiling_db(float(np.var(d)) * 2 * F_HIGH / FS) if np.var(d) > 0 else math.inf,
-                        "flatness": band[0][2], "octaves": band, "d": d})
+                        "flatness": band[0][2] if k else math.nan, "octaves": band, "d": d})
         rows.append(row)
     return rows, scale, fitted, gain_in, drift
 
@@ -288,14 +291,14 @@ def table(rows, scale, fitted, gain_in, drift=None):
              *([f"reference x(n) {drift['x_min']:+.3f}..{drift['x_max']:+.3f} V, behavioural x1(n) "
                 f"{drift['x1_min']:+.3f}..{drift['x1_max']:+.3f}: largest gap {drift['gap_max']:.3f} V, "
                 f"trend {1e3 * drift['trend_per_100']:+.2f} mV per 100 clocks"] if drift else []),
-             f"{'setting':<58} {'s/clock':>7} {'rms d %':>8} {'in-band %':>10} {'band/all':>8} "
+             f"{'setting':<62} {'s/clock':>7} {'rms d %':>8} {'in-band %':>10} {'band/all':>8} "
              f"{'ceiling dB':>10} {'white dB':>8} {'max|e| mV':>9} {'out V':>9}"]
     for row in rows:
         swing = f"{row['out_min']:.2f}-{row['out_max']:.2f}"
         if "rms_pct" not in row:
-            lines.append(f"{row['setting']:<58} {row['s_per_clock']:7.2f} {'(reference)':>8}{'':>51} {swing:>9}")
+            lines.append(f"{row['setting']:<62} {row['s_per_clock']:7.2f} {'(reference)':>8}{'':>51} {swing:>9}")
             continue
-        lines.append(f"{row['setting']:<58} {row['s_per_clock']:7.2f} {row['rms_pct']:8.5f} {row['in_band_rms_pct']:10.7f} "
+        lines.append(f"{row['setting']:<62} {row['s_per_clock']:7.2f} {row['rms_pct']:8.5f} {row['in_band_rms_pct']:10.7f} "
                      f"{row['flatness']:8.3f} {row['ceiling_db']:10.1f} {row['white_db_ceiling']:8.1f} "
                      f"{row['e_max_mv']:9.4f} {swing:>9}")
     clocks = {row["clocks"] for row in rows if "clocks" in row}
@@ -311,22 +314,25 @@ def plot(rows, path, command):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+    fig, ax = plt.subplots(figsize=(8, 3.8))
+    ax.set_prop_cycle(color=plt.get_cmap("tab10").colors)
     for row in rows:
         if "d" not in row:
             continue
         d = row["d"]
         power = periodogram(d)
         f = np.arange(len(power)) * FS / len(d)
-        # smoothed over 8 bins for the eye; density in dB of full scale^2 per Hz
-        kernel = np.ones(8) / 8
-        density = np.convolve(power[1:], kernel, mode="same") / (FS / len(d))
-        ax.semilogx(f[1:], 10 * np.log10(density), lw=1, label=f"{row['setting']} ({row['ceiling_db']:.0f} dB)")
+        # bins averaged over steps of a quarter octave (single bins at the bottom); density per Hz
+        edges = np.unique(np.round(np.geomspace(1, len(power), 40)).astype(int))
+        centre = [f[a:b].mean() for a, b in zip(edges[:-1], edges[1:])]
+        density = [power[a:b].mean() / (FS / len(d)) for a, b in zip(edges[:-1], edges[1:])]
+        ax.semilogx(centre, 10 * np.log10(density), lw=1, label=f"{row['setting']} ({row['ceiling_db']:.0f} dB)")
     ax.axvline(F_HIGH, color="k", ls=":", lw=1)
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("d(n) density (dB FS^2/Hz, 8-bin mean)")
-    ax.set_title(f"int1 open loop, schematic, tt: per-clock charge error against the reference\n({command})", fontsize=7)
-    ax.legend(fontsize=6)
+    ax.set_ylabel("d(n) density (dB FS^2/Hz)")
+    ax.set_title(f"int1 open loop, schematic, tt, code 30: per-clock charge error against {rows[0]['setting'].split(':')[0]}"
+                 f"\n{command}", fontsize=7)
+    ax.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path, dpi=110)
@@ -345,7 +351,8 @@ def main(argv=None):
     rows, scale, fitted, gain_in, drift = analyse(args.ref, args.runs, args.slot, args.clocks, args.scale)
     print(table(rows, scale, fitted, gain_in, drift))
     if args.plot:
-        plot(rows, args.plot, "make int1-numerr")
+        names = " ".join(Path(folder).name for folder in [args.ref] + args.runs)
+        plot(rows, args.plot, f"python3 -m ctsd.numerr {names} (run folders of make int1-numerr)")
     return 0
 
 

@@ -187,15 +187,15 @@ Circuit
 Results (schematic)
 ~~~~~~~~~~~~~~~~~~~
 
-==========================================  ==========  ==========  ==========
+==========================================  ==========  ==========  ===========
 Figure                                      tt          ss_cold     ff_hot
-==========================================  ==========  ==========  ==========
+==========================================  ==========  ==========  ===========
 comp_offset offset_mv, nominal devices      -1.54       -7.63       +10.85
 comp_offset offset sigma, 30 samples (mV)   5.12        not run     not run
 comp_offset icomp_ua (per comparator, uA)   0.47        0.42        0.56
 decision time, 0.3 mV overdrive (ns)        6.6         9.7         5.8
 decision time, 100 mV overdrive (ns)        4.4-4.7     5.0-5.3     4.4-4.6
-==========================================  ==========  ==========  ==========
+==========================================  ==========  ==========  ===========
 
 - Offset: ``signoff sim signoff/adc.toml comp_offset --corner tt --samples 30`` (kit tt_mm
   section, signoff's seeds 1-30): sigma 5.12 mV, mean -1.02 mV, range -13.2 to +12.1 mV;
@@ -369,3 +369,145 @@ Open points
   before). Not rerun: ``cosim``, the loop records, the comparator's offset over mismatch and
   ``design/comp_delay.py``'s table (its netlist now carries the SET/RES loads).
 
+
+Numerical charge error of the first integrator
+----------------------------------------------
+
+The transistor loop records read a flat in-band floor (SNDR 47-56 dB where about 80 dB is
+expected) that moves with ngspice's settings (Loop design and integration, items 10-11). A charge
+error on int1's capacitor is not noise-shaped: the loop refers it to its input unchanged. Two
+settings cannot be compared on the loop itself (the loop is chaotic: its records part after a few
+clocks), so int1 is measured open loop, with the same drive at several settings.
+
+Bench and measure
+~~~~~~~~~~~~~~~~~
+
+- ``benches/int1_numerr.sp``: int1 with ota1, dac1, two capbank1 arrays and bias's NB1 line at
+  code 30 (static), driven as in the loop benches (VDD ramp, references and VCM through 10 Ohm, the
+  -3 dBFS 7.5 kHz tone through 100 Ohm a side, RST_N released at 2.002 us), loaded by int2's R2
+  and the summer's Rs1. PHI1/PHI2 and their complements with clkgen's timing (PHI2 from 3 ns after
+  the rising edge to the falling edge, PHI1 from 3 ns after the falling edge to the rising edge,
+  PHI1 held through reset) and D3..D0/DB3..DB0 switching at n Ts + Ts/2 come from bench pulses
+  through kit buffers (buf_2); DACk1 idle. The DAC sequence is v(n) of the behavioural loop
+  (``design/int1_sequence.py``: design/design.py's nominal loop at code 30, tt, same tone, started
+  from reset when the integrator's reset opens).
+- ``ctsd/numerr.py``: x(n) = v(outp) - v(outn) once a clock at n Ts + 5 Ts/16 (73 ns before the
+  DAC edge), e(n) = x(n) - x_ref(n), and the per-clock charge error d(n) = (e(n) - e(n-1)) / dV_FS
+  as a fraction of the charge one full-scale DAC level puts on C1 in a clock. Its in-band power
+  (bins to 20 kHz of a Hann periodogram, corrected to be unbiased for a white error) against the
+  -3 dBFS tone gives the SNDR ceiling the error allows; 513 clocks of d(n), so one ceiling is known
+  to about 5 dB (95 % of white records lie within -7.1/+4.1 dB).
+- ``make int1-numerr`` runs the deck at every setting (one thread a run, three runs at a time) and
+  prints the table; ``make int1-numerr-tmax`` adds ref3 and compares over its 128 clocks.
+- Open loop, int1 follows the behavioural loop's state: x(n) of the reference spans -0.511 to
+  +0.461 V against x1(n) of the behavioural loop -0.515 to +0.517 V, largest gap 0.117 V (the
+  sample is 5/16 of a clock later than the model's state), trend -0.4 mV per 100 clocks: no drift
+  over the 514 clocks, so the whole record counts and no remedy was needed. The outputs stay at
+  0.61-1.19 V a side at every setting (.meas from clock 16 on), inside the OTA's swing.
+
+Results (schematic)
+~~~~~~~~~~~~~~~~~~~
+
+=====================================================  =======  =========  ===========  ========  ============  ===========
+Setting (gear, KLU; ngspice defaults unless named)     s/clock  rms d (%)  in-band (%)  band/all  ceiling (dB)  max|e| (mV)
+=====================================================  =======  =========  ===========  ========  ============  ===========
+ref (reference, below)                                 6.29     --         --           --        --            --
+ref2: ref with reltol 3e-6                             8.75     0.00017    0.0000075    0.11      136.5         0.003
+a: loop benches today (defaults), tmax 20n             0.41     0.0093     0.00055      0.23      99.2          0.20
+b: a + chgtol 1e-13                                    0.31     0.0114     0.00063      0.18      98.0          0.24
+e: abstol 1e-10 vntol 1e-5 chgtol 1e-13 (old loose)    0.41     0.0114     0.00063      0.18      98.0          0.24
+d: b with tmax 50n                                     0.36     0.0257     0.00063      0.04      98.0          0.31
+k: a with tmax 10n                                     0.38     0.0034     0.00025      0.36      106.1         0.08
+h: a with tmax 5n                                      0.45     0.0015     0.000077     0.18      116.2         0.04
+l: b with tmax 5n                                      0.38     0.0020     0.000083     0.12      115.6         0.03
+f: a + reltol 1e-4                                     0.74     0.0050     0.00035      0.30      103.2         0.11
+g: a + trtol 1                                         0.67     0.0057     0.00038      0.30      102.4         0.13
+i: a + bypass=1                                        0.28     0.0292     0.0129       12.4      71.8          6.9
+c: b + bypass=1                                        0.28     0.0281     0.0155       17.8      70.2          8.9
+j: e + bypass=1 (the first cut's loop records)         0.21     0.0294     0.0158       17.6      70.0          9.0
+=====================================================  =======  =========  ===========  ========  ============  ===========
+
+Figures from ``make int1-numerr`` (schematic, tt, code 30; 514 recorded clocks after 16, d(n) over
+513). s a clock: ngspice's analysis time over the 530 simulated clocks, one thread, with other
+jobs on the machine (the figures scatter by 20-30 % run to run). dV_FS = 310.8 mV a clock (fitted
+on ref; nominal 323.9 mV, see below).
+
+Columns: rms d, the per-clock charge error in % of a full-scale DAC level's charge; in-band, its rms
+in 20 Hz-20 kHz; band/all, its mean density in the band over its mean density (1 if white);
+ceiling, the SNDR that error alone allows a -3 dBFS tone (unshaped in the loop); max|e|, the
+largest accumulated difference of int1's differential output from ref.
+
+.. image:: img/int1_numerr.png
+
+Spectra of d(n) against ref for ref2 and six settings (schematic, tt, code 30; from ``python3 -m
+ctsd.numerr build/int1_numerr/ref build/int1_numerr/{ref2,a,c,d,f,h,k} --plot
+doc/img/int1_numerr.png`` on the run folders of ``make int1-numerr``); quarter-octave means, the
+dotted line is 20 kHz.
+
+The reference and its convergence. ref is gear with KLU at reltol 1e-5, abstol 1e-14, vntol 1e-8,
+chgtol 1e-17 and a 5 ns step limit (6.3 s a clock, 56 minutes). ref2 (reltol 3e-6, otherwise as
+ref) differs from it by 0.0000075 % in band (a 136.5 dB ceiling), 20 dB below the closest
+candidate and 37 dB below today's setting (a); ref3 (ref with a 2 ns step limit, 128 clocks, 14
+minutes) differs from it by 0.00064 % rms over those clocks, and in the lowest bins of their
+127-point spectrum (0-60 kHz) by 0.000008 %, against 0.000033 % for h and l and 0.00025 % for a;
+measured against ref3 instead of ref, h, l, k, f and a read the same within 6 % (``make
+int1-numerr-tmax`` prints the 128-clock table of rms and max|e|; the lowest-bin figures are a
+scratch comparison of the same records). So ref's own error is 4 times below the best candidates' (h, l: their
+ceilings hold to about 0.3 dB) and 30 times below a's. A tighter set did not run: reltol 1e-6 with
+abstol 1e-15, vntol 1e-9 and chgtol 1e-18 stopped at the reset's release ("timestep too small" at
+2.002 us).
+
+What it says:
+
+- Without device bypass, int1's numerical charge error is far below the loop's floor at every
+  setting: 98-116 dB ceilings, the error mostly out of band (band/all 0.04-0.36: it is the samples'
+  error, a point off the converged curve whose charge stays right, so it enters d(n) as a
+  difference). Today's setting (a) allows 99 dB. The looser tolerances (b, e) change nothing that
+  matters here (98 dB; abstol and vntol do nothing beyond chgtol 1e-13); a 50 ns step limit (d)
+  neither (98 dB). The step limit is the lever: 20 -> 10 -> 5 ns gives 99 -> 106 -> 116 dB at
+  about the same cost in this bench (0.38-0.45 s a clock against 0.41); reltol 1e-4 or trtol 1
+  gain 3-4 dB for 1.7 times the time.
+- Device bypass loses charge: 70-72 dB with bypass whatever the tolerances (c, i, j), the error
+  concentrated at low frequencies (band/all 12-18) and accumulating to 7-9 mV of int1's output
+  (max|e|), against 0.03-0.3 mV without. This is a numerical floor of int1 alone in the records
+  that used bypass (47.1 and 47.2 dB, runs ``ca`` and ``cc`` of the loop's attempt 3), though it
+  lies 23 dB below their floor.
+- For the loop benches: keep bypass off (as committed). Int1's charge error at today's setting
+  (99 dB) does not explain a 53-56 dB floor without bypass, nor does any tolerance studied here: the
+  floor of the records without bypass comes from elsewhere in the loop (int2, the summer and
+  quantizer, the retime path and its wrong captures and missing CLKD pulses, or the DAC edges'
+  timing, which this bench sets by bench pulses; not measured here). If a loop bench wants int1's
+  error far below the 80 dB target, a 5 or 10 ns step limit (h, l, k) costs little in int1; in the
+  whole loop a 5 ns limit cost 26 % more time in attempt 3 (run ``cc`` against ``ca``).
+
+A finding about the cells: int1's integrating gain at code 30, tt, is 310.8 mV a clock for a
+full-scale DAC level (fitted on ref, residual 19 uV; the input path 310.1 mV), 4.0 % below the
+nominal Ts (VREFP - VREFN) / (Rin C1(30)) = 323.9 mV with C1(30) = 12.06 pF from the capbank
+bench. A scratch run with a DC input (0.1 V differential, DAC at level 0, setting a) gave 30.86
+mV a clock against 32.39 nominal, with 1.5 mV across the summing nodes while x ramps: the voltage
+a 10 MHz OTA needs to ramp its output (slope / 2 pi GBW), which across the summing node's 33 kOhm
+(Rin, the four Ru1 and the two Rk1 in parallel) takes 4-5 % of the signal current. This is
+the finite-GBW gain error of an active-RC integrator; the code calibration takes it up (about 3.5
+codes lower at tt than the behavioural model's 29.8, design/loop_design.json assumes the nominal
+gain). The same lag shows as 17 mV per full-scale unit of input current at the sample instant.
+
+Design failures (cause and fix):
+
+1. **A first 24-clock trial ran past its DAC sequence.** The sequence covered the analysed clocks
+   but not the 16 before them, so the PWL held its last level. Fix: the sequence covers every
+   clock the deck runs (``design/int1_sequence.py CLOCKS``, the Makefile passes 16 + record + 2).
+2. **The fit of dV_FS read 0.290-0.343 V depending on the sample slot.** The model of the steps
+   had the input and DAC charges only; the OTA's lag behind the ideal integral depends on the
+   input current at the sample instant. Fix: the lag as a third term of the fit (residual 7 mV ->
+   19 uV at slot 2).
+3. **A rectangular periodogram read a first-differenced error 0.5 dB high in band** (leakage of its
+   large out-of-band power). Fix: a Hann taper, with its small loss at the band's bottom (mean
+   taken out) divided back out so that a white error reads unbiased (``tests/test_numerr.py``).
+4. **reltol 1e-6 stopped at the reset's release** (see above). Fix: ref2 at reltol 3e-6.
+
+Run: ``make int1-numerr`` (14 runs; the two references 56 and 77 minutes, the candidates 2-7
+minutes each, three at a time with other jobs on the machine) and ``make int1-numerr-tmax``
+(ref3). Not run: other corners and codes, the DAC edges from kit latches on a bench clock (here
+bench pulses set them, with breakpoints the loop does not have at the PHI edges), trapezoidal
+integration and maxord, int2 and the quantizer in the same way, and the whole loop at a 5 or 10
+ns step limit.
