@@ -136,12 +136,15 @@ RV-11 are listed with the part that will carry them.
        int2 runs to the rail, SNDR 23-27 dB.
      - blocker
      - No RC ramp anywhere in the clocking: CLKD is self-timed (CLK and the four comparators'
-       decisions, kit gates), the phase gaps and the DACk1 hold come from kit delay cells, retime is
-       kit latches without set or reset, each closing on or just after a bench-clock edge.
+       decisions, kit gates), the phase gaps and the DACk1 hold come from a delay line of kit
+       cells and long-channel inverters, retime is kit latches without set or reset, each closing
+       on or just after a bench-clock edge. The co-simulation judges its digital state too.
      - ``loop50`` at every corner prints ``flips`` and ``missing_phases`` (ctsd.digital: held latches
        and flops, retime captures against the comparators, PHI1, PHI2 and CLKD in every clock),
-       held to 0 by the project's rows loop_flips and loop_missing_phases; ``loop``, ``loop_cal``
-       and ``cancel`` print the same figures over their whole records.
+       held to 0 by the project's rows loop_flips and loop_missing_phases; ``cosim`` likewise
+       (rows cosim_flips, cosim_missing_phases: one wrong capture in 104 clocks, pending);
+       ``clk_gaps`` holds the 2 ns phase gap at every corner (row phase_gap); ``loop``,
+       ``loop_cal`` and ``cancel`` print the same figures over their whole records.
    * - RV-2
      - The loop benches ran their transient twice (a ``.tran`` card and ``run`` in batch mode).
      - major
@@ -162,10 +165,14 @@ RV-11 are listed with the part that will carry them.
        at one setting, 56 dB at another).
      - blocker
      - The loop benches integrate with gear (trapezoidal integration rings on the kit cells'
-       internal nodes); the same record at two tighter settings is compared before a loop figure
-       counts.
-     - ``runs/attempts/loop_sndr_typical.md`` (the settings study); open while the record does not
-       fit the CI time (pending).
+       internal nodes), with ngspice's default tolerances and no device bypass. The first
+       integrator's numerical charge error, measured open loop against two converged references
+       (``make int1-numerr``, design notes "Numerical charge error of the first integrator"),
+       allows about 99 dB at that setting and 106-116 dB with a 10 or 5 ns step limit; device
+       bypass loses real charge (70-72 dB), so the first-cut records' floor was partly the
+       simulator's. The same loop record at two tighter settings is still to be compared.
+     - ``make int1-numerr``; ``runs/attempts/loop_sndr_typical.md`` (the loop records); open
+       while the record does not fit the CI time (pending).
    * - RV-13
      - Comparator kickback shrinks QP - QN by about 36 mV within 0.4 ns of the clock edge.
      - major
