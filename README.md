@@ -41,31 +41,30 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Comparator offset sigma | 3.07 mV (30 mismatch samples, tt; comparator before its input switches, not run again) | <= 10 mV | same run (comp_offset) | schematic |
 | Comparator decisions against overdrive (design review RV-13) | 0 wrong at 1 mV or more, and none at 0.3 mV, at tt, ss_cold and ff_hot (192 decisions a corner, through the summer's inputs) | 0 (project's row comparator_decisions) | `signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot` | schematic |
 | First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
-| Supply current, converting | 186.9 uA at code 63 over 34 clocks after reset (loop50, not the locked loop_cal figure) | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
+| Supply current, converting | 186.6 uA at code 63 over 34 clocks after reset (loop50, not the locked loop_cal figure) | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
 | Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
+| PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
+| First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
 | Whole modulator SNDR on transistors | not yet counted: 47.1 and 47.2 dB at code 30, tt (bypass and loose tolerances; 20 ns and 5 ns step limits), 53.1 dB without bypass, in records whose digital state is wrong (2-5 wrong captures, 7-24 clocks without CLKD); the committed settings not run whole yet | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` (runs/attempts/loop_sndr_typical.md) | schematic |
-| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows) | >= 3 | `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
+| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows); does not count yet: one wrong retime capture in 104 recorded clocks | >= 3; digital state 0 (project's rows) | `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
 
-CPU time (finding DR-7 of the design review), measured on one transient pass (`rusage` in the
-decks, tt, four to six runs at once on the 8-core machine): the whole modulator on transistors
-takes about 98 accepted time points and 7 Newton iterations a clock (most of them within 10 ns of
-the two clock edges), 3.5-4.6 s a clock with device bypass and the first cut's loose tolerances,
-4-6 s without bypass. The benches' setting (gear, KLU, ngspice's default tolerances, no bypass)
-costs about twice that: `loop50` took 580-640 s for its 50 clocks at tt, ss_cold and ff_hot (six
-to eight runs at once) against 299 s with the loose tolerances. So the 1,168-clock record of
-`loop` and `loop_cal` takes two to four hours and the 121-clock co-simulation `cosim` 17 minutes
-or more. The loop benches stop at a 20-minute cap in CI and stay pending;
-`make loop-record` runs them whole. `loop50` (50 clocks, about 10 minutes) runs at every corner in CI
-and holds the loop's digital state: no latch or flop with constant inputs flips, every retime
-latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every clock. CI itself
-(`.ci/run`, from a clean clone) took 28 minutes (1,692 s) on 8 cores, with two other simulations
-running beside it; loop50 took 703-735 s a corner there and cosim 1,067 s (steps = 1).
-The second cut of clkgen and retime (latches only, no RC ramp) took the core from 1,127 to 932 MOS
-and 6,341 to 5,305 equations, but not the time (4.11 s a clock against 4.03 s for the first cut, a
-40-clock copy of `loop_bench.inc` at code 63, tt, run back to back on a shared machine), because
-the Newton iterations went from 20,325 to 21,724 (doc/notes_logic.rst).
+CPU time (finding DR-7 of the design review), at the benches' setting (gear, KLU, ngspice's
+default tolerances, 20 ns step limit, no device bypass: bypass loses charge on the first
+integrator, `make int1-numerr`): the whole modulator on transistors takes about 173 accepted
+time points and 1,270 Newton iterations a clock, 78 % of the time in the devices' loads (scratch
+copies of the loop50 deck with `rusage all`, tt; doc/design_notes.rst, "Where the loop's time
+goes"). The delay line of kit cells and long-channel inverters took a quarter of the iterations
+out; the comparators' input switches put back about 18 % of the time. `loop50` (50 clocks) took
+409-430 s at tt, ss_cold and ff_hot with five to seven runs on the 8-core machine (`signoff sim
+signoff/adc.toml loop50 --corner tt,ss_cold,ff_hot`), about 8 s a clock; `cosim` (121 clocks)
+954 s. So the 1,168-clock record of `loop` and `loop_cal` takes about two and a half hours: they
+stop at a 20-minute cap in CI and stay pending, and `make loop-record` runs them whole. `loop50`
+holds the loop's digital state at every corner in CI: no latch or flop with constant inputs
+flips, every retime latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every
+clock. CI itself (`.ci/run`, from a clean clone) took 28 minutes (1,692 s) on 8 cores before
+these changes, with two other simulations running beside it.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 
