@@ -52,8 +52,8 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 
 CPU time (finding DR-7 of the design review), at the benches' setting (gear, KLU, ngspice's
 default tolerances, 20 ns step limit, no device bypass: bypass loses charge on the first
-integrator, `make int1-numerr`): the whole modulator on transistors takes about 173 accepted
-time points and 1,270 Newton iterations a clock, 78 % of the time in the devices' loads (scratch
+integrator, `make int1-numerr`): the whole modulator on transistors takes about 171 accepted
+time points and 1,260 Newton iterations a clock, 78 % of the time in the devices' loads (scratch
 copies of the loop50 deck with `rusage all`, tt; doc/design_notes.rst, "Where the loop's time
 goes"). The delay line of kit cells and long-channel inverters took a quarter of the iterations
 out; the comparators' input switches put back about 18 % of the time. `loop50` (50 clocks) took
