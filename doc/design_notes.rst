@@ -498,6 +498,35 @@ iterations do not depend on the machine's load; seconds do (three to eight runs 
   ten-cell line at tt with fewer (``signoff sim signoff/adc.toml loop50 --corner
   tt,ss_cold,ff_hot``).
 
+A wrong retime capture is a numerical jump of a kit latch
+---------------------------------------------------------
+
+The cancel record (``signoff sim records/loop_record.toml cancel --corner tt``: 624 clocks, the
+benches' default tolerances, the delay line of kit cells and long-channel inverters, the
+comparator before its input switches; 4,603 s) had 3 retime captures in 608 clocks not equal to
+the comparators' decisions, and the co-simulation one in 104 (Loop design and integration, item
+13). The same deck cut to 125 clocks and saving the D2 latch's internal nodes at every time point
+(scratch copy, 835 s; the record is the same up to there: the run is deterministic) shows the
+first of them, 122.02 Ts: comparator 2 decides 7.8 ns after the rising edge (RES rising, its SR
+latch's Q falling); in the 0.25 ns step where that Q has moved only from 1.80 to 1.76 V, the closed
+latch's storage node jumps from 1.80 to 0.15 V and its output follows, while the latch's input
+inverter (the only path from D, through a clocked inverter whose gates are off) has not moved at
+all. No current in the circuit can do that: the kit's schematic netlist gives the storage node
+no junction or wiring capacitance, so over a 0.25 ns step its companion conductance is negligible
+against the transistors', the step's equations have the latch's two states as two roots, and
+Newton's iterations, taken far by the comparator regenerating next to it, ended on the other one.
+
+Why it matters more than any other setting: a wrong capture drives the main DAC one level wrong
+for a clock, a charge at the first integrator's input that the loop does not shape. One such
+error in 1,024 clocks alone limits the -3 dBFS SNDR to about 51 dB (0.5^2 / 1,024 of the
+full-scale power, 1/128 of it in band, against 0.25 of signal), so the 47-53 dB of the earlier
+records (2-5 wrong captures each; Loop design and integration, items 10-11) is what these errors
+predict, and a loop figure needs none in its record. Not fixed. Candidates: retime's data
+latches as transistor-level cells whose storage nodes carry their junction and wiring
+capacitance (a kit cell's schematic netlist has neither), or the kit cells with their layout's
+extracted capacitance; either is then judged by the loop records' digital state, since a
+50-clock run shows about one such jump in 200 clocks at best.
+
 Numerical charge error of the first integrator
 ----------------------------------------------
 
