@@ -518,8 +518,8 @@ Newton's iterations, taken far by the comparator regenerating next to it, ended 
 
 Why it matters more than any other setting: a wrong capture drives the main DAC one level wrong
 for a clock, a charge at the first integrator's input that the loop does not shape. One such
-error in 1,024 clocks alone limits the -3 dBFS SNDR to about 51 dB (0.5^2 / 1,024 of the
-full-scale power, 1/128 of it in band, against 0.25 of signal), so the 47-53 dB of the earlier
+error in 1,024 clocks alone limits the -3 dBFS SNDR to about 48 dB (a power of 0.5^2 / 1,024
+in full-scale units, white, 1/64 of it in the band, against 0.25 of signal), so the 47-53 dB of the earlier
 records (2-5 wrong captures each; Loop design and integration, items 10-11) is what these errors
 predict, and a loop figure needs none in its record. Not fixed. Candidates: retime's data
 latches as transistor-level cells whose storage nodes carry their junction and wiring
