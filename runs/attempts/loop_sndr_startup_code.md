@@ -26,3 +26,13 @@
   (code 63, 50 clocks) holds the digital state at tt, ss_cold and ff_hot (flips 0, missing phases
   0; idd_ua 186.8, 181.5, 190.8): `signoff sim signoff/adc.toml loop50 --corner C`.
 - In CI the bench stops at its 20-minute cap: the row stays pending.
+
+## Attempt 4 — a delay line with few switching nodes (2026-12-21)
+- What changed: as attempt 4 of loop_sndr_typical (runs/attempts/loop_sndr_typical.md).
+- Figure: no 1,168-clock record at code 63 in this attempt (about two and a half hours a corner).
+  loop50 (code 63, 50 clocks) holds the digital state at tt, ss_cold and ff_hot with the new delay
+  line and the comparator's input switches (flips 0, missing phases 0; idd_ua 186.6, 181.0, 191.1;
+  `signoff sim signoff/adc.toml loop50 --corner tt,ss_cold,ff_hot`). The code-30 record of the
+  same attempt shows 3 numerically wrong retime captures in 1,152 clocks, which set its floor: the
+  same would void a code-63 record.
+- In CI the bench stops at its 20-minute cap: the row stays pending.

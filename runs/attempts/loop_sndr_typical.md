@@ -59,3 +59,24 @@
   device bypass, not with the step limit; the loose tolerances corrupt the digital state, so no
   record of this attempt counts. Next: the record at the committed settings and at two tighter ones, outside CI
   (`make loop-record`), then the floor's cause in the circuit (DAC edges, kickback: RV-13).
+
+## Attempt 4 — a delay line with few switching nodes, the record at the benches' setting (2026-12-21)
+- What changed: clkgen's delay line is two kit delay cells and two long-channel inverters (8
+  switching nodes a clock edge instead of 40; about a quarter fewer Newton iterations); the record
+  runs at the committed setting (gear, KLU, ngspice's default tolerances, 20 ns step limit, no
+  device bypass), which the first integrator's open-loop study (`make int1-numerr`) puts at a
+  numerical ceiling of about 99 dB; the comparator as before its input switches.
+- Run: `signoff sim records/loop_record.toml loop_cal --corner tt` (benches/loop_cal.sp whole: code
+  30, 1,168 clocks, 1,024 analysed after 128), 7,843 s on one thread with two to seven other runs
+  on the machine (about 6.7 s a clock).
+- Figure: sndr_db = 52.9 (tone -3.02 dBFS, in-band noise and distortion -55.9 dBFS), idd_ua =
+  186.7. Digital state: 3 retime captures in 1,152 clocks not equal to the comparators' decisions
+  (all on D2), no missing phase: the figure does not count.
+- Analysis: the 3 wrong captures are the kit latch's numerical jump (doc/design_notes.rst, "A wrong
+  retime capture is a numerical jump of a kit latch"): each switches one DAC element about half a
+  clock early, a white charge error at the first integrator's input of about -54 dB each against
+  the tone, which together give about the floor read here. So the floor is neither the first
+  integrator's numerical error nor shown to be the circuit's. The row is not shown out of reach;
+  the record also does not fit the CI time (20-minute cap). Next: retime's data latches whose
+  storage nodes hold under the solver, judged first on the quantizer-and-retime stress deck that
+  reproduces the jumps (7 in 406 clocks), then this record again.
