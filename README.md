@@ -45,7 +45,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
 | PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
-| Whole modulator SNDR on transistors | not yet counted: 47.1 and 47.2 dB at code 30, tt (bypass and loose tolerances; 20 ns and 5 ns step limits), 53.1 dB without bypass, in records whose digital state is wrong (2-5 wrong captures, 7-24 clocks without CLKD); the committed settings not run whole yet | >= 70 dB (typical code), >= 60 dB (code 63) | `make loop-record` (runs/attempts/loop_sndr_typical.md) | schematic |
+| Whole modulator SNDR on transistors | not yet counted: 52.9 dB at code 30, tt, at the benches' setting (1,168 clocks, 7,843 s), in a record with 3 retime captures in 1,152 clocks not equal to the comparators' decisions (a kit latch's numerical jump, doc/design_notes.rst), which set about that floor | >= 70 dB (typical code), >= 60 dB (code 63) | `signoff sim records/loop_record.toml loop_cal --corner tt` (runs/attempts/loop_sndr_typical.md, attempt 4) | schematic |
 | Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows); does not count yet: one wrong retime capture in 104 recorded clocks | >= 3; digital state 0 (project's rows) | `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
