@@ -527,6 +527,15 @@ capacitance (a kit cell's schematic netlist has neither), or the kit cells with 
 extracted capacitance; either is then judged by the loop records' digital state, since a
 50-clock run shows about one such jump in 200 clocks at best.
 
+A faster place to judge them: the quantizer and retime alone (comp_decisions' drive and clocking,
+retime's latches on the comparators' outputs, the summer's input set each clock to a random level
+within 4 mV of one of the four thresholds, 406 clocks, the loop benches' setting; scratch deck, not
+committed) reproduces the jumps: 7 wrong captures with KLU (662 s), and 3 with ngspice's sparse
+solver and the OTA outputs' inductive part replaced by 1 Ohm (1,144 s), so the solver's
+factorisation is not the cause. A transistor-level latch (14 transistors, its storage loop closed
+through its Q output and route, junctions on every device) and a 5 ns step limit were started on
+the same deck and not finished within this session's time; retime still has the kit latches.
+
 Numerical charge error of the first integrator
 ----------------------------------------------
 
