@@ -38,7 +38,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | OTA1 CM loop phase margin | 122.4 deg (worst corner) | >= 45 deg | same run (ota1_loop) | schematic |
 | OTA2 phase margin / CM phase margin | 70.9 / 127.1 deg (worst corner) | >= 60 / 45 deg | same run (ota2_loop) | schematic |
 | Capacitor-array step DNL (capbank1) | 0.0006 LSB (worst corner); 0.0115 LSB worst of 20 mismatch samples, monotonic in all | <= 0.5 LSB | same run (capbank) | schematic |
-| Comparator offset sigma | 3.07 mV (30 mismatch samples, tt; comparator before its input switches, not run again) | <= 10 mV | same run (comp_offset) | schematic |
+| Comparator offset sigma | 3.70 mV (30 mismatch samples, tt, comparator with its input switches) | <= 10 mV | `signoff run signoff/adc.toml` in `.ci/run` (comp_offset) | schematic |
 | Comparator decisions against overdrive (design review RV-13) | 0 wrong at 1 mV or more, and none at 0.3 mV, at tt, ss_cold and ff_hot (192 decisions a corner, through the summer's inputs) | 0 (project's row comparator_decisions) | `signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot` | schematic |
 | First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
 | Supply current, converting | 186.6 uA at code 63 over 34 clocks after reset (loop50, not the locked loop_cal figure) | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
@@ -46,7 +46,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
 | Whole modulator SNDR on transistors | not yet counted: 52.9 dB at code 30, tt, at the benches' setting (1,168 clocks, 7,843 s), in a record with 3 retime captures in 1,152 clocks not equal to the comparators' decisions (a kit latch's numerical jump, doc/design_notes.rst), which set about that floor | >= 70 dB (typical code), >= 60 dB (code 63) | `signoff sim records/loop_record.toml loop_cal --corner tt` (runs/attempts/loop_sndr_typical.md, attempt 4) | schematic |
-| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows); does not count yet: one wrong retime capture in 104 recorded clocks | >= 3; digital state 0 (project's rows) | `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
+| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows); does not count yet: 3 wrong retime captures in 104 recorded clocks | >= 3; digital state 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (cosim, 1,352 s) | schematic + RTL |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (tone or zero input, CAL_FAST 0 or 1) | 29-35 / 12-14 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2 (0.1-5.2 LSB off; the 5.2 is typical, zero input, CAL_FAST = 1), frozen within 56,066 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design` | behavioural |
 
@@ -58,13 +58,14 @@ copies of the loop50 deck with `rusage all`, tt; doc/design_notes.rst, "Where th
 goes"). The delay line of kit cells and long-channel inverters took a quarter of the iterations
 out; the comparators' input switches put back about 18 % of the time. `loop50` (50 clocks) took
 409-430 s at tt, ss_cold and ff_hot with five to seven runs on the 8-core machine (`signoff sim
-signoff/adc.toml loop50 --corner tt,ss_cold,ff_hot`), about 8 s a clock; `cosim` (121 clocks)
-954 s. So the 1,168-clock record of `loop` and `loop_cal` takes about two and a half hours: they
+signoff/adc.toml loop50 --corner tt,ss_cold,ff_hot`), about 8 s a clock, and 498-520 s in CI;
+`cosim` (121 clocks) 1,352 s in CI. So the 1,168-clock record of `loop` and `loop_cal` takes
+about two and a half hours: they
 stop at a 20-minute cap in CI and stay pending, and `make loop-record` runs them whole. `loop50`
 holds the loop's digital state at every corner in CI: no latch or flop with constant inputs
 flips, every retime latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every
-clock. CI itself (`.ci/run`, from a clean clone) took 28 minutes (1,692 s) on 8 cores before
-these changes, with two other simulations running beside it.
+clock. CI itself (`.ci/run`, from a clean clone) took 32 minutes (1,923 s) on 8 cores, with up
+to three other simulations running beside it: SIGNOFF OPEN, every miss in `signoff/pending`.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 
