@@ -41,6 +41,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ctsd import digital
+
 FS = 2.56e6
 TS = 1 / FS
 OSR = 64
@@ -61,23 +63,15 @@ def nominal_scale(code=30):
 
 
 def read_record(path):
-    """(time, differential output) of a rec.txt: a header of names, then rows of numbers."""
+    """(time, differential output) of a rec.txt read by ctsd.digital.read: time, v(outp), v(outn)."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no record (run the bench first: make int1-numerr)")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if names[:3] != ["time", "v(outp)", "v(outn)"]:
-        raise ValueError(f"{path}: the first line must name time v(outp) v(outn), not {lines[0][:60]!r}")
-    try:
-        rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
-        data = np.array(rows, float)
-    except ValueError as err:
-        raise ValueError(f"{path}: a row is not numbers ({err})") from None
-    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 2 * SLOTS:
-        raise ValueError(f"{path}: need rows of three numbers, at least {2 * SLOTS}; got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a value is not a finite number")
+    names, data = digital.read(path)
+    if [name.lower() for name in names] != ["time", "v(outp)", "v(outn)"]:
+        raise ValueError(f"{path}: the name line must be time v(outp) v(outn), not {' '.join(names)[:60]!r}")
+    if len(data) < 2 * SLOTS:
+        raise ValueError(f"{path}: {len(data)} rows, fewer than {2 * SLOTS}")
     step = np.diff(data[:, 0])
     if np.any(np.abs(step - TS / SLOTS) > 1e-3 * TS / SLOTS):
         raise ValueError(f"{path}: the time grid is not Ts/8 (was the record linearized?)")
