@@ -12,7 +12,7 @@ comp_offset: input offset of comparator 3 (threshold +0.75 a) inside the quantiz
 * K2 = 10, DT = 10) from kit tie cells. QP - QN ramps from t3 - 27 mV to t3 + 27 mV (+-5 sigma) in
 * 36 clocks (1.5 mV a clock: 0.43 mV rms of quantization against a ~5 mV sigma, adding 0.4 %).
 * Clock: 2.56 MHz through a kit AND (held low while RST_N is low) and a kit clock buffer.
-* Load: Q3 drives a kit latch as in retime; every SET/RES drives clkgen's completion gate.
+* Load: Q3 drives a latch as in retime; every SET/RES drives clkgen's completion gate.
 * Figures:
 *   offset_mv  (QP - QN) just before the clock edge whose decision first sets Q3, minus the ideal
 *              threshold 6/52 (VREFP - VREFN); signed, in mV
@@ -51,10 +51,11 @@ VMQ   vdd vddq 0
 XQ    vddq 0   vrefp vrefn vcm clk vcm vcm o2p o2n lo lo hi hi hi hi lo lo hi  lo  lo   hi   hi  lo  lo   hi
 +     q3 q2 q1 q0 qb3 qb2 qb1 qb0 s3 r3 s2 r2 s1 r1 s0 r0 quantizer
 
-* next stage: retime's latch on Q3 (open just after the CLK falling edge: here while CLK is low);
-* Q2..Q0 carry a kit inverter each, of about the latch's D-pin capacitance (2 fF), to keep the
-* run short
-XF3   q3 clk 0 0 vdd vdd l3 l3b sky130_fd_sc_hd__dlxbn_1
+* next stage: retime's latch on Q3 (dlat, open while CLK is low, E from a kit inverter); Q2..Q0
+* carry a kit inverter each, the same size as the latch's D-pin inverter (0.42/0.64 um), to keep
+* the run short
+XCKN  clk 0 0 vdd vdd ckn sky130_fd_sc_hd__clkinv_1
+XF3   q3 ckn clk vdd 0 l3 l3b dlat
 XL2   q2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
 XL1   q1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 XL0   q0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1

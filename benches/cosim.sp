@@ -17,6 +17,7 @@
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
+.include ../cells/retime.spice
 .include ../cells/adc_core.spice
 
 .param fs=2.56e6 ts={1/fs} fin={3*fs/1024} amp={10**(-3/20)} clocks=120 tstop={(clocks+0.75)*ts}

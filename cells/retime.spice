@@ -1,11 +1,15 @@
-* retime: kit latches that time the DAC drives: quantizer data and DACk2/dither on the CLK falling edge, DACk1 one clock later
+* retime: the latches that time the DAC drives: quantizer data and DACk2/dither on the CLK falling edge, DACk1 one clock later (parent, not a cell)
 *
-* Kit standard cells only (sky130_fd_sc_hd, transistor level through the kit's netlists): latches
-* only. Each drives its loads from its own Q and Q_N output stages (0.65 um NMOS, 1 um PMOS:
-* stronger than the buf_1 the first cut put after each output), and none has a set or reset.
+* Twelve dlat latches (cells/dlat.spice: dynamic, a 20 fF storage node, Q and QB output stages of
+* the kit latch's sizes) and three clock-phase inverters. The first cut used the kit latches
+* (dlxbn_1, dlxtp_1, dlxbp_1): in the loop records a closed one jumped to its other state in one
+* time step next to a comparator's decision, about once in 200 clocks (doc/design_notes.rst), each
+* jump a white charge error at the first integrator; a static latch with a capacitive storage
+* node still did. A dynamic latch has no second state to jump to; each holds for at most ~200 ns
+* (CLK is never stopped). Each output drives its loads from its own stage, with no set or reset.
 *
 *   D3..D0, DB3..DB0      comparator outputs Q3..Q0 through latches open while CLK is low
-*                         (dlxbn_1, GATE_N = CLK). The comparators' SR latches hold Q through the
+*                         (E = CKN, the inverse of CLK; EB = CLK). The comparators' SR latches hold Q through the
 *                         whole low phase and change only after a decision (>= 2.6 ns after the
 *                         rising edge), when these latches have closed: each comparator's SR
 *                         latch is the master of a falling-edge flop whose slave is here. D
@@ -44,41 +48,55 @@
 *                         nothing of those 1.5 clocks is integrated. D follows the comparators in
 *                         reset as at any time: it is the loop's state, with no idle value to
 *                         force. With no asynchronous pin nothing can go metastable on RST_N's
-*                         release, and each cell is 4-12 transistors smaller.
+*                         release.
 *
 * Ports: VDD VSS, CLK (latch gate: open while low), CLKH (DACk1 hold latch gate), CLKD (DACk1 drive
 * latch gate), Q3..Q0 (comparators), K1A K1B K2A K2B DTA DTB (logic, enc: +1 = 11, 0 = 10,
 * -1 = 00), D3..D0 DB3..DB0, K1DA K1DB K1DAB K1DBB, K2DA K2DB K2DAB K2DBB, DTDA DTDB DTDAB DTDBB
 * (outputs; xB = complement, for the N-side element of each differential DAC pair).
-* Output loads: each Q/Q_N drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each)
-* plus ~30 fF of route, ~50 fF: edges ~0.3 ns at ss_cold. True and complement: in dlxbn_1 and
-* dlxbp_1 Q_N is one inverter (0.42/0.64 um) further from the storage node than Q, but Q's 1 um
-* pull-up into ~50 fF is slower than that inverter and Q_N's pull-down together: Q_N leads a
-* rising Q by 0.3-0.55 ns and lags a falling one by 0.35-0.66 ns over the corners. The mean of the
-* two crossings, the element's switching instant, moves by <= 0.1 ns between rising and falling
-* data (doc/notes_logic.rst): a fixed delay, not a data-dependent error.
-* 256 transistors (476 in the first cut with set/reset flops and 20 buf_1 drivers).
+* Output loads: each Q/QB drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each)
+* plus ~30 fF of route, ~50 fF: edges ~0.3 ns at ss_cold. True and complement: in dlat QB is one
+* stage from the storage node and Q two, and a PMOS pull-up into ~50 fF is slower than an NMOS
+* pull-down. The element's switching instant, the mean of the Q and QB crossings, comes 0.72,
+* 1.11 and 0.45 ns after CLK falls for rising data at tt, ss_cold and ff_hot, and 0.05, 0.13 and
+* -0.02 ns earlier for falling data (benches/dlat_edges.sp, 50 fF on each output; the kit's
+* dlxbn_1 gave 0.08 ns at tt in a scratch copy): a fixed delay, and a data-dependent part of at
+* most 0.13 ns, 3e-4 of a clock.
+* 150 transistors and 12 MIMs (256 with the kit latches; 476 in the first cut with set/reset flops
+* and 20 buf_1 drivers).
 .subckt retime VDD VSS CLK CLKH CLKD Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB
 + D3 D2 D1 D0 DB3 DB2 DB1 DB0 K1DA K1DB K1DAB K1DBB K2DA K2DB K2DAB K2DBB DTDA DTDB DTDAB DTDBB
 
-* --- Quantizer data: latches open while CLK is low (dlxbn_1: 22 transistors, Q and Q_N). ----------
-XL3   Q3  CLK VSS VSS VDD VDD D3   DB3   sky130_fd_sc_hd__dlxbn_1
-XL2   Q2  CLK VSS VSS VDD VDD D2   DB2   sky130_fd_sc_hd__dlxbn_1
-XL1   Q1  CLK VSS VSS VDD VDD D1   DB1   sky130_fd_sc_hd__dlxbn_1
-XL0   Q0  CLK VSS VSS VDD VDD D0   DB0   sky130_fd_sc_hd__dlxbn_1
+* --- Clock phases for the latches (dlat: open while E is high, EB its complement). One inverter a
+* --- phase: CLK itself is EB of the eight CLK-low latches; CLKH and CLKD are E of the K1 latches.
+* CKN drives 8 latches (~1.5 fF of gates each) and ~10 fF of route: W 0.84/1.68, ~0.1 ns. CLKHB and
+* CLKDB drive two latches each: minimum.
+XCKNN  CKN   CLK  VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCKNP  CKN   CLK  VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XCKHN  CLKHB CLKH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCKHP  CLKHB CLKH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCKDN  CLKDB CLKD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCKDP  CLKDB CLKD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw_ckn CKN VSS 10f
+
+* --- Quantizer data: latches open while CLK is low. ----------------------------------------------
+XL3   Q3  CKN CLK VDD VSS D3   DB3   dlat
+XL2   Q2  CKN CLK VDD VSS D2   DB2   dlat
+XL1   Q1  CKN CLK VDD VSS D1   DB1   dlat
+XL0   Q0  CKN CLK VDD VSS D0   DB0   dlat
 
 * --- DACk2 and dither: the same latches. ----------------------------------------------------------
-XK2A  K2A CLK VSS VSS VDD VDD K2DA K2DAB sky130_fd_sc_hd__dlxbn_1
-XK2B  K2B CLK VSS VSS VDD VDD K2DB K2DBB sky130_fd_sc_hd__dlxbn_1
-XDTA  DTA CLK VSS VSS VDD VDD DTDA DTDAB sky130_fd_sc_hd__dlxbn_1
-XDTB  DTB CLK VSS VSS VDD VDD DTDB DTDBB sky130_fd_sc_hd__dlxbn_1
+XK2A  K2A CKN CLK VDD VSS K2DA K2DAB dlat
+XK2B  K2B CKN CLK VDD VSS K2DB K2DBB dlat
+XDTA  DTA CKN CLK VDD VSS DTDA DTDAB dlat
+XDTB  DTB CKN CLK VDD VSS DTDB DTDBB dlat
 
-* --- DACk1: hold latch open while CLKH is high (dlxtp_1, 18: Q only, it feeds the next latch), then
-* --- the drive latch open while CLKD is high (dlxbp_1, 22: Q and Q_N). ----------------------------
-XK1HA K1A  CLKH VSS VSS VDD VDD K1HA sky130_fd_sc_hd__dlxtp_1
-XK1HB K1B  CLKH VSS VSS VDD VDD K1HB sky130_fd_sc_hd__dlxtp_1
-XK1FA K1HA CLKD VSS VSS VDD VDD K1DA K1DAB sky130_fd_sc_hd__dlxbp_1
-XK1FB K1HB CLKD VSS VSS VDD VDD K1DB K1DBB sky130_fd_sc_hd__dlxbp_1
+* --- DACk1: hold latch open while CLKH is high (its QB unused), then the drive latch open while
+* --- CLKD is high. --------------------------------------------------------------------------------
+XK1HA K1A  CLKH CLKHB VDD VSS K1HA K1HAB dlat
+XK1HB K1B  CLKH CLKHB VDD VSS K1HB K1HBB dlat
+XK1FA K1HA CLKD CLKDB VDD VSS K1DA K1DAB dlat
+XK1FB K1HB CLKD CLKDB VDD VSS K1DB K1DBB dlat
 * Short local nets between the two K1 stages.
 Cw_k1ha K1HA VSS 2f
 Cw_k1hb K1HB VSS 2f

@@ -148,7 +148,7 @@ Design failures met (cause and fix)
    ss_cold: the stage-1 outputs would sit at 0.43 V with the NMOS pair's tail near 0.35 V. Fix:
    pfet_01v8_lvt loads (VSG 0.6 V tt, 0.76 V ss_cold) and lvt stage-2 devices of the same type.
 2. Transmission gates at VCM = 0.9 V nearly off at ss_cold. A regular W=8 TG measured 15 kOhm at
-   ss_cold (body effect on the NMOS, |VT| ~1 V on the PMOS). Fix: lvt TGs in the capacitor arrays
+   ss_cold (body effect on the NMOS, \|VT\| ~1 V on the PMOS). Fix: lvt TGs in the capacitor arrays
    and the reset switches (W=8: 1.2 kOhm at ss_cold); array TGs scaled with each bit's capacitance.
 3. Stage-2 current 25 % above plan, OTA1 at 130 uA against a 120 uA budget. An lvt L=1 PMOS carries
    1.24x its geometric share next to the L=2 loads at the same VSG. Fix: stage-2 W 135 -> 108 um
@@ -521,20 +521,58 @@ for a clock, a charge at the first integrator's input that the loop does not sha
 error in 1,024 clocks alone limits the -3 dBFS SNDR to about 48 dB (a power of 0.5^2 / 1,024
 in full-scale units, white, 1/64 of it in the band, against 0.25 of signal), so the 47-53 dB of the earlier
 records (2-5 wrong captures each; Loop design and integration, items 10-11) is what these errors
-predict, and a loop figure needs none in its record. Not fixed. Candidates: retime's data
-latches as transistor-level cells whose storage nodes carry their junction and wiring
-capacitance (a kit cell's schematic netlist has neither), or the kit cells with their layout's
-extracted capacitance; either is then judged by the loop records' digital state, since a
-50-clock run shows about one such jump in 200 clocks at best.
+predict, and a loop figure needs none in its record.
 
-A faster place to judge them: the quantizer and retime alone (comp_decisions' drive and clocking,
+A faster place to judge it: the quantizer and retime alone (comp_decisions' drive and clocking,
 retime's latches on the comparators' outputs, the summer's input set each clock to a random level
-within 4 mV of one of the four thresholds, 406 clocks, the loop benches' setting; scratch deck, not
-committed) reproduces the jumps: 7 wrong captures with KLU (662 s), and 3 with ngspice's sparse
-solver and the OTA outputs' inductive part replaced by 1 Ohm (1,144 s), so the solver's
-factorisation is not the cause. A transistor-level latch (14 transistors, its storage loop closed
-through its Q output and route, junctions on every device) and a 5 ns step limit were started on
-the same deck and not finished within this session's time; retime still has the kit latches.
+within 4 mV of one of the four thresholds, 406 clocks, the loop benches' setting; a scratch deck
+first, now ``benches/retime_captures.sp``) reproduces the jumps: 7 wrong captures with KLU (662 s),
+and 3 with ngspice's sparse solver and the OTA outputs' inductive part replaced by 1 Ohm
+(1,144 s), so the solver's factorisation is not the cause.
+
+First try, a static latch with a capacitive storage node (16 transistors: an input inverter, a
+clocked inverter into the storage node S, S's inverter, a minimum clocked keeper back into S, and
+the kit latch's output stages; a 20 fF MIM on S). It seemed to work on the scratch deck (0 wrong
+captures at tt, ss_cold and ff_hot; 2 at tt without the MIM), but ``benches/retime_captures.sp``,
+the same circuit with other offsets (seed 1 of ``design/retime_levels.py``, 400 clocks then), gave
+4 at tt. Saving the latch's nodes at every time point around the first (clock 26, tt): with CLK
+high and comparator 2 still undecided (its Q fell only 5.9 ns later), S fell from 1.80 to 0.55 V
+and SB rose to 1.64 V in one 0.59 ns step, with the keeper's NMOS stack conducting, and D2 went
+on to the comparator's coming decision before the comparator had made it. A minimum keeper can
+carry tens of uA, so a 0.59 ns step can move 20 fF by a volt: the step's equations still had the
+flipped loop as a root, and the 25 fC it moved stays under ngspice's truncation-error tolerance
+(trtol 7 times the larger of chgtol, 10 fC, and reltol of the charge).
+
+Fix: ``cells/dlat.spice`` is dynamic. The same write path and output stages, no keeper: S keeps
+its charge on the 20 fF MIM while the latch is closed, so no node of the cell has a second
+solution. It holds for at most ~200 ns (half a clock plus the K1 phases' offsets; CLK runs
+whenever the macro converts and is never stopped), where the off write stack's leakage (tens of
+pA at 85 C) moves S by under 1 mV and the clock feedthrough at closing by about 15 mV. retime's
+clock phases come from one inverter per phase (CLK itself is EB of the eight CLK-low latches); it
+shrinks from 256 to 150 transistors. Results, the loop benches' setting (default tolerances, KLU,
+20 ns step limit), 405-406 judged clocks each:
+
+=================================  ========================  ================
+Latch                              deck, corner              wrong captures
+=================================  ========================  ================
+kit dlxbn_1                        scratch, tt               7 (662 s)
+static, no MIM (junctions only)    scratch, tt               2 (574 s)
+static, 20 fF on S                 scratch, tt/ss/ff         0 / 0 / 0
+static, 20 fF on S                 retime_captures, tt       4
+dynamic, 20 fF on S (dlat)         retime_captures, tt,      0, 0, 0
+                                   seeds 1, 2, 3
+dynamic, 20 fF on S (dlat)         retime_captures,          0 / 0
+                                   seed 1, ss_cold/ff_hot
+=================================  ========================  ================
+
+(scratch: the first deck's offsets; retime_captures: ``signoff sim signoff/adc.toml
+retime_captures --corner tt`` for seed 1, scratch copies of its run folder for the other seeds and
+corners; 1,000-1,200 s each with six runs on the machine.) The bench now runs 300 clocks, at every
+corner in CI (row retime_captures: 0). The element's switching instant (the mean of Q's and QB's
+crossings, 50 fF on each) comes 0.72, 1.11 and 0.45 ns after CLK falls for rising data at tt,
+ss_cold and ff_hot, and 0.05, 0.13 and -0.02 ns earlier for falling data (``dlat_edges``, every
+corner in CI; the kit latch gave 0.08 ns at tt on a scratch deck): about 0.2 ns later than the kit
+latch, a fixed delay against Ts/2 = 195 ns.
 
 Numerical charge error of the first integrator
 ----------------------------------------------

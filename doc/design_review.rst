@@ -137,13 +137,19 @@ RV-11 are listed with the part that will carry them.
      - blocker
      - No RC ramp anywhere in the clocking: CLKD is self-timed (CLK and the four comparators'
        decisions, kit gates), the phase gaps and the DACk1 hold come from a delay line of kit
-       cells and long-channel inverters, retime is kit latches without set or reset, each closing
-       on or just after a bench-clock edge. The co-simulation judges its digital state too.
+       cells and long-channel inverters, retime's latches have no set or reset and each closes
+       on or just after a bench-clock edge. The kit latches there were then seen to jump to their
+       other state in one time step next to a slow comparator decision (their storage node has no
+       capacitance in the kit's netlist; design notes, "A wrong retime capture is a numerical jump
+       of a kit latch"): retime is now twelve dlat cells whose storage node carries 20 fF. The
+       co-simulation judges its digital state too.
      - ``loop50`` at every corner prints ``flips`` and ``missing_phases`` (ctsd.digital: held latches
        and flops, retime captures against the comparators, PHI1, PHI2 and CLKD in every clock),
        held to 0 by the project's rows loop_flips and loop_missing_phases; ``cosim`` likewise
        (rows cosim_flips, cosim_missing_phases: one wrong capture in 104 clocks, pending);
-       ``clk_gaps`` holds the 2 ns phase gap at every corner (row phase_gap); ``loop``,
+       ``clk_gaps`` holds the 2 ns phase gap at every corner (row phase_gap);
+       ``retime_captures`` (quantizer and retime, 300 clocks within 4 mV of a threshold) holds
+       retime's captures and its held latches at every corner (row retime_captures); ``loop``,
        ``loop_cal`` and ``cancel`` print the same figures over their whole records.
    * - RV-2
      - The loop benches ran their transient twice (a ``.tran`` card and ``run`` in batch mode).

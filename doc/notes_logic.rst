@@ -90,12 +90,17 @@ retime
 Ports: ``VDD VSS CLK CLKH CLKD Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB D3 D2 D1 D0 DB3 DB2 DB1 DB0
 K1DA K1DB K1DAB K1DBB K2DA K2DB K2DAB K2DBB DTDA DTDB DTDAB DTDBB`` (no RST_N, no CLKB).
 
-- D, K2, dither: dlxbn_1 latches open while CLK is low (the comparators' SR latches and the
-  logic's LCLK flops are the masters). DACk1: dlxtp_1 hold latches open while CLKH is high, then
-  dlxbp_1 drive latches open while CLKD is high. Outputs straight from the latches' Q and Q_N.
+- D, K2, dither: latches open while CLK is low (the comparators' SR latches and the logic's LCLK
+  flops are the masters). DACk1: hold latches open while CLKH is high, then drive latches open
+  while CLKD is high. Outputs straight from the latches' Q and QB stages.
 - No set or reset: CLK runs in reset, the logic holds k1 = k2 = dither = 10 asynchronously, and
   the integrators are shorted by RST meanwhile (cell header).
-- 256 transistors (first cut: 476).
+- Third cut: the latches are ``cells/dlat.spice``, dynamic latches on a 20 fF storage node, 150
+  transistors in all. The kit latches of the second cut (dlxbn_1, dlxtp_1, dlxbp_1; 256
+  transistors, first cut 476) jumped to their other state in one time step next to a slow
+  comparator decision (design notes, "A wrong retime capture is a numerical jump of a kit
+  latch"). The figures below are of the second cut; ``benches/dlat_edges.sp`` and
+  ``benches/retime_captures.sp`` give the third cut's.
 
 Figures (second cut). Scratch bench: clkgen + retime + the quantizer (summer, ladder, four
 StrongARMs) with adc_core's loads, int1 at VCM, int2's output stepped every clock over +-1.3 V

@@ -22,6 +22,7 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/clkgen.spice
 .include cells/retime.spice
+.include cells/dlat.spice
 .temp 27
 .param vdd=1.8
 * gear, reltol 1e-4 and a 1 ns step limit (tran below): with reltol 1e-3 at 0.5-1 ns, or with

@@ -91,7 +91,7 @@ On a fresh machine of this kind, from the repository's root:
 
 | Folder | What |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: leaves (signoff cells) and the parents int1, int2, quantizer, adc_core |
+| `cells/` | one SPICE subcircuit a block: leaves (signoff cells) and the parents int1, int2, quantizer, retime, adc_core |
 | `benches/` | plain ngspice decks, one a bench, named as the locked rows name them |
 | `rtl/` | the calibration controller in SystemVerilog and its d_cosim wrapper |
 | `design/` | loop design (NTF, g-sweep, component values, calibration constants) and gm/ID and delay tables |
