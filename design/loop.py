@@ -196,18 +196,22 @@ class Calibration:
     first `skip` clocks of a window that follows a step are left out of acc.
     """
 
-    def __init__(self, d=2, bias=0, t0=512, sign=1, settle=512, skip=8, cal_fast=False, frac=1024):
+    def __init__(self, d=2, bias=0, t0=512, sign=1, settle=512, skip=8, cal_fast=False, frac=1024,
+                 wdiv4=0, seed=0xACE1):
         self.d, self.bias, self.t0, self.sign, self.frac = d, bias, t0, sign, frac
         self.settle, self.skip, self.cal_fast = settle, skip, cal_fast
+        self.wdiv4, self.seed = wdiv4, seed  # test builds' window division; the dither LFSR's seed
 
-    def run(self, loop, rho, u_of, max_clocks=70000, dither=True, start_code=63, trace=None):
+    def run(self, loop, rho, u_of, max_clocks=70000, dither=True, start_code=63, trace=None, until=None):
         """Calibrate at RC factor rho; u_of(n0, n) gives the input for clocks n0..n0+n-1.
 
-        Returns (code, clocks, saturated, codes visited)."""
+        Returns (code, clocks, saturated, codes visited). trace, a list, gets (clock, N, acc, code)
+        at the end of each window. until: stop before a window that would end past that clock (a
+        short run, not frozen)."""
         loop.reset()
         code, clock = start_code, 0
         w1, w2 = test_sequences(max_clocks + 16)
-        r = lfsr_bits(max_clocks + 16) if dither else np.zeros(max_clocks + 16)
+        r = lfsr_bits(max_clocks + 16, self.seed) if dither else np.zeros(max_clocks + 16)
         g = lambda c: 1.0 / (rho * cap_factor(c))
 
         def clocks(n):
@@ -217,11 +221,14 @@ class Calibration:
             return v
 
         clocks(self.settle + 2)  # the reset synchroniser's two clocks, then SETTLE
-        phases = ([64] if self.cal_fast else []) + [256]
+        div = 4 ** self.wdiv4
+        phases = ([64 // div] if self.cal_fast else []) + [256 // div]
         phase, last_step, holds, reversals, fine_windows, blocked_rail, skip = 0, 0, 0, 0, 0, False, 0
         visited = [code]
         while True:
-            n = phases[phase] if phase < len(phases) else 4096
+            n = phases[phase] if phase < len(phases) else 4096 // div
+            if until is not None and clock + n > until:
+                return code, clock, False, visited
             clocks(skip)  # after a step the first clocks of the window are left out
             v = clocks(n - skip)
             start = clock - (n - skip)
