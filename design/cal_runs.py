@@ -9,6 +9,8 @@ co-simulation's setting: the logic's test build of `make cosim-bench` (SETTLE = 
 
     python3 -m design.cal_runs set       the case set (least-IBN codes from design/loop_design.json)
     python3 -m design.cal_runs cosim     steps down from 63 at the co-simulation's setting
+    python3 -m design.cal_runs zero      where the correlation crosses zero, per corner and input,
+                                         against the least-IBN code (what the estimate finds)
 
 Behavioural (design/loop.py), fixed seeds; no transistor is simulated here.
 """
@@ -99,9 +101,24 @@ def cosim_steps(loop, cal, phases=5, seeds=(0xACE1, 0x3B5D, 0x9C27, 0x52F1)):
     return counts
 
 
+def correlation_zero(loop, rho, cal, dbfs, freq, codes, n_clocks=2 ** 16):
+    """The code where the mean of acc per clock (dither 0xACE1) crosses zero: a line through codes."""
+    w1, w2 = L.test_sequences(n_clocks)
+    r = L.lfsr_bits(n_clocks)
+    u = sine(n_clocks, dbfs, freq)
+    means = []
+    for code in codes:
+        loop.reset()
+        v = loop.run(u, 1 / (rho * L.cap_factor(code)), w1, w2, r)
+        lag = w2[512 - cal["D"]:n_clocks - cal["D"]]
+        means.append(np.mean(cal["CORR_SIGN"] * cal["FRAC"] * 2 * v[512:] * lag) - cal["BIAS"])
+    slope, offset = np.polyfit(codes, means, 1)
+    return -offset / slope, slope
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=("set", "cosim"))
+    parser.add_argument("what", choices=("set", "cosim", "zero"))
     parser.add_argument("--phases", type=int, default=5, help="cosim: tone phases (4 dither seeds each)")
     args = parser.parse_args(argv)
     design = json.loads((ROOT / "design" / "loop_design.json").read_text())
@@ -113,6 +130,14 @@ def main(argv=None):
                           "at_least_3": sum(c >= 3 for c in counts)}))
         return 0
     corners = {name: (c["rc_factor"], c["least_ibn_code"]) for name, c in design["corners"].items()}
+    if args.what == "zero":
+        for name, (rho, best) in corners.items():
+            codes = list(range(int(best) - 2, int(best) + 4))
+            for source, (dbfs, freq) in INPUTS.items():
+                zero, slope = correlation_zero(loop, rho, cal, dbfs, freq, codes)
+                print(f"{name:8s} {source:12s} least-IBN {best:5.2f} zero {zero:5.2f} ({zero - best:+.2f}) "
+                      f"slope {slope:6.2f} per code and clock", flush=True)
+        return 0
     rows = calibration_set(loop, corners, cal, cal["T0"])
     for r in rows:
         print(f"{r['corner']:8s} {r['input']:12s} fast={int(r['cal_fast'])} seed={r['seed']:04x} code {r['code']:2d} "

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from design import cal_runs
 from design import loop as L
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,12 +139,10 @@ def main(argv=None):
                           "slope_per_code": float(abs(slopes[lag])), "code_nominal": code_nom}
     cal = out["calibration"]
 
-    # 4. Per corner (RC factor only): code sweep with the test DACs idle, least-IBN code (parabola
-    #    over +-6 codes of the raw minimum), and the calibration's code with the tone and with no input.
+    # 4. Per corner (RC factor only): code sweep with the test DACs idle and the least-IBN code
+    #    (parabola over +-6 codes of the raw minimum); then the calibration's case set
+    #    (design/cal_runs.py: 7 inputs x CAL_FAST 0 and 1 x 3 dither seeds at each corner).
     u_tone = L.tone(n_clocks + 512, AMPLITUDE, cycles * (n_clocks + 512) / n_clocks)  # coherent over v[512:]
-    long_clocks = 70000
-    long_cycles = cycles * (long_clocks + 8192) / n_clocks
-    sources = {"tone": L.tone(long_clocks + 8192, AMPLITUDE, long_cycles), "zero": np.zeros((long_clocks + 8192) * 8)}
     out["corners"] = {}
     idle = base_loop(g_star)
     idle.k1 = idle.k2 = idle.kd = 0.0
@@ -157,15 +156,12 @@ def main(argv=None):
         noise_db = 10 * np.log10(noise)
         raw_code = int(codes[np.argmin(noise_db)])
         best = L.parabola_minimum(codes, noise_db, raw_code, 6)
-        runs = []
-        for source in ("tone", "zero"):
-            for fast in (False, True):
-                rule = L.Calibration(d=cal["D"], bias=cal["BIAS"], t0=T0, sign=cal["CORR_SIGN"], cal_fast=fast, frac=cal["FRAC"])
-                code, clocks, saturated, _ = rule.run(nominal, rho, lambda n0, n, s=sources[source]: s[n0 * 8:(n0 + n) * 8], max_clocks=long_clocks)
-                runs.append({"input": source, "cal_fast": fast, "code": code, "clocks": clocks, "saturated": bool(saturated),
-                             "code_error_lsb": abs(code - best)})
-        out["corners"][name] = {"rc_factor": rho, "least_ibn_code": best, "ibn_db": [float(x) for x in noise_db], "calibrations": runs}
+        out["corners"][name] = {"rc_factor": rho, "least_ibn_code": best, "ibn_db": [float(x) for x in noise_db]}
     cal["T0"] = T0
+    rows = cal_runs.calibration_set(nominal, {n: (c["rc_factor"], c["least_ibn_code"]) for n, c in out["corners"].items()}, cal, T0)
+    for name, corner in out["corners"].items():
+        corner["calibrations"] = [{k: v for k, v in r.items() if k != "corner"} for r in rows if r["corner"] == name]
+    out["calibration_summary"] = cal_runs.summary(rows)
     plots(out)
     path = ROOT / "design" / "loop_design.json"
     out["generated_by"] = "design/design.py (generated: do not edit)"
@@ -173,8 +169,9 @@ def main(argv=None):
     path.write_text(text + "\n")
     print(json.dumps({k: out[k] for k in ("g_least_ibn", "g_cliff", "cliff_margin_pct", "calibration")}, indent=1))
     for name, corner in out["corners"].items():
-        print(name, f"least-IBN code {corner['least_ibn_code']:.2f}",
-              " ".join(f"{r['input']}/fast={int(r['cal_fast'])}: {r['code']} in {r['clocks']}" for r in corner["calibrations"]))
+        codes_reached = sorted({r["code"] for r in corner["calibrations"]})
+        print(name, f"least-IBN code {corner['least_ibn_code']:.2f}, calibrated codes {codes_reached}")
+    print(json.dumps(out["calibration_summary"], indent=1))
     print(json.dumps(values, indent=1))
     return 0
 

@@ -189,18 +189,38 @@ def test_sequences(n_clocks):
 class Calibration:
     """The calibration controller's rules (the same as rtl/cal_ctrl.sv), driving a Loop.
 
-    acc += sign * FRAC * v(n) * w2(n - D) - bias over a window (v in LSB units -2..2); at the end,
-    acc > T steps the code up (more capacitance, less gain), acc < -T down, else hold, with
-    T = t0 * sqrt(N). Windows: 64 (cal_fast only), 256, then 4096; a hold or a reversal ends
-    the first two phases; the fine phase freezes after 2 holds or 2 reversals or 11 windows. The
-    first `skip` clocks of a window that follows a step are left out of acc.
+    acc += sign * FRAC * v(n) * w2(n - D) - bias over a window (v in LSB units -2..2).
+
+    Walk: windows of 64 (FAST, cal_fast only), 256 (COARSE) and 4096 (FINE) clocks. At the end of
+    each, acc > T steps the code up (more capacitance, less gain), acc < -T down, else it holds,
+    with T = t0 sqrt(N). The step is 1 code, or 2, 4 or 8 for |acc| above 4 T, 8 T or 16 T: |acc|
+    grows by about 0.5 to 1.4 T per code of error in a 4096-clock window (sqrt(N / 4096) times
+    that in the others), so a long step never passes the target. A step past a rail stops there.
+    A phase keeps its own direction, that of its first step, and ends on a step against it (the
+    reversal step is taken), on two holds in a row, or on a step blocked at a rail; then the next
+    phase. A window that follows a step first lets the loop settle for `skip` clocks, not
+    correlated, then correlates its N clocks (whole periods of the test sequence).
+
+    Estimate: after FINE, n_est clocks at the code c; the sign of acc picks c2 = c + 1 (acc >= 0)
+    or c - 1 (a step blocked at a rail freezes there, saturated). Then, after `skip` clocks, n_est
+    clocks at c2 add to the same acc, which is then the correlation at the midpoint of c and c2:
+    c2 is kept if acc still has the sign of that step, else c; the code freezes.
+
+    Budget: from the release of rst_n (with the reset synchroniser's two clocks) to the freeze
+    takes at most `budget` clocks: a walking window starts only while the longest walking window
+    and the estimate still fit; otherwise the estimate starts at once.
     """
 
     def __init__(self, d=2, bias=0, t0=512, sign=1, settle=512, skip=8, cal_fast=False, frac=1024,
-                 wdiv4=0, seed=0xACE1):
+                 wdiv4=0, seed=0xACE1, n_est=16384, budget=65535):
         self.d, self.bias, self.t0, self.sign, self.frac = d, bias, t0, sign, frac
         self.settle, self.skip, self.cal_fast = settle, skip, cal_fast
         self.wdiv4, self.seed = wdiv4, seed  # test builds' window division; the dither LFSR's seed
+        div = 4 ** wdiv4
+        self.walk = ([64 // div] if cal_fast else []) + [256 // div, 4096 // div]
+        self.n_est = n_est // div
+        # Clocks after the synchroniser by which a walking window must have started (WALK_LAST).
+        self.walk_last = (budget >> (2 * wdiv4)) - 2 - 2 * (skip + self.n_est) - (skip + 4096 // div)
 
     def run(self, loop, rho, u_of, max_clocks=70000, dither=True, start_code=63, trace=None, until=None):
         """Calibrate at RC factor rho; u_of(n0, n) gives the input for clocks n0..n0+n-1.
@@ -212,52 +232,60 @@ class Calibration:
         code, clock = start_code, 0
         w1, w2 = test_sequences(max_clocks + 16)
         r = lfsr_bits(max_clocks + 16, self.seed) if dither else np.zeros(max_clocks + 16)
-        g = lambda c: 1.0 / (rho * cap_factor(c))
+        visited = [code]
 
         def clocks(n):
             nonlocal clock
-            v = loop.run(u_of(clock, n), g(code), w1[clock:clock + n], w2[clock:clock + n], r[clock:clock + n])
+            sl = slice(clock, clock + n)
+            v = loop.run(u_of(clock, n), 1.0 / (rho * cap_factor(code)), w1[sl], w2[sl], r[sl])
             clock += n
             return v
 
-        clocks(self.settle + 2)  # the reset synchroniser's two clocks, then SETTLE
-        div = 4 ** self.wdiv4
-        phases = ([64 // div] if self.cal_fast else []) + [256 // div]
-        phase, last_step, holds, reversals, fine_windows, blocked_rail, skip = 0, 0, 0, 0, 0, False, 0
-        visited = [code]
-        while True:
-            n = phases[phase] if phase < len(phases) else 4096 // div
-            if until is not None and clock + n > until:
-                return code, clock, False, visited
-            clocks(skip)  # after a step the first clocks of the window are left out
-            v = clocks(n - skip)
-            start = clock - (n - skip)
-            lag = w2[start - self.d:clock - self.d]
-            acc = np.sum(self.sign * self.frac * (2 * v) * lag - self.bias)
-            threshold = self.t0 * math.sqrt(n)
-            want = 1 if acc > threshold else -1 if acc < -threshold else 0
-            step = want if 0 <= code + want <= 63 else 0
-            blocked = want != 0 and step == 0
-            blocked_rail = blocked_rail or blocked
-            reversal = step != 0 and last_step != 0 and step != last_step
-            code += step
+        def window(n, skip):
+            """skip clocks of settling, then n correlated clocks: the window's acc."""
+            clocks(skip)
+            v = clocks(n)
+            return np.sum(self.sign * self.frac * (2 * v) * w2[clock - n - self.d:clock - self.d] - self.bias)
+
+        def note(n, acc):
             visited.append(code)
             if trace is not None:
                 trace.append((clock, n, acc, code))
-            if phase < len(phases):
-                if step == 0 or reversal:
-                    phase += 1
-            else:
-                fine_windows += 1
-                holds += step == 0
-                reversals += reversal
-                if holds >= 2 or reversals >= 2 or fine_windows >= 11:
-                    return code, clock, blocked_rail and code in (0, 63), visited
-            if step:
-                last_step = step
-            skip = self.skip if step else 0
-            if clock > max_clocks:
-                raise RuntimeError(f"calibration did not freeze within {max_clocks} clocks")
+
+        clocks(2 + self.settle)  # the reset synchroniser's two clocks, then SETTLE
+        skip = 0
+        for n in self.walk:
+            in_row, direction = 0, 0
+            while clock - 2 <= self.walk_last:
+                if until is not None and clock + skip + n > until:
+                    return code, clock, False, visited
+                acc = window(n, skip)
+                size = next((k for k, m in ((8, 16), (4, 8), (2, 4), (1, 1)) if abs(acc) > m * self.t0 * math.sqrt(n)), 0)
+                step = min(63, max(0, code + int(np.sign(acc)) * size)) - code
+                code += step
+                note(n, acc)
+                step, skip = int(np.sign(step)), self.skip if step else 0
+                in_row = 0 if step else in_row + 1
+                if step and direction and step != direction:
+                    break  # a reversal, its step taken
+                direction = direction or step
+                if (size and not step) or in_row == 2:
+                    break  # a step blocked at a rail, or two holds in a row
+        if until is not None and clock + skip + self.n_est > until:
+            return code, clock, False, visited
+        acc = window(self.n_est, skip)
+        second = 1 if acc >= 0 else -1
+        note(self.n_est, acc)
+        if not 0 <= code + second <= 63:
+            return code, clock, True, visited
+        code += second
+        acc += window(self.n_est, self.skip)
+        if (acc >= 0) != (second > 0):
+            code -= second
+        note(self.n_est, acc)
+        if clock > max_clocks:
+            raise RuntimeError(f"calibration ran {clock} clocks, past {max_clocks}")
+        return code, clock, False, visited
 
 
 def parabola_minimum(xs, ys, around, half_width):

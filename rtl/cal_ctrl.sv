@@ -3,31 +3,44 @@
 // Injects a period-16 signed-binary test sequence w(n) (8 x +1, 8 x -1) into the loop through
 // DACk1 (filtered by H1 = (1 - z^-1)^2 / 2) and DACk2 (filtered by H2 = (z^-1 + z^-2) / 2, with
 // the opposite sign, so that the two paths cancel at the quantizer at the right RC product).
-// Correlates the quantizer output v = popcount(q) - 2 with the delayed w2 and steps the 6-bit
-// capacitor code by threshold up/down decisions over windows of 64 (FAST, only with cal_fast),
-// 256 (COARSE) and 4096 (FINE) clocks. The code starts at 63 (least loop gain).
+// Correlates the quantizer output v = popcount(q) - 2 with the delayed w2 and moves the 6-bit
+// capacitor code, from 63 (least loop gain), in a walk and then a final estimate:
 //
-//   acc += CORR_SIGN * 16 * v(n) * w2(n - D) - BIAS_Q4       (every clock of a window)
-//   T    = T0_Q4 * sqrt(N)  = 8, 16, 64 x T0_Q4 for N = 64, 256, 4096
-//   acc > +T -> code + 1;  acc < -T -> code - 1;  else hold   (a step blocked at 0/63 is a hold)
+//   acc += CORR_SIGN * 16 * v(n) * w2(n - D) - BIAS_Q4       (every correlated clock)
 //
-// FAST and COARSE end on the first hold or reversal (the reversal step is taken). FINE freezes
-// after 2 holds, 2 reversals or 11 windows. Frozen: cal_done = 1, cal_sat = 1 if it froze at a
-// rail after a blocked step there, k1/k2/dith idle at enc(0) = 2'b10, code held.
+// Walk: windows of N = 64 (FAST, only with cal_fast), 256 (COARSE) and 4096 (FINE) clocks, with
+//   T = T0_Q4 * sqrt(N) = 8, 16, 64 x T0_Q4;  acc > +T -> code up;  acc < -T -> down;  else hold.
+// The step is 1 code, or 2, 4 or 8 codes for |acc| > 4 T, 8 T or 16 T (|acc| grows by about 0.5
+// to 1.4 T per code of error in a 4096-clock window, sqrt(N / 4096) times that in the others, so
+// a long step does not pass the target); a step past a rail stops at the rail. A phase keeps its
+// own direction, that of its first step, and ends on a step against it (the reversal step is
+// taken), on two holds in a row, or on a step blocked at a rail (the code already there).
+//
+// Estimate: after FINE, a window of N_EST = 16384 clocks at the code c; the sign of acc picks
+// c2 = c + 1 (acc >= 0) or c - 1; a step blocked at a rail freezes there with cal_sat = 1. Then
+// N_EST clocks at c2 add to the same acc, which is then the correlation at the midpoint of c and
+// c2 over 32,768 clocks: c2 is kept if acc still has the sign of that step, else c is restored;
+// the code freezes. Frozen: cal_done = 1, k1/k2/dith idle at enc(0) = 2'b10, code held.
+//
+// Budget: a walking window starts only while the longest one (SKIP + 4096) and the estimate
+// (2 x (SKIP + N_EST)) still fit in 65,535 clocks from the release of rst_n; else the estimate
+// starts at once. Worst case, cal_fast = 0 or 1: 2 + WALK_LAST + (8 + 4096) + 2 x (8 + 16384)
+// = 65,535 clocks < 65,536 (WALK_LAST = 28,645: the last clock after the synchroniser at whose
+// end a walking window may still start).
+//
+// A window that follows a step first lets the loop settle for SKIP clocks, which are not
+// correlated, then correlates its N clocks: whole periods of the test sequence, so that the
+// input's low-frequency content does not enter acc.
 //
 // Timing: everything moves on the rising edge of clk. After edge n the outputs carry
 // k1 = enc(w1(n)), k2 = enc(-w2(n)); at edge n+1 the logic samples q = v(n), the comparator
-// decision of edge n (taken from the retime block's falling-edge D outputs). The first SKIP
-// clocks of a window that follows a step are left out of acc (loop settling after a code step);
-// the window length N and its threshold stay as above.
+// decision of edge n (taken from the retime block's falling-edge D outputs).
 //
 // Three-level encoding of a two-element DAC (A = bit 1, B = bit 0):
 //   enc(+1) = 2'b11, enc(0) = 2'b10, enc(-1) = 2'b00.
 //
 // Reset: rst_n is asynchronous and active low; its release is synchronised (two flops), so
 // the first launched sample is the third rising edge after rst_n rises.
-// Worst case, cal_fast = 0: 2 + 512 + 64 x 256 + 11 x 4096 = 61,954 clocks < 65,536
-// (63 steps from 63 to 0, one blocked window at 0, then the capped fine phase).
 
 module cal_ctrl #(
     parameter int D         = 2,    // correlation delay in clocks (used modulo 16)
@@ -35,8 +48,8 @@ module cal_ctrl #(
     parameter int T0_Q4     = 16,   // decision threshold per sqrt(window), same units
     parameter int CORR_SIGN = 1,    // +1 or -1: sign of the correlation
     parameter int SETTLE    = 512,  // clocks from reset to the first window
-    parameter int SKIP      = 8,    // clocks left out at the start of a window after a step
-    parameter int WDIV4     = 0     // test builds only: windows / 4^WDIV4, thresholds / 2^WDIV4
+    parameter int SKIP      = 8,    // clocks of loop settling before a window that follows a step
+    parameter int WDIV4     = 0     // test builds only: windows, budget / 4^WDIV4, thresholds / 2^WDIV4
 ) (
     input  logic       clk,
     input  logic       rst_n,       // asynchronous, active low: restarts the calibration
@@ -47,29 +60,36 @@ module cal_ctrl #(
     output logic [1:0] dith,        // dither drive, enc(+-1) from an LFSR
     output logic [5:0] code,        // capacitor-array code
     output logic       cal_done,    // frozen
-    output logic       cal_sat      // frozen at 0 or 63 after a blocked step there
+    output logic       cal_sat      // frozen at 0 or 63: the estimate's step was blocked there
 );
 
     // ---------------------------------------------------------------------------------------
     // Constants
     // ---------------------------------------------------------------------------------------
-    // Windows and thresholds; WDIV4 = 0 in the product. A test build may shorten the windows by
-    // 4^WDIV4 (0..3): the thresholds then drop by 2^WDIV4, so that T = T0 * sqrt(N) still holds.
+    // Windows, thresholds and budget; WDIV4 = 0 in the product. A test build may shorten the
+    // windows and the budget by 4^WDIV4 (0..3): the thresholds then drop by 2^WDIV4, so that
+    // T = T0 * sqrt(N) still holds.
     localparam int N_FAST   = 64 >> (2 * WDIV4);
     localparam int N_COARSE = 256 >> (2 * WDIV4);
     localparam int N_FINE   = 4096 >> (2 * WDIV4);
+    localparam int N_EST    = 16384 >> (2 * WDIV4);  // each of the two estimate windows
     localparam int T_FAST   = (8 * T0_Q4) >>> WDIV4;     // T0 * sqrt(64)
     localparam int T_COARSE = (16 * T0_Q4) >>> WDIV4;    // T0 * sqrt(256)
     localparam int T_FINE   = (64 * T0_Q4) >>> WDIV4;    // T0 * sqrt(4096)
-    localparam int FINE_MAX = 11;           // fine windows before a forced freeze
+    localparam int CLK_MAX  = 65535 >> (2 * WDIV4);  // clocks from the release of rst_n
+    // The last clock after the synchroniser at whose end a walking window may start: the longest
+    // walking window and the estimate then end by CLK_MAX.
+    localparam int WALK_END  = CLK_MAX - 2 - 2 * (SKIP + N_EST) - (SKIP + N_FINE);
+    localparam int WALK_LAST = (WALK_END < 0) ? 0 : WALK_END;
 
     localparam int CS      = (CORR_SIGN < 0) ? -1 : 1;
     localparam int BIAS_AB = (BIAS_Q4 < 0) ? -BIAS_Q4 : BIAS_Q4;
-    // |increment| <= 16 * 2 + |BIAS|; a 4096-clock window and the thresholds must fit, signed.
-    localparam int ACC_SPAN = N_FINE * (32 + BIAS_AB);
-    localparam int T_SPAN   = (T_FINE < 0) ? -T_FINE : T_FINE;
+    // |increment| <= 16 * 2 + |BIAS|: the two estimate windows and 16 x the largest threshold
+    // must fit, signed.
+    localparam int ACC_SPAN = 2 * N_EST * (32 + BIAS_AB);
+    localparam int T_SPAN   = 16 * ((T_FINE < 0) ? -T_FINE : T_FINE);
     localparam int ACC_W    = $clog2(((ACC_SPAN > T_SPAN) ? ACC_SPAN : T_SPAN) + 1) + 2;
-    localparam int CNT_W    = $clog2(((SETTLE > N_FINE) ? SETTLE : N_FINE) + 1);
+    localparam int CNT_W    = $clog2(((SETTLE > N_EST + SKIP) ? SETTLE : N_EST + SKIP) + 1);
     localparam logic [3:0] DLAG = 4'((D + 1) % 16);   // w2(n - D) seen at the edge launching n + 1
 
     localparam logic [1:0] ENC_P = 2'b11;
@@ -81,7 +101,9 @@ module cal_ctrl #(
         S_FAST   = 3'd1,
         S_COARSE = 3'd2,
         S_FINE   = 3'd3,
-        S_DONE   = 3'd4
+        S_EST1   = 3'd4,    // estimate, first window at c
+        S_EST2   = 3'd5,    // estimate, second window at c2
+        S_DONE   = 3'd6
     } state_t;
 
     // ---------------------------------------------------------------------------------------
@@ -127,15 +149,14 @@ module cal_ctrl #(
     state_t                   state;
     logic [3:0]               ph;          // index (mod 16) of the sample launched at this edge
     logic [15:0]              lfsr;        // x^16 + x^14 + x^13 + x^11 + 1, period 65,535
+    logic [15:0]              tclk;        // clocks since the synchroniser released the logic
     logic [CNT_W-1:0]         cnt;         // clocks into SETTLE or into the window
     logic signed [ACC_W-1:0]  acc;
-    logic                     skip_win;    // this window follows a step
-    logic                     last_up;     // direction of the last step taken; reset to down,
-                                           // since the first step from 63 can only be down
-    logic                     sat_flag;    // a step was blocked at a rail, none taken since
-    logic [1:0]               n_hold;      // fine-phase holds
-    logic [1:0]               n_rev;       // fine-phase reversals
-    logic [3:0]               n_fine;      // fine windows done
+    logic                     skip_win;    // this window follows a step: SKIP clocks first
+    logic                     dir_set;     // this phase has taken a step ...
+    logic                     dir_up;      // ... in this direction
+    logic                     in_row;      // the last window of this phase held
+    logic                     est_up;      // the estimate's second code is c + 1
 
     // ---------------------------------------------------------------------------------------
     // Correlation increment
@@ -154,32 +175,49 @@ module cal_ctrl #(
     // ---------------------------------------------------------------------------------------
     // Window bookkeeping and decision
     // ---------------------------------------------------------------------------------------
-    logic                     in_win;
+    logic                     walking, in_win, win_end, late;
     logic [CNT_W-1:0]         win_last;
-    logic signed [ACC_W-1:0]  thr;
-    logic signed [ACC_W-1:0]  acc_sum;
-    logic                     win_end, want_up, want_dn, blocked, step, hold, reversal;
-    logic [1:0]               n_hold_nx, n_rev_nx;
-    logic [3:0]               n_fine_nx;
+    logic signed [ACC_W-1:0]  thr, acc_sum, acc_mag;
+    logic                     want_up, want_dn, want, step, blocked, hold, reversal, walk_end;
+    logic [5:0]               size, code_up, code_dn, code_nx;
+    logic                     est_up_nx, est_blocked, est_keep;
 
     always_comb begin
-        in_win   = (state == S_FAST) || (state == S_COARSE) || (state == S_FINE);
+        walking = (state == S_FAST) || (state == S_COARSE) || (state == S_FINE);
+        in_win  = walking || (state == S_EST1) || (state == S_EST2);
         case (state)
             S_FAST:   begin win_last = CNT_W'(N_FAST - 1);   thr = ACC_W'(T_FAST);   end
             S_COARSE: begin win_last = CNT_W'(N_COARSE - 1); thr = ACC_W'(T_COARSE); end
-            default:  begin win_last = CNT_W'(N_FINE - 1);   thr = ACC_W'(T_FINE);   end
+            S_FINE:   begin win_last = CNT_W'(N_FINE - 1);   thr = ACC_W'(T_FINE);   end
+            default:  begin win_last = CNT_W'(N_EST - 1);    thr = '0;               end
         endcase
-        acc_sum  = (skip_win && (cnt < CNT_W'(SKIP))) ? acc : acc + inc;
-        win_end  = in_win && (cnt == win_last);
-        want_up  = acc_sum > thr;
-        want_dn  = acc_sum < -thr;
-        blocked  = (want_up && (code == 6'd63)) || (want_dn && (code == 6'd0));
-        step     = (want_up || want_dn) && !blocked;
-        hold     = !step;
-        reversal = step && (want_up != last_up);
-        n_hold_nx = n_hold + 2'(hold);
-        n_rev_nx  = n_rev + 2'(reversal);
-        n_fine_nx = n_fine + 4'd1;
+        if (skip_win) win_last = win_last + CNT_W'(SKIP);
+        acc_sum = (skip_win && (cnt < CNT_W'(SKIP))) ? acc : acc + inc;
+        win_end = in_win && (cnt == win_last);
+        late    = tclk >= 16'(WALK_LAST);  // at a window's end: no walking window fits after it
+
+        // Walk: direction, step size (1, 2, 4 or 8 codes), rails.
+        acc_mag = (acc_sum < 0) ? -acc_sum : acc_sum;
+        want    = acc_mag > thr;
+        want_up = want && (acc_sum > 0);
+        want_dn = want && (acc_sum < 0);
+        if (acc_mag > (thr <<< 4))      size = 6'd8;
+        else if (acc_mag > (thr <<< 3)) size = 6'd4;
+        else if (acc_mag > (thr <<< 2)) size = 6'd2;
+        else                            size = 6'd1;
+        code_up = ({1'b0, code} + {1'b0, size} > 7'd63) ? 6'd63 : code + size;
+        code_dn = (code < size) ? 6'd0 : code - size;
+        code_nx = want_up ? code_up : want_dn ? code_dn : code;
+        step     = want && (code_nx != code);
+        blocked  = want && !step;
+        hold     = !want;
+        reversal = step && dir_set && (want_up != dir_up);
+        walk_end = reversal || blocked || (hold && in_row) || late;
+
+        // Estimate: the first window's sign picks c2; the sum of both keeps c2 or restores c.
+        est_up_nx   = acc_sum >= 0;
+        est_blocked = est_up_nx ? (code == 6'd63) : (code == 6'd0);
+        est_keep    = est_up_nx == est_up;
     end
 
     always_ff @(posedge clk or negedge rst_i_n) begin
@@ -187,14 +225,14 @@ module cal_ctrl #(
             state    <= S_SETTLE;
             ph       <= 4'd0;
             lfsr     <= 16'hACE1;
+            tclk     <= 16'd0;
             cnt      <= '0;
             acc      <= '0;
             skip_win <= 1'b0;
-            last_up  <= 1'b0;
-            sat_flag <= 1'b0;
-            n_hold   <= 2'd0;
-            n_rev    <= 2'd0;
-            n_fine   <= 4'd0;
+            dir_set  <= 1'b0;
+            dir_up   <= 1'b0;
+            in_row   <= 1'b0;
+            est_up   <= 1'b0;
             code     <= 6'd63;
             cal_done <= 1'b0;
             cal_sat  <= 1'b0;
@@ -208,47 +246,63 @@ module cal_ctrl #(
             dith <= lfsr[0] ? ENC_P : ENC_N;
             ph   <= ph + 4'd1;
             lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+            tclk <= tclk + 16'd1;
 
             if (state == S_SETTLE) begin
                 if (cnt == CNT_W'(SETTLE - 1)) begin
                     cnt <= '0;
-                    if (cal_fast) state <= S_FAST;
-                    else          state <= S_COARSE;
+                    if (late)          state <= S_EST1;   // test builds whose SETTLE eats the budget
+                    else if (cal_fast) state <= S_FAST;
+                    else               state <= S_COARSE;
                 end else begin
                     cnt <= cnt + 1'b1;
                 end
             end else if (!win_end) begin
                 cnt <= cnt + 1'b1;
                 acc <= acc_sum;
-            end else begin
-                // End of a window: decide, then start the next one.
+            end else if (walking) begin
+                // End of a walking window: step, then the next window of this phase or the next.
                 cnt      <= '0;
                 acc      <= '0;
+                code     <= code_nx;
                 skip_win <= step && (SKIP > 0);
-                if (step) begin
-                    code     <= want_up ? code + 6'd1 : code - 6'd1;
-                    last_up  <= want_up;
-                    sat_flag <= 1'b0;
-                end else if (blocked) begin
-                    sat_flag <= 1'b1;
+                in_row   <= hold;
+                if (step && !dir_set) begin
+                    dir_set <= 1'b1;
+                    dir_up  <= want_up;
                 end
-                case (state)
-                    S_FAST:   if (hold || reversal) state <= S_COARSE;
-                    S_COARSE: if (hold || reversal) state <= S_FINE;
-                    default: begin  // S_FINE
-                        n_hold <= n_hold_nx;
-                        n_rev  <= n_rev_nx;
-                        n_fine <= n_fine_nx;
-                        if (n_hold_nx == 2'd2 || n_rev_nx == 2'd2 || n_fine_nx == 4'(FINE_MAX)) begin
-                            state    <= S_DONE;
-                            cal_done <= 1'b1;
-                            cal_sat  <= blocked || (sat_flag && !step);
-                            k1       <= ENC_0;
-                            k2       <= ENC_0;
-                            dith     <= ENC_0;
-                        end
-                    end
-                endcase
+                if (walk_end) begin
+                    dir_set <= 1'b0;
+                    in_row  <= 1'b0;
+                    if (late || state == S_FINE) state <= S_EST1;
+                    else if (state == S_FAST)    state <= S_COARSE;
+                    else                         state <= S_FINE;
+                end
+            end else if (state == S_EST1) begin
+                // The first estimate window's sign picks the second code.
+                cnt <= '0;
+                if (est_blocked) begin
+                    state    <= S_DONE;
+                    cal_done <= 1'b1;
+                    cal_sat  <= 1'b1;
+                    k1       <= ENC_0;
+                    k2       <= ENC_0;
+                    dith     <= ENC_0;
+                end else begin
+                    state    <= S_EST2;
+                    acc      <= acc_sum;           // kept: the second window adds to it
+                    est_up   <= est_up_nx;
+                    code     <= est_up_nx ? code + 6'd1 : code - 6'd1;
+                    skip_win <= (SKIP > 0);
+                end
+            end else begin
+                // S_EST2: the correlation at the midpoint keeps c2 or restores c; freeze.
+                state    <= S_DONE;
+                cal_done <= 1'b1;
+                if (!est_keep) code <= est_up ? code - 6'd1 : code + 6'd1;
+                k1       <= ENC_0;
+                k2       <= ENC_0;
+                dith     <= ENC_0;
             end
         end
     end
