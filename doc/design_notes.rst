@@ -82,6 +82,46 @@ Loop design and integration
     decide 4.4 ns or more after the edge, so this is no race between the two). Not fixed: both
     rows stay pending; the same failure as item 6 of the second cut's clock notes, now at the
     default tolerances, once in 104 clocks (loop50: none in 102 clocks over three corners).
+14. **One noisy hold or reversal ended a calibration phase far from the target** (design review
+    RV-7). FAST and COARSE ended on their first hold or reversal, with a threshold of about one
+    sigma of a window's correlation, and FINE moved one code per 4,096-clock window and froze
+    after 2 holds, 2 reversals or 11 windows. Behavioural case set (``python3 -m design.cal_runs
+    set``: three RC factors, CAL_FAST 0 and 1, three dither seeds, seven inputs): 42 of 126 runs
+    more than 1 LSB from the least-IBN code, up to 13.2 LSB; 62 more than one code from the
+    correlation's own zero. Fix (``rtl/cal_ctrl.sv``, ``design/loop.py``): each phase keeps the
+    direction of its first step and ends on a step against it (taken), two holds in a row, or a
+    step blocked at a rail; steps of 2, 4 or 8 codes for |acc| above 4, 8 or 16 T (never past the
+    target at the slopes of the set); after FINE an estimate from two 16,384-clock windows at
+    neighbouring codes, whose summed correlation is the one at their midpoint. After: 24 of 126
+    more than 1 LSB off, at most 1.88 LSB; 10 more than one code from the correlation's zero.
+15. **A window after a step correlated part of a period of the test sequence.** The SKIP clocks
+    (loop settling after a step) were counted inside the window, which then correlated N - 8
+    clocks: 3.5 or 15.5 periods of w2 in the product, half a period in the 16-clock windows of the
+    test builds. The half period left over correlates the input itself: about 2 x 1,024 x 7 x u
+    for an input u steady over the window (about 10,000 units at -3 dBFS, against T = 4,096 and
+    8,192 for FAST and COARSE; in the test build acc read +-11,264 against T = 2,048 with the
+    tone, the tone's sign deciding the step). Fix: SKIP comes before the window, which correlates
+    its N clocks, whole periods; a step costs 8 clocks more.
+16. **With CAL_FAST = 1 the worst case took 65,794 clocks, past 65,536** (design review RV-10),
+    and the new phase ends alone have no bound short of 63 steps and 64 single holds a phase.
+    Fix: a clock budget in the logic: a walking window starts only while the longest one and the
+    estimate still fit, so the freeze comes by clock 65,535 from the release of RST_N with either
+    CAL_FAST (``tests/rtl/cal_ctrl_tb.sv`` freezes a rig on that clock). Cost: the calibration now
+    takes 42,818-65,258 clocks over the behavioural set, median 61,942 (before: 11,074-56,834,
+    median 45,826); the walk ran into the budget in 68 of 126 runs.
+17. **Not fixed: the correlation's zero lies below the least-IBN code.** ``python3 -m
+    design.cal_runs zero`` puts it 0.03-1.57 codes below, furthest with no input and at -60 and
+    -20 dBFS at ss_cold and ff_hot (1.1-1.6 codes), where 18 of the 24 remaining misses lie: a
+    controller that rounds the zero exactly still misses there. The shift needed, about 5 units of
+    1/1,024 LSB a clock (slope 4-11 units per code and clock), is below the step of BIAS_Q4 (64
+    such units); a finer bias, or an offset in the estimate's midpoint, is the next step.
+18. **Not fixed: the co-simulation's test build does not expect 3 steps in its 121 clocks.** With
+    16-clock FAST windows a window at code 63 steps with a probability of about 0.45 (mean 1.2 T,
+    spread 0.9 T); with the rules of items 14 and 15, 3 steps came in 16 of 200 behavioural runs
+    at the bench's setting (``python3 -m design.cal_runs cosim --phases 50``; before: 42 of 200,
+    mostly from the input leak of item 15), none in 107. Holding cosim_steps to 3 needs a longer
+    run or a test build whose windows decide more surely; neither is done here (the bench and the
+    row are outside the logic).
 
 Integrators
 -----------

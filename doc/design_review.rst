@@ -118,8 +118,9 @@ Review of the first cut
 
 A review of what landed first ran the transistor loop, clkgen and retime alone, three block benches
 and the behavioural calibration, and read every cell, bench and document. The findings below are
-those that stand in the way of the transistor loop's figures (RV-1 to RV-3, RV-12, RV-13); RV-4 to
-RV-11 are listed with the part that will carry them.
+those that stand in the way of the transistor loop's figures (RV-1 to RV-3, RV-12, RV-13) and the
+calibration controller's (RV-7, RV-10); the others of RV-4 to RV-11 are listed with the part that
+will carry them.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +161,26 @@ RV-11 are listed with the part that will carry them.
        2,048).
      - ``tests/test_short_record_sndr.py`` (every seed within 4 dB at 2,048 samples),
        ``tests/test_decimated.py``.
+   * - RV-7
+     - One noisy hold or reversal ends the 64- or 256-clock phase far from the target, and eleven
+       one-code fine steps cannot recover (behavioural calibration).
+     - major
+     - Each phase keeps the direction of its first step and ends on a step against it (taken),
+       two holds in a row or a step blocked at a rail; steps of 2, 4 or 8 codes at 4, 8 or 16 T;
+       after FINE, the code on the zero crossing's side of the midpoint of two neighbouring
+       codes, from two 16,384-clock windows; SKIP before the window. Behavioural set of 126
+       runs: 24 more than 1 LSB off, at most 1.88 LSB (before: 42, 13.2 LSB); 18 of the 24 are
+       where the correlation's own zero lies 1.1-1.6 codes below the least-IBN code (not fixed).
+     - ``tests/rtl/cal_ctrl_tb.sv``; ``python3 -m design.cal_runs set`` and ``zero``
+       (``doc/notes_logic.rst``, "Calibration rules: behavioural figures"); model cal_code_error
+       (pending).
+   * - RV-10
+     - With CAL_FAST = 1 the worst case takes 65,794 clocks, past 65,536.
+     - major
+     - A clock budget in the logic: a walking window starts only while the longest one and the
+       estimate still fit; the freeze comes by clock 65,535 with either CAL_FAST.
+     - ``tests/rtl/cal_ctrl_tb.sv`` (rig budget_fast1 freezes on clock 65,535); model cal_time
+       (pending).
    * - RV-12
      - With the flips gone the loop's in-band floor moved with the simulator's settings (about 50 dB
        at one setting, 56 dB at another).

@@ -19,50 +19,160 @@ outputs carry ``k1 = enc(w1(n))``, ``k2 = enc(-w2(n))``; at edge n+1 the logic s
 falling-edge outputs D3..D0 (stable from n + 1/2 to n + 3/2), not the comparators' latches,
 which change a few ns after the same rising edge that clocks the logic.
 
-Choices beyond the brief:
+Rules (header of ``rtl/cal_ctrl.sv``; ``design/loop.py``, class Calibration, is the same in
+Python). The walk: windows of 64 (FAST, with ``cal_fast``), 256 (COARSE) and 4,096 (FINE) clocks,
+threshold T = T0 sqrt(N); a step of 1 code, or 2, 4 or 8 codes for |acc| above 4 T, 8 T or 16 T;
+each phase keeps its own direction (that of its first step) and ends on a step against it (taken),
+on two holds in a row, or on a step blocked at a rail. Then the estimate: 16,384 clocks at the
+walk's last code c, whose sign picks the neighbour c2 = c +- 1, then 16,384 clocks at c2 into the
+same accumulator: its sign at the end is the correlation at the midpoint of c and c2, and the
+code on the zero crossing's side of the midpoint is kept. A clock budget ends the walk in time:
+the freeze comes at most 65,535 clocks after ``rst_n`` rises, with ``cal_fast`` 0 or 1.
+
+Design choices:
 
 - Reset: asynchronous assertion, release synchronised by two flops. Sample 0 of the test
   sequence is launched on the third rising edge after ``rst_n`` rises; the first window ends on
   edge ``SETTLE + 2 + N``. ``cal_fast`` is read when SETTLE ends (an asynchronous reset value
   cannot depend on an input).
-- SKIP is counted inside the window: a window that follows a step accumulates N - SKIP clocks
-  against the same threshold, so the calibration time stays that of the brief. Worst case at
-  ``cal_fast = 0``: 2 + 512 + 64 x 256 + 11 x 4096 = 61,954 clocks (63 coarse steps, one
-  blocked window at 0, the capped fine phase), < 65,536.
-- A reversal is a step opposite to the last step taken; the last direction resets to "down",
-  which is exact because the first step from 63 can only be down (a blocked step is a hold and
-  does not set a direction).
-- ``cal_sat`` = a step was blocked at a rail and no step has been taken since (so the code is at
-  that rail), evaluated at the freeze.
+- SKIP comes before the window: a window that follows a step waits SKIP clocks (loop settling,
+  not correlated), then correlates its N clocks, whole periods of the test sequence; so a window
+  ends SKIP + N clocks after a step and N clocks after a hold. (Until this cut SKIP was counted
+  inside the window, which left part of a period: design notes, "Loop design and integration",
+  item 15.)
+- Direction: each phase's own, set by its first step and cleared when the phase ends; the first
+  step of a phase is never a reversal, whichever way it goes. The reversal step is taken.
+- Long steps: |acc| grows by about 0.5 to 1.4 T per code of error in a 4,096-clock window at the
+  three RC factors and seven inputs of the behavioural set (slope of ``python3 -m design.cal_runs
+  zero``: 4.0 to 10.7 units per code and clock, T = 512 sqrt(N)), sqrt(N / 4096) times that in the
+  shorter windows; so a step of 8 at 16 T, 4 at 8 T, 2 at 4 T leaves the code on the same side of
+  the target, noise aside. A step past a rail stops at the rail; a step is blocked only when the code is
+  already there.
+- Estimate: the second code is c + 1 for acc >= 0 (a tie goes up), c - 1 otherwise. With both
+  windows at 16,384 clocks the decision at the midpoint averages 32,768 clocks: about 0.4 codes of
+  spread (behavioural: acc's noise is about 410 units times the square root of the clocks, its
+  slope 4-11 units per code and clock). Only c or c2 can be chosen: the walk must end within
+  about 1.5 codes of the zero.
+- ``cal_sat`` = the estimate's step was blocked at a rail (c = 63 with acc >= 0, or c = 0 with
+  acc < 0); the code freezes there. A walk blocked at a rail does not set it when the estimate
+  moves away, and a code that ends at a rail without a blocked step does not either.
+- Budget: a 16-bit count of clocks from the synchroniser's release; at the end of each walking
+  window (and of SETTLE) the walk goes straight to the estimate when the longest walking window
+  (SKIP + 4,096) and the estimate (2 x (SKIP + 16,384)) would no longer fit:
+  ``WALK_LAST = 65,535 - 2 - 2 x 16,392 - 4,104 = 28,645``. Worst case: 2 + 28,645 + 4,104 +
+  32,784 = 65,535 clocks, with either ``cal_fast`` (the budget, not the phase rules, bounds it).
+  Until this cut the worst case was 61,954 clocks with ``cal_fast = 0`` and 65,794 with
+  ``cal_fast = 1`` (design review RV-10).
 - The direction of the correlation: positive ``acc`` steps the code up; positive ``BIAS_Q4``
   pushes ``acc`` down.
-- ``acc`` width is derived from the parameters (20 bits at the defaults: 4096 x (32 + |BIAS|)
-  and 64 x T0 both fit, signed).
+- ``acc`` width is derived from the parameters (23 bits at the defaults: 2 x 16,384 x
+  (32 + |BIAS|) and 16 T_FINE both fit, signed).
 - Dither: 16-bit LFSR x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1, period 65,535 (odd, so
   uncorrelated with the period-16 sequence), ``enc(+1)`` / ``enc(-1)`` from bit 0.
-- ``WDIV4`` (default 0) is for test builds only: windows divided by 4^WDIV4 and thresholds by
-  2^WDIV4, so T = T0 sqrt(N) holds. The smoke run uses WDIV4 = 1.
+- ``WDIV4`` (default 0) is for test builds only: windows (the estimate's too) and the budget
+  divided by 4^WDIV4, thresholds by 2^WDIV4, so T = T0 sqrt(N) holds. The smoke run and the
+  co-simulation use WDIV4 = 1.
 
-Synthesis check (yosys generic ``synth``, not the kit flow): 80 flops, 350 gates.
+Synthesis check (yosys ``read_slang`` and generic ``synth``, not the kit flow): 97 flops, 677
+gates (``yosys -p "read_slang rtl/cal_ctrl.sv --top cal_ctrl; synth -top cal_ctrl; stat"``); the
+previous rules gave 80 flops and 350 gates. The added part is the 16-bit budget count, the wider
+accumulator and the magnitude comparisons of the long steps.
 
-Bench (``make rtl-test``): 20 rigs, each a cal_ctrl with its own parameters and a synthetic
-quantizer that reads w2 back from the DUT's own k2 output, ``v(m) = pol x sign(target - code)
-x w2(m - PD)``, or a quiet quantizer (v = 0) for which ``acc = -BIAS_Q4`` per clock exactly.
-It checks exact step edges and codes for: FAST -> COARSE -> FINE with reversal steps taken
-(cal_fast 1 and 0), rails 63 and 0 with cal_sat, the 11-window cap, CORR_SIGN = -1, the
-correlation delay D (a plant one clock off holds where the matched one steps), thresholds
-at each window size both at |acc| = T (hold) and just above (step), up and down, SKIP only after
-a step, cal_sat kept through a threshold hold and cleared by a step, the WDIV4 scaling, idle
-outputs and a frozen code after the freeze, reset mid-run and after a freeze, the k1/k2
-sequences sample by sample, dither balance, correlation and non-periodicity, and no unknown
-output from reset on. Result: 424 passed, 0 failed, 12-18 s of Icarus (``make rtl-test``).
+Bench (``make rtl-test``): 26 rigs, each a cal_ctrl with its own parameters and a synthetic
+quantizer that reads w2 back from the DUT's own k2 output, ``v(m) = pol x clamp(target4 - 4 code,
+-2, 2) x w2(m - PD)`` (a correlation that grows with the code error up to 2 LSB: a window of N
+clocks gets 14 N |v| exactly), or a quiet quantizer (v = 0) for which ``acc = -BIAS_Q4`` per
+correlated clock exactly. It checks exact step edges and codes for: each phase's walk with
+reversal steps taken (FAST, COARSE, FINE; ``cal_fast`` 1 and 0); a single hold going on in the
+same phase and two holds in a row ending it; a phase whose first step goes against the previous
+phase's direction; steps of 1, 2, 4 and 8 codes at |acc| = 4 T, 8 T, 16 T and just above; a step
+past a rail stopping there; rails 63 and 0 ending phases and, through the estimate, raising
+``cal_sat``; ``cal_sat`` 0 when the estimate leaves a rail the walk was blocked at, and at a rail
+reached without a blocked step; the estimate's second code up and down, kept and restored, and
+its tie (acc = 0 goes up); the budget: the longest path freezing on edge 65,535 exactly (a FINE
+window starting on the last edge allowed) and, one clock later, the walk ending at once; thresholds
+at each window size at |acc| = T (hold) and just above (step), up and down; SKIP after a step only,
+never correlated; CORR_SIGN = -1; the correlation delay D (a plant one clock off holds where the
+matched one steps); the WDIV4 scaling; idle outputs and a frozen code after the freeze; reset
+mid-run and after a freeze; the k1/k2 sequences sample by sample, dither balance, correlation and
+non-periodicity; no unknown output from reset on. Result: 513 passed, 0 failed, 56-72 s of
+Icarus (``make rtl-test``; the budget rigs run 65,600 clocks).
 
-The bench was itself checked by mutation (scratch script, not committed): 32 single-line
-changes of the RTL (threshold > vs >= both ways, D off by one either way, SKIP never or always,
-cap 11 -> 12, hold/reversal phase rules, hold/reversal counts, cal_sat rules, rail blocking,
-each threshold and the WDIV4 scaling, enc and sequence shifts, BIAS and CORR_SIGN signs, freeze
-outputs, LFSR seed and period, cal_fast ignored, reset code, reset synchroniser): all 32 fail
-the bench.
+The bench was checked by mutation (scratch script, not committed): 24 single-line changes of the
+new rules (a reversal without a direction set, a single hold or no blocked step ending a phase,
+holds in a row kept across phases, the 4 T limit at >=, a 16 T step of 4, no clamp at either rail,
+the budget at > or one clock late or ignored, the estimate's tie, its keep inverted, its
+accumulator cleared, its SKIP left out, the blocked estimate without ``cal_sat``, SKIP correlated
+or counted inside the window, the reversal step not taken, the threshold at >=, FINE freezing
+without the estimate, a 8,192-clock estimate, the direction set by every step, a blocked step
+counted as a hold in a row): 22 fail the bench. The other two cannot fail: the direction changes
+only at a reversal, which ends the phase, so setting it on every step is the same logic; and a
+blocked step ends the phase whatever it counts as. The 32 mutations of the previous rules' bench
+are in the history of this file.
+
+Calibration rules: behavioural figures
+--------------------------------------
+
+Behavioural (``design/loop.py``: the loop's equations with the nominal coefficients of
+``design/loop_design.json``, the Calibration rules above; fixed tone phases and LFSR seeds; no
+transistor). "Before" is the same command at commit 5b400bd (the previous rules: FAST and COARSE
+ended on the first hold or reversal, FINE froze after 2 holds, 2 reversals or 11 windows of one
+code, SKIP inside the window); "after" is this cut.
+
+The co-simulation's setting, ``python3 -m design.cal_runs cosim`` (20 runs: 5 tone phases x 4
+dither seeds) and ``--phases 50`` (200 runs): the test build of ``make cosim-bench`` (SETTLE 32,
+WDIV4 1: 16-clock FAST windows, T = 2,048 units, BIAS 0), ``cal_fast = 1``, typical RC factor,
+-3 dBFS at 7.5 kHz, code from 63; steps down within the 115 clocks after the synchroniser that
+the bench's 121 clocks hold:
+
+==========================  ==============================  ===========================
+steps in 121 clocks         before (runs: 0/1/2/3/4/5)      after (runs: 0/1/2/3)
+==========================  ==============================  ===========================
+20 runs                     2 / 14 / 0 / 0 / 1 / 3          10 / 4 / 4 / 2
+200 runs                    33 / 124 / 1 / 0 / 3 / 39       107 / 47 / 30 / 16
+3 or more                   4 of 20; 42 of 200 (21 %)       2 of 20; 16 of 200 (8 %)
+==========================  ==============================  ===========================
+
+So the test build does not expect the bench's 3 steps: at code 63 a 16-clock window's acc has a
+mean of -2,400 and a spread of 1,870 units (1.2 T and 0.9 T; 40 tone phases, scratch count), so
+it steps with a probability of about 0.45; a window after a step is now 24 clocks, three
+decisions fit in the 121 clocks and all three must step. Before, the 8 correlated clocks of a
+window after a step were half a period of w2: acc was the tone's value times about 8 x 2,048
+(+-11,264 seen), and the 5-step runs were the tone phases where that was large and negative
+(design notes, "Loop design and integration", item 15).
+
+The case set of the loop design, ``python3 -m design.cal_runs set`` (also in ``make design``,
+``design/loop_design.json``: ``calibration_summary``): three RC factors (tt 1.0, ss_cold 1.236,
+ff_hot 0.784) x ``cal_fast`` 0 and 1 x three LFSR seeds (0xACE1, 0x3B5D, 0x9C27) x seven inputs
+(none; 1 kHz at -60, -20 and -6 dBFS; -3 dBFS at 6.67 kHz and 19 kHz; -1 dBFS at 100 Hz), each
+from code 63 against its corner's least-IBN code:
+
+==============================================  ======================  ======================
+figure (126 runs)                               before                  after
+==============================================  ======================  ======================
+more than 1 LSB from the least-IBN code         42 (19 / 23)            24 (10 / 14)
+  (cal_fast 0 / 1)
+largest error (LSB)                             13.18                   1.88
+median error (LSB)                              0.82                    0.82
+more than 1 code from the correlation's zero    62 (largest 13.5)       10 (largest 2.09)
+calibration clocks, largest (cal_fast 0 / 1)    56,834 / 56,002         65,258 / 64,978
+calibration clocks, median (cal_fast 0 / 1)     45,826 / 45,890         62,474 / 60,370
+worst case by the rules (cal_fast 0 / 1)        61,954 / 65,794         65,535 / 65,535
+==============================================  ======================  ======================
+
+The correlation's zero (``python3 -m design.cal_runs zero``: the mean of acc per clock at six
+codes around the least-IBN code, 65,536 clocks each, a line through them) lies 0.03-1.57 codes
+below the least-IBN code: -0.03 to -1.18 at tt, -0.72 to -1.57 at ss_cold, -0.44 to -1.44 at
+ff_hot, furthest with no input. The "correlation's zero" row compares each run's code with the
+zero of its corner and input (the outputs of ``set`` and ``zero``). 18 of the 24 misses are in the
+six corner-and-input cases whose zero sits 1.1-1.6 codes below the least-IBN code (no input,
+-60 and -20 dBFS at ss_cold and ff_hot), where rounding the zero itself misses; the rules find
+the zero, the constants (D, BIAS) set where it lies. Not done: centring the zero on the least-IBN
+code; the shift it needs, about 5 units of 1/1,024 LSB a clock, is below BIAS_Q4's step of 64
+such units (design notes, item 17). The calibration now takes most of its 65,535-clock budget
+(median 61,942 clocks over the set): the estimate's two windows are half of it, and the walk ran
+into the budget in 68 of the 126 runs (frozen after clock 61,431: FINE still stepping back and
+forth by one code, neither two holds in a row nor a reversal).
 
 clkgen
 ------
@@ -171,6 +281,11 @@ for one 3.4 ns glitch on Q3 under the loop settings (none with the default toler
 Smoke run
 ---------
 
+Both runs below had the previous rules, whose window after a step kept 16 clocks (SKIP inside it).
+With the present rules a window after a step is 24 clocks, so the smoke deck's plant (every window
+steps) gives steps 24 clocks apart: 11.36 and 20.74 us, code 61 after 26 us, not the 3 steps its
+header comment states (worked out from the rules; the smoke run was not repeated).
+
 Second cut (``make smoke``, the same deck with the new ports: the comparator stand-ins are clocked
 by a "decided" line, CLK through one kit delay cell, which also drives clkgen's SET inputs): code
 60 after 26 us (3 steps, at 11.36, 17.61 and 23.86 us, as before); DACk2 drive 195.78 ns after the
@@ -254,3 +369,12 @@ Design failures met (cause and fix)
    (bridges, d_cosim) make ngspice cut trtol from 7 to 1 for the whole circuit. Fix:
    ``set xtrtol=7`` before the run (the project's loop benches do the same), 1,130 points per
    clock with a tighter 1 ns step limit.
+10. Bench, present rules: the first version missed four mutations: a reversal counted without a
+    direction set (every phase's first step went down), the budget at > instead of >= and one
+    clock late (no FINE window ended on the first late edge), and the estimate's tie going down
+    (no estimate saw acc = 0). Fix: in rig hold1 COARSE's first step goes up after a FAST that went
+    down, and the estimate starts at a code where the plant is quiet (acc = 0); rig budget_fast0
+    ends a FINE window on edge 28,648, the first late one.
+11. Calibration rules: the phase ends, the SKIP window, the slow fine walk and the clock budget
+    are design failures of the loop's calibration (design review RV-7, RV-10); they are in
+    ``doc/design_notes.rst``, "Loop design and integration", items 14-18.
