@@ -50,15 +50,20 @@ smoke: cosim-smoke
 	SPICE_USERINIT_DIR=build/smoke $(NGSPICE) -b tests/cosim/smoke.sp -o build/smoke/smoke.log
 	grep -E '^[a-z_0-9]+ *= ' build/smoke/smoke.log
 
-# --- The cosim bench's logic, a test build: SETTLE = 32 and WDIV4 = 1 (windows / 4, thresholds / 2,
-# so T = T0 sqrt(N) holds: 16-clock FAST windows), so that three steps fit its 120 clocks at about
-# 5 s a clock; the loop design's constants (design/loop_design.json): D = 2, CORR_SIGN = +1,
-# T0 = 8/16 LSB per clock.
+# --- The cosim bench's logic, a test build: SETTLE = 32 and WDIV4 = 1 (windows / 4: 16-clock FAST
+# windows), so that several windows fit its 120 clocks; the loop design's D = 2 and CORR_SIGN = +1
+# (design/loop_design.json). Threshold: T0_Q4 = 2, a quarter of the design's 8, so that with
+# WDIV4's halving the FAST threshold is the product's divided by 4, as the window is: a window's
+# mean correlation at a given code error then meets it as the product's 64-clock window does. With
+# the product's T0_Q4 = 8 (threshold / 2 only) a 16-clock window at code 63 steps about half the
+# time (behavioural: python3 -m design.cal_runs cosim --t0-q4 8 gives 3 of 40 runs with 3 steps or
+# more in the bench's clocks; --t0-q4 2 gives 40 of 40). The test build steps on noise more often
+# than the product; it shows the loop's correlation on the transistors, not the thresholds' design.
 .PHONY: cosim-bench
 cosim-bench: build/cosim_bench/cal_ctrl_cosim.so
 
 build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
-	$(call vlnggen,build/cosim_bench,-GSETTLE=32 -GWDIV4=1 -GD=2 -GCORR_SIGN=1 -GT0_Q4=8 -GBIAS_Q4=0)
+	$(call vlnggen,build/cosim_bench,-GSETTLE=32 -GWDIV4=1 -GD=2 -GCORR_SIGN=1 -GT0_Q4=2 -GBIAS_Q4=0)
 
 # --- Project targets ------------------------------------------------------------------------------
 #   make setup        Python packages of requirements.txt and the d_cosim libraries

@@ -1,10 +1,12 @@
 * cosim: the calibration logic (rtl/cal_ctrl.sv through Verilator in d_cosim) steps the array code on the transistors
 *
 * adc_core from a VDD ramp and RST_N, -3 dBFS tone, CAL_FAST = 1, code from 63. The logic is the
-* test build of `make cosim-bench` (build/cosim_bench/): SETTLE = 32 clocks and WDIV4 = 1 (16-clock
-* FAST windows, thresholds halved so that T = T0 sqrt(N) holds), so that three windows fit the run;
-* the rest as in rtl/cal_ctrl.sv with the loop design's D = 2, CORR_SIGN = +1, T0_Q4 = 8
-* (design/loop_design.json). It reads Q3..Q0 on LCLK; its outputs reach the core through
+* test build of `make cosim-bench` (build/cosim_bench/): SETTLE = 32 clocks, WDIV4 = 1 (16-clock
+* FAST windows) and T0_Q4 = 2 (the FAST threshold a quarter of the product's, as the window is;
+* the Makefile gives the reason), so that several windows fit the run; the rest as in
+* rtl/cal_ctrl.sv with the loop design's D = 2 and CORR_SIGN = +1 (design/loop_design.json).
+* Behavioural expectation at this build (python3 -m design.cal_runs cosim --phases 10 --t0-q4 2):
+* 3 to 7 steps in all 40 runs (tone phases x dither seeds). It reads Q3..Q0 on LCLK; its outputs reach the core through
 * kit buffers. Prints the code's steps down from 63 after 120 clocks. One transient (the .control
 * block ends with quit); signoff's gear, KLU, a 20 ns step limit and ngspice's default tolerances,
 * as the loop benches (benches/loop_bench.inc).

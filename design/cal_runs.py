@@ -9,6 +9,7 @@ co-simulation's setting: the logic's test build of `make cosim-bench` (SETTLE = 
 
     python3 -m design.cal_runs set       the case set (least-IBN codes from design/loop_design.json)
     python3 -m design.cal_runs cosim     steps down from 63 at the co-simulation's setting
+                                         (--t0-q4: the test build's threshold)
     python3 -m design.cal_runs zero      where the correlation crosses zero, per corner and input,
                                          against the least-IBN code (what the estimate finds)
 
@@ -39,6 +40,7 @@ INPUTS = {
 }
 COSIM_CLOCKS = 115  # benches/cosim.sp: 120 rising edges, the logic's first on the 8th (reset synchroniser)
 COSIM_FIN = 3 * L.FS / 1024  # 7.5 kHz
+PRODUCT_T0_Q4 = 8  # rtl/cal_ctrl.sv's T0_Q4 for the design's T0 (design/loop_design.json)
 
 
 def sine(n_clocks, dbfs, freq, phase=0.0, sub=8):
@@ -88,13 +90,16 @@ def summary(rows, limit=1.0):
     return out
 
 
-def cosim_steps(loop, cal, phases=5, seeds=(0xACE1, 0x3B5D, 0x9C27, 0x52F1)):
-    """Steps down from 63 within the co-simulation's clocks, one count per (tone phase, seed)."""
+def cosim_steps(loop, cal, phases=5, seeds=(0xACE1, 0x3B5D, 0x9C27, 0x52F1), t0_q4=PRODUCT_T0_Q4):
+    """Steps down from 63 within the co-simulation's clocks, one count per (tone phase, seed).
+
+    t0_q4: the test build's T0_Q4 (the product's is PRODUCT_T0_Q4, which is the design's T0)."""
     counts = []
     for k in range(phases):
         u = sine(COSIM_CLOCKS + 64, -3.0, COSIM_FIN, 2 * math.pi * k / phases)
         for seed in seeds:
-            rule = L.Calibration(d=cal["D"], bias=0, t0=cal["T0"], sign=cal["CORR_SIGN"], settle=32, cal_fast=True,
+            rule = L.Calibration(d=cal["D"], bias=0, t0=cal["T0"] * t0_q4 / PRODUCT_T0_Q4, sign=cal["CORR_SIGN"],
+                                 settle=32, cal_fast=True,
                                  frac=cal["FRAC"], wdiv4=1, seed=seed)
             code, _, _, _ = rule.run(loop, 1.0, lambda n0, n: u[n0 * 8:(n0 + n) * 8], until=COSIM_CLOCKS)
             counts.append(63 - code)
@@ -120,11 +125,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("what", choices=("set", "cosim", "zero"))
     parser.add_argument("--phases", type=int, default=5, help="cosim: tone phases (4 dither seeds each)")
+    parser.add_argument("--t0-q4", type=int, default=PRODUCT_T0_Q4,
+                        help="cosim: the test build's T0_Q4 (the product's: %(default)s)")
     args = parser.parse_args(argv)
+    if args.phases < 1:
+        parser.error("--phases must be at least 1")
+    if args.t0_q4 < 1:
+        parser.error("--t0-q4 must be at least 1")
     design = json.loads((ROOT / "design" / "loop_design.json").read_text())
     loop, cal = loop_of(design["nominal"]), design["calibration"]
     if args.what == "cosim":
-        counts = cosim_steps(loop, cal, args.phases)
+        counts = cosim_steps(loop, cal, args.phases, t0_q4=args.t0_q4)
         hist = {s: counts.count(s) for s in range(max(counts) + 1)}
         print(json.dumps({"runs": len(counts), "steps_histogram": hist,
                           "at_least_3": sum(c >= 3 for c in counts)}))

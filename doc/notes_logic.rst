@@ -141,6 +141,14 @@ window after a step were half a period of w2: acc was the tone's value times abo
 (+-11,264 seen), and the 5-step runs were the tone phases where that was large and negative
 (design notes, "Loop design and integration", item 15).
 
+The co-simulation's logic is therefore built with T0_Q4 = 2 (``make cosim-bench``): with WDIV4's
+halving its FAST threshold is the product's divided by 4, as the window is, so a window's mean
+correlation at a given code error meets it as the product's 64-clock window does (its noise, half
+as averaged, makes it step on noise more often than the product). ``python3 -m design.cal_runs
+cosim --phases 10 --t0-q4 2``: 3, 4, 5, 6 and 7 steps in 4, 15, 12, 6 and 3 of 40 runs; with
+``--t0-q4 8``, 3 or more in 3 of 40. The co-simulation shows the loop's correlation and the logic
+on the transistors; the thresholds are judged by the model.
+
 The case set of the loop design, ``python3 -m design.cal_runs set`` (also in ``make design``,
 ``design/loop_design.json``: ``calibration_summary``): three RC factors (tt 1.0, ss_cold 1.236,
 ff_hot 0.784) x ``cal_fast`` 0 and 1 x three LFSR seeds (0xACE1, 0x3B5D, 0x9C27) x seven inputs

@@ -4,8 +4,10 @@
 *   ngspice -b tests/cosim/smoke.sp
 * The logic is the cosim test build with SETTLE = 4 and WDIV4 = 1 (build/cosim_smoke/): FAST
 * windows of 16 clocks with the threshold scaled to match (CAL_FAST = 1), so the first step
-* comes 22 clocks after the reset is released (11.4 us) and then one every 16 clocks (6.25 us);
-* otherwise the default parameters. 26 us, 63 clocks: 3 steps, 63 -> 60.
+* comes 22 clocks after the reset is released (11.4 us); with the present rules each later
+* window waits 8 clocks first (24 clocks a step), so 26 us, 63 clocks, give 2 steps, 63 -> 61
+* (from the rules; under the earlier rules the run gave 3 steps, 16 clocks apart, and it has not
+* been repeated since). Otherwise the default parameters.
 *
 * The comparators are stood in for by kit flops on the CLK rising edge (a delay cell later) that
 * take the retimed DACk2 drive back as the quantizer decision, v(n + 1) = -w2(n)
