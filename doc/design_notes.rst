@@ -82,6 +82,9 @@ Loop design and integration
     decide 4.4 ns or more after the edge, so this is no race between the two). Not fixed: both
     rows stay pending; the same failure as item 6 of the second cut's clock notes, now at the
     default tolerances, once in 104 clocks (loop50: none in 102 clocks over three corners).
+    Fixed with retime's dynamic latches ("A wrong retime capture is a numerical jump of a kit
+    latch", below): cosim at tt with them, flips 0 and missing phases 0 in 104 clocks (with the
+    logic's earlier rules, 954-1,520 s) and again with the present rules (item 18).
 14. **One noisy hold or reversal ended a calibration phase far from the target** (design review
     RV-7). FAST and COARSE ended on their first hold or reversal, with a threshold of about one
     sigma of a window's correlation, and FINE moved one code per 4,096-clock window and froze
@@ -120,8 +123,14 @@ Loop design and integration
     spread 0.9 T); with the rules of items 14 and 15, 3 steps came in 16 of 200 behavioural runs
     at the bench's setting (``python3 -m design.cal_runs cosim --phases 50``; before: 42 of 200,
     mostly from the input leak of item 15), none in 107. Holding cosim_steps to 3 needs a longer
-    run or a test build whose windows decide more surely; neither is done here (the bench and the
-    row are outside the logic).
+    run or a test build whose windows decide more surely. Fix: the bench's test build has
+    T0_Q4 = 2, so that with WDIV4's halving its FAST threshold is the product's divided by 4, as
+    its window is: a window's mean correlation at a given code error meets the threshold as the
+    product's 64-clock window does (it steps on noise more often than the product; the thresholds
+    are judged by the model). Behavioural, ``python3 -m design.cal_runs cosim --phases 10 --t0-q4
+    2``: 3-7 steps in 40 of 40 runs. On the transistors (``signoff sim signoff/adc.toml cosim
+    --corner tt``, retime's dynamic latches, 1,520 s with four other runs on the machine): 5
+    steps, 63 -> 58, flips 0, missing phases 0 in 104 recorded clocks.
 
 Integrators
 -----------

@@ -147,7 +147,7 @@ will carry them.
      - ``loop50`` at every corner prints ``flips`` and ``missing_phases`` (ctsd.digital: held latches
        and flops, retime captures against the comparators, PHI1, PHI2 and CLKD in every clock),
        held to 0 by the project's rows loop_flips and loop_missing_phases; ``cosim`` likewise
-       (rows cosim_flips, cosim_missing_phases: one wrong capture in 104 clocks, pending);
+       (rows cosim_flips, cosim_missing_phases: 0 and 0 in 104 clocks at tt with the dynamic latches);
        ``clk_gaps`` holds the 2 ns phase gap at every corner (row phase_gap);
        ``retime_captures`` (quantizer and retime, 300 clocks within 4 mV of a threshold) holds
        retime's captures and its held latches at every corner (row retime_captures); ``loop``,

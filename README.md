@@ -47,7 +47,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
 | Whole modulator SNDR on transistors | not yet counted: 52.9 dB at code 30, tt, at the benches' setting (1,168 clocks, 7,843 s), in a record with 3 retime captures in 1,152 clocks not equal to the comparators' decisions (a kit latch's numerical jump, doc/design_notes.rst), which set about that floor | >= 70 dB (typical code), >= 60 dB (code 63) | `signoff sim records/loop_record.toml loop_cal --corner tt` (runs/attempts/loop_sndr_typical.md, attempt 4) | schematic |
-| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in 121 clocks (test build, 16-clock windows; the controller's rules before the present ones); does not count yet: 3 wrong retime captures in 104 recorded clocks. Not rerun with the present rules: the behavioural loop at the bench's setting steps 3 times in 16 of 200 runs (tone phases and dither seeds), none in 107 | >= 3; digital state 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (cosim, 1,352 s); `python3 -m design.cal_runs cosim --phases 50` | schematic + RTL; behavioural |
+| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 5 steps in 121 clocks (63 -> 58; test build: 16-clock FAST windows, threshold scaled as the window, T0_Q4 = 2); digital state right: 0 flips, 0 missing phases in 104 recorded clocks; 1,520 s with four other runs on the machine | >= 3; digital state 0 (project's rows) | `signoff sim signoff/adc.toml cosim --corner tt`; behavioural expectation `python3 -m design.cal_runs cosim --phases 10 --t0-q4 2` (3-7 steps in 40 of 40 runs) | schematic + RTL; behavioural |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (126 runs: 7 inputs, CAL_FAST 0 and 1, 3 dither seeds) | 29-31 / 12-13 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2: 24 of 126 more than 1 LSB off, at most 1.88 LSB (18 of the 24 in the six corner-and-input cases where the correlation itself crosses zero 1.1-1.6 codes below the least-IBN code: `python3 -m design.cal_runs zero`); frozen within 65,258 clocks (median 61,942), 65,535 at most by the logic's budget | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
 
