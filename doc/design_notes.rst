@@ -93,7 +93,7 @@ Loop design and integration
     more than 1 LSB from the least-IBN code, up to 13.2 LSB; 62 more than one code from the
     correlation's own zero. Fix (``rtl/cal_ctrl.sv``, ``design/loop.py``): each phase keeps the
     direction of its first step and ends on a step against it (taken), two holds in a row, or a
-    step blocked at a rail; steps of 2, 4 or 8 codes for |acc| above 4, 8 or 16 T (never past the
+    step blocked at a rail; steps of 2, 4 or 8 codes for \|acc\| above 4, 8 or 16 T (never past the
     target at the slopes of the set); after FINE an estimate from two 16,384-clock windows at
     neighbouring codes, whose summed correlation is the one at their midpoint. After: 24 of 126
     more than 1 LSB off, at most 1.88 LSB; 10 more than one code from the correlation's zero.
@@ -662,7 +662,7 @@ Results (schematic)
 ~~~~~~~~~~~~~~~~~~~
 
 =====================================================  =======  =========  ===========  ========  ============  ===========
-Setting (gear, KLU; ngspice defaults unless named)     s/clock  rms d (%)  in-band (%)  band/all  ceiling (dB)  max|e| (mV)
+Setting (gear, KLU; ngspice defaults unless named)     s/clock  rms d (%)  in-band (%)  band/all  ceiling (dB)  max\|e\| (mV)
 =====================================================  =======  =========  ===========  ========  ============  ===========
 ref (reference, below)                                 6.29     --         --           --        --            --
 ref2: ref with reltol 3e-6                             8.75     0.00017    0.0000075    0.11      136.5         0.003
@@ -687,7 +687,7 @@ on ref; nominal 323.9 mV, see below).
 
 Columns: rms d, the per-clock charge error in % of a full-scale DAC level's charge; in-band, its rms
 in 20 Hz-20 kHz; band/all, its mean density in the band over its mean density (1 if white);
-ceiling, the SNDR that error alone allows a -3 dBFS tone (unshaped in the loop); max|e|, the
+ceiling, the SNDR that error alone allows a -3 dBFS tone (unshaped in the loop); max\|e\|, the
 largest accumulated difference of int1's differential output from ref.
 
 .. image:: img/int1_numerr.png
@@ -704,7 +704,7 @@ candidate and 37 dB below today's setting (a); ref3 (ref with a 2 ns step limit,
 minutes) differs from it by 0.00064 % rms over those clocks, and in the lowest bins of their
 127-point spectrum (0-60 kHz) by 0.000008 %, against 0.000033 % for h and l and 0.00025 % for a;
 measured against ref3 instead of ref, h, l, k, f and a read the same within 6 % (``make
-int1-numerr-tmax`` prints the 128-clock table of rms and max|e|; the lowest-bin figures are a
+int1-numerr-tmax`` prints the 128-clock table of rms and max\|e\|; the lowest-bin figures are a
 scratch comparison of the same records). So ref's own error is 4 times below the best candidates' (h, l: their
 ceilings hold to about 0.3 dB) and 30 times below a's. A tighter set did not run: reltol 1e-6 with
 abstol 1e-15, vntol 1e-9 and chgtol 1e-18 stopped at the reset's release ("timestep too small" at
@@ -722,7 +722,7 @@ What it says:
   gain 3-4 dB for 1.7 times the time.
 - Device bypass loses charge: 70-72 dB with bypass whatever the tolerances (c, i, j), the error
   concentrated at low frequencies (band/all 12-18) and accumulating to 7-9 mV of int1's output
-  (max|e|), against 0.03-0.3 mV without. This is a numerical floor of int1 alone in the records
+  (max\|e\|), against 0.03-0.3 mV without. This is a numerical floor of int1 alone in the records
   that used bypass (47.1 and 47.2 dB, runs ``ca`` and ``cc`` of the loop's attempt 3), though it
   lies 23 dB below their floor.
 - For the loop benches: keep bypass off (as committed). Int1's charge error at today's setting

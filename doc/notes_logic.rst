@@ -21,7 +21,7 @@ which change a few ns after the same rising edge that clocks the logic.
 
 Rules (header of ``rtl/cal_ctrl.sv``; ``design/loop.py``, class Calibration, is the same in
 Python). The walk: windows of 64 (FAST, with ``cal_fast``), 256 (COARSE) and 4,096 (FINE) clocks,
-threshold T = T0 sqrt(N); a step of 1 code, or 2, 4 or 8 codes for |acc| above 4 T, 8 T or 16 T;
+threshold T = T0 sqrt(N); a step of 1 code, or 2, 4 or 8 codes for \|acc\| above 4 T, 8 T or 16 T;
 each phase keeps its own direction (that of its first step) and ends on a step against it (taken),
 on two holds in a row, or on a step blocked at a rail. Then the estimate: 16,384 clocks at the
 walk's last code c, whose sign picks the neighbour c2 = c +- 1, then 16,384 clocks at c2 into the
@@ -42,7 +42,7 @@ Design choices:
   item 15.)
 - Direction: each phase's own, set by its first step and cleared when the phase ends; the first
   step of a phase is never a reversal, whichever way it goes. The reversal step is taken.
-- Long steps: |acc| grows by about 0.5 to 1.4 T per code of error in a 4,096-clock window at the
+- Long steps: \|acc\| grows by about 0.5 to 1.4 T per code of error in a 4,096-clock window at the
   three RC factors and seven inputs of the behavioural set (slope of ``python3 -m design.cal_runs
   zero``: 4.0 to 10.7 units per code and clock, T = 512 sqrt(N)), sqrt(N / 4096) times that in the
   shorter windows; so a step of 8 at 16 T, 4 at 8 T, 2 at 4 T leaves the code on the same side of
@@ -66,7 +66,7 @@ Design choices:
 - The direction of the correlation: positive ``acc`` steps the code up; positive ``BIAS_Q4``
   pushes ``acc`` down.
 - ``acc`` width is derived from the parameters (23 bits at the defaults: 2 x 16,384 x
-  (32 + |BIAS|) and 16 T_FINE both fit, signed).
+  (32 + \|BIAS\|) and 16 T_FINE both fit, signed).
 - Dither: 16-bit LFSR x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1, period 65,535 (odd, so
   uncorrelated with the period-16 sequence), ``enc(+1)`` / ``enc(-1)`` from bit 0.
 - ``WDIV4`` (default 0) is for test builds only: windows (the estimate's too) and the budget
@@ -81,17 +81,17 @@ accumulator and the magnitude comparisons of the long steps.
 Bench (``make rtl-test``): 26 rigs, each a cal_ctrl with its own parameters and a synthetic
 quantizer that reads w2 back from the DUT's own k2 output, ``v(m) = pol x clamp(target4 - 4 code,
 -2, 2) x w2(m - PD)`` (a correlation that grows with the code error up to 2 LSB: a window of N
-clocks gets 14 N |v| exactly), or a quiet quantizer (v = 0) for which ``acc = -BIAS_Q4`` per
+clocks gets 14 N \|v\| exactly), or a quiet quantizer (v = 0) for which ``acc = -BIAS_Q4`` per
 correlated clock exactly. It checks exact step edges and codes for: each phase's walk with
 reversal steps taken (FAST, COARSE, FINE; ``cal_fast`` 1 and 0); a single hold going on in the
 same phase and two holds in a row ending it; a phase whose first step goes against the previous
-phase's direction; steps of 1, 2, 4 and 8 codes at |acc| = 4 T, 8 T, 16 T and just above; a step
+phase's direction; steps of 1, 2, 4 and 8 codes at \|acc\| = 4 T, 8 T, 16 T and just above; a step
 past a rail stopping there; rails 63 and 0 ending phases and, through the estimate, raising
 ``cal_sat``; ``cal_sat`` 0 when the estimate leaves a rail the walk was blocked at, and at a rail
 reached without a blocked step; the estimate's second code up and down, kept and restored, and
 its tie (acc = 0 goes up); the budget: the longest path freezing on edge 65,535 exactly (a FINE
 window starting on the last edge allowed) and, one clock later, the walk ending at once; thresholds
-at each window size at |acc| = T (hold) and just above (step), up and down; SKIP after a step only,
+at each window size at \|acc\| = T (hold) and just above (step), up and down; SKIP after a step only,
 never correlated; CORR_SIGN = -1; the correlation delay D (a plant one clock off holds where the
 matched one steps); the WDIV4 scaling; idle outputs and a frozen code after the freeze; reset
 mid-run and after a freeze; the k1/k2 sequences sample by sample, dither balance, correlation and
