@@ -9,6 +9,11 @@ dlat_edges: retime's latch, its outputs' crossings after it opens, for rising an
 *   t_rise, t_fall   switching instant after CLK falls, for D rising and for D falling
 *   skew_ns          t_rise - t_fall: the part of the delay that depends on the data
 *   q_rise, qb_fall, q_fall, qb_rise   each output's crossing after CLK falls
+*   hold1_mv, hold0_mv   how far the storage node S leaves its rail while the latch is closed
+*                        (CLK high) and D moves the other way 10 ns into that phase: VDD - min(S)
+*                        holding a 1 (clock 2), max(S) holding a 0 (clock 3), from 1 ns after
+*                        the closing edge to 1 ns before the opening one, in mV (negative: S
+*                        beyond the rail, the clock's feedthrough)
 .param ts=390.625n
 VDD vdd 0 {vdd}
 VCK ck0 0 pulse(0 {vdd} {ts} 0.3n 0.3n {ts/2-0.3n} {ts})
@@ -23,7 +28,8 @@ CQB qb 0 50f
 .control
 set num_threads=1
 run
-let h = vdd/2
+meas tran vsup find v(vdd) at=100n
+let h = vsup/2
 meas tran tf1 when v(clk)=h fall=1
 meas tran tf2 when v(clk)=h fall=2
 meas tran tqr when v(q)=h rise=1
@@ -37,7 +43,11 @@ let qb_rise = (tqbr - tf2)*1e9
 let t_rise = (q_rise + qb_fall)/2
 let t_fall = (q_fall + qb_rise)/2
 let skew_ns = t_rise - t_fall
-print q_rise qb_fall q_fall qb_rise t_rise t_fall skew_ns
+meas tran s1min min v(xl.s) from={2*390.625n+1n} to={2.5*390.625n-1n}
+meas tran s0max max v(xl.s) from={3*390.625n+1n} to={3.5*390.625n-1n}
+let hold1_mv = (vsup - s1min)*1000
+let hold0_mv = s0max*1000
+print q_rise qb_fall q_fall qb_rise t_rise t_fall skew_ns hold1_mv hold0_mv
 quit
 .endc
 .end

@@ -15,11 +15,11 @@
 *                                      +--inv--> QB
 *
 * Hold: S is closed for at most half a clock plus the K1 latches' phase offsets (~200 ns; CLK
-* runs whenever the macro converts and is never stopped). The off write stack's leakage is of the
-* order of 10-100 pA at 85 C: < 1 mV on 20 fF over 200 ns. Clock feedthrough when it closes:
-* E's fall through the 0.42 um NMOS's overlap and EB's rise through the 1 um PMOS's, ~+15 mV
-* net. DI moving while S is closed couples through the off stack's drain-source capacitance,
-* a few mV. The storage node never leaves 0 or VDD by more than some tens of mV.
+* runs whenever the macro converts and is never stopped). While it is closed, D moving the other
+* way, the off write stack's leakage and the clock's feedthrough at closing leave S within 6-55 mV
+* beyond its rail and never toward the other (dlat_edges: hold1_mv -30 to -55, hold0_mv -6 to -11
+* at tt, ss_cold and ff_hot; the feedthrough, EB's rise through the write PMOS's overlap, is most
+* of it).
 * Timing: Q is two stages from S and QB one, as in the kit latch mirrored (there Q_N is the later
 * one); the DAC element's switching instant, the mean of its Q and QB crossings, holds between
 * rising and falling data because the write PMOS stack matches the NMOS stack into S and each
@@ -37,11 +37,15 @@ XIN  DI D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 XIP  DI D VDD VDD sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * Write path DI -> S while E is high. NMOS stack 0.42 um (~70 uA at tt into 20 fF: S moves in
-* ~0.3 ns); PMOS stack 1 um, about the NMOS stack's current, so S rises and falls alike.
+* ~0.3 ns); PMOS stack high-Vt, as the kit latch's: a regular-Vt 1 um PMOS, off, leaked ~30 nA at
+* ff_hot and raised a held 0 on S by 0.26 V in one closed phase (dlat_edges' hold0_mv); the
+* high-Vt one, not measurably. W = 1.6 um balances the rising and falling switching instants
+* (dlat_edges' skew_ns: +0.18/+0.42/+0.11 ns at tt/ss_cold/ff_hot with 1 um, -0.11/-0.12/-0.07
+* with 2 um, -0.04/+0.01/-0.02 with 1.6 um).
 XWN2 S  E  NW  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWN1 NW DI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWP2 S  EB PW  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWP1 PW DI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWP2 S  EB PW  VDD sky130_fd_pr__pfet_01v8_hvt W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XWP1 PW DI VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * Storage: 20 fF MIM (3.1 x 3.1 um, over the cell), ~100 times the clock feedthrough's charge.
 XCS  S VSS sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1

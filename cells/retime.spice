@@ -57,11 +57,10 @@
 * Output loads: each Q/QB drives ~6 reference-rail inverter gates (W ~ 1 um N + P: ~3 fF each)
 * plus ~30 fF of route, ~50 fF: edges ~0.3 ns at ss_cold. True and complement: in dlat QB is one
 * stage from the storage node and Q two, and a PMOS pull-up into ~50 fF is slower than an NMOS
-* pull-down. The element's switching instant, the mean of the Q and QB crossings, comes 0.72,
-* 1.11 and 0.45 ns after CLK falls for rising data at tt, ss_cold and ff_hot, and 0.05, 0.13 and
-* -0.02 ns earlier for falling data (benches/dlat_edges.sp, 50 fF on each output; the kit's
-* dlxbn_1 gave 0.08 ns at tt in a scratch copy): a fixed delay, and a data-dependent part of at
-* most 0.13 ns, 3e-4 of a clock.
+* pull-down; dlat's write stacks are sized so that the element's switching instant, the mean of
+* the Q and QB crossings, comes 0.64, 1.01 and 0.47 ns after CLK falls for rising data at tt,
+* ss_cold and ff_hot, and within 0.04 ns of that for falling data (benches/dlat_edges.sp, 50 fF on
+* each output; the kit's dlxbn_1 gave 0.08 ns at tt in a scratch copy): a fixed delay.
 * 150 transistors and 12 MIMs (256 with the kit latches; 476 in the first cut with set/reset flops
 * and 20 buf_1 drivers).
 .subckt retime VDD VSS CLK CLKH CLKD Q3 Q2 Q1 Q0 K1A K1B K2A K2B DTA DTB

@@ -595,8 +595,7 @@ flipped loop as a root, and the 25 fC it moved stays under ngspice's truncation-
 Fix: ``cells/dlat.spice`` is dynamic. The same write path and output stages, no keeper: S keeps
 its charge on the 20 fF MIM while the latch is closed, so no node of the cell has a second
 solution. It holds for at most ~200 ns (half a clock plus the K1 phases' offsets; CLK runs
-whenever the macro converts and is never stopped), where the off write stack's leakage (tens of
-pA at 85 C) moves S by under 1 mV and the clock feedthrough at closing by about 15 mV. retime's
+whenever the macro converts and is never stopped). retime's
 clock phases come from one inverter per phase (CLK itself is EB of the eight CLK-low latches); it
 shrinks from 256 to 150 transistors. Results, the loop benches' setting (default tolerances, KLU,
 20 ns step limit), 405-406 judged clocks each:
@@ -616,12 +615,21 @@ dynamic, 20 fF on S (dlat)         retime_captures,          0 / 0
 
 (scratch: the first deck's offsets; retime_captures: ``signoff sim signoff/adc.toml
 retime_captures --corner tt`` for seed 1, scratch copies of its run folder for the other seeds and
-corners; 1,000-1,200 s each with six runs on the machine.) The bench now runs 300 clocks, at every
-corner in CI (row retime_captures: 0). The element's switching instant (the mean of Q's and QB's
-crossings, 50 fF on each) comes 0.72, 1.11 and 0.45 ns after CLK falls for rising data at tt,
-ss_cold and ff_hot, and 0.05, 0.13 and -0.02 ns earlier for falling data (``dlat_edges``, every
-corner in CI; the kit latch gave 0.08 ns at tt on a scratch deck): about 0.2 ns later than the kit
-latch, a fixed delay against Ts/2 = 195 ns.
+corners; 1,000-1,200 s each with six runs on the machine; these runs had the write PMOS of
+regular Vt, below.) The bench now runs 300 clocks, at every corner in CI (row retime_captures: 0).
+
+A dynamic node leaks. ``benches/dlat_edges.sp`` holds each level through a closed phase while D
+moves the other way: with the write PMOS of regular Vt (1 um), a held 0 rose by 0.26 V at ff_hot
+(about 30 nA through the off 1 um PMOS at 85 C and 1.9 V), enough to start the next inverter's
+NMOS and pull the DAC switch gates off their rail by a data-dependent amount. Fix: the write PMOS
+are high-Vt, as in the kit latch; a held 0 then stays 6-11 mV below ground and a held 1 30-55 mV
+above VDD at tt, ss_cold and ff_hot (the clock's feedthrough at closing; no droop toward the other
+rail). Their width balances the element's switching instant (the mean of Q's and QB's crossings,
+50 fF on each) between rising and falling data: with 1 um high-Vt PMOS the rising one came 0.18,
+0.42 and 0.11 ns later at tt, ss_cold and ff_hot, with 2 um 0.11, 0.12 and 0.07 ns earlier, with
+1.6 um within 0.04 ns (the kit latch: 0.08 ns at tt on a scratch deck). The instant is 0.64, 1.01
+and 0.47 ns after CLK falls: a fixed delay against Ts/2 = 195 ns (``signoff sim signoff/adc.toml
+dlat_edges --corner tt,ss_cold,ff_hot``; dlat_edges runs at every corner in CI).
 
 Numerical charge error of the first integrator
 ----------------------------------------------
