@@ -46,7 +46,10 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
 | PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
-| Whole modulator SNDR on transistors | not yet counted: 52.9 dB at code 30, tt, at the benches' setting (1,168 clocks, 7,843 s), in a record with 3 retime captures in 1,152 clocks not equal to the comparators' decisions (a kit latch's numerical jump, doc/design_notes.rst), which set about that floor | >= 70 dB (typical code), >= 60 dB (code 63) | `signoff sim records/loop_record.toml loop_cal --corner tt` (runs/attempts/loop_sndr_typical.md, attempt 4) | schematic |
+| Whole modulator SNDR on transistors | not yet counted: the last whole record (52.9 dB at code 30, tt, 1,168 clocks) had 3 retime captures not equal to the comparators' decisions (the kit latches' numerical jump, doc/design_notes.rst), which set about that floor; the record with retime's dynamic latches is attempt 5 of runs/attempts/loop_sndr_typical.md | >= 70 dB (typical code), >= 60 dB (code 63) | `signoff sim records/loop_record.toml loop_cal --corner tt` | schematic |
+| Retime captures next to slow comparator decisions (quantizer and retime, 300 clocks within 4 mV of a threshold, the loop benches' setting) | 0 at tt, ss_cold and ff_hot (kit latches: 7 in 405 clocks of a scratch form; a static latch with a 20 fF node: 4 in 406) | 0 (project's row retime_captures) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
+| Retime latch: DAC element switching instant after CLK falls, rising data; falling minus rising | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
+| Test-line cancellation at the typical code (fs/16 line with DACk2 off and on, code 30, -3 dBFS tone) | at least 18.4 dB: line_off -19.0 dBFS, line_on -37.5 dBFS, below the -25.9 dBFS floor around it in 256 clocks; digital state right (0 flips, 0 missing phases in 608 clocks); 7,537 s | none yet (pending key cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
 | Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 5 steps in 121 clocks (63 -> 58; test build: 16-clock FAST windows, threshold scaled as the window, T0_Q4 = 2); digital state right: 0 flips, 0 missing phases in 104 recorded clocks; 1,520 s with four other runs on the machine | >= 3; digital state 0 (project's rows) | `signoff sim signoff/adc.toml cosim --corner tt`; behavioural expectation `python3 -m design.cal_runs cosim --phases 10 --t0-q4 2` (3-7 steps in 40 of 40 runs) | schematic + RTL; behavioural |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (126 runs: 7 inputs, CAL_FAST 0 and 1, 3 dither seeds) | 29-31 / 12-13 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2: 24 of 126 more than 1 LSB off, at most 1.88 LSB (18 of the 24 in the six corner-and-input cases where the correlation itself crosses zero 1.1-1.6 codes below the least-IBN code: `python3 -m design.cal_runs zero`); frozen within 65,258 clocks (median 61,942), 65,535 at most by the logic's budget | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
@@ -57,11 +60,13 @@ integrator, `make int1-numerr`): the whole modulator on transistors takes about 
 time points and 1,260 Newton iterations a clock, 78 % of the time in the devices' loads (scratch
 copies of the loop50 deck with `rusage all`, tt; doc/design_notes.rst, "Where the loop's time
 goes"). The delay line of kit cells and long-channel inverters took a quarter of the iterations
-out; the comparators' input switches put back about 18 % of the time. `loop50` (50 clocks) took
-409-430 s at tt, ss_cold and ff_hot with five to seven runs on the 8-core machine (`signoff sim
-signoff/adc.toml loop50 --corner tt,ss_cold,ff_hot`), about 8 s a clock, and 498-520 s in CI;
-`cosim` (121 clocks) 1,352 s in CI. So the 1,168-clock record of `loop` and `loop_cal` takes
-about two and a half hours: they
+out; the comparators' input switches put back about 18 % of the time; retime's dynamic latches
+took about a fifth out of the quantizer-and-retime deck (100 clocks: 289 s against 370 s with the
+kit latches, scratch copies run side by side). `loop50` (50 clocks) took 533 s at tt with two
+other runs on the 8-core machine (`signoff sim signoff/adc.toml loop50 --corner tt`), and
+498-520 s in CI before; `cosim` (121 clocks) 1,520 s at tt with four other runs; the 624-clock
+`cancel` record 7,537 s with three to nine other runs (about 12 s a clock). So the 1,168-clock
+record of `loop` and `loop_cal` takes two and a half to four hours: they
 stop at a 20-minute cap in CI and stay pending, and `make loop-record` runs them whole. `loop50`
 holds the loop's digital state at every corner in CI: no latch or flop with constant inputs
 flips, every retime latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every

@@ -80,3 +80,16 @@
   the record also does not fit the CI time (20-minute cap). Next: retime's data latches whose
   storage nodes hold under the solver, judged first on the quantizer-and-retime stress deck that
   reproduces the jumps (7 in 406 clocks), then this record again.
+
+## Attempt 5 — retime's dynamic latches (2026-12-21)
+- What changed: retime's twelve kit latches became `cells/dlat.spice`, a dynamic latch on a
+  20 fF storage node with no second state for a time step to land on (design notes, "A wrong
+  retime capture is a numerical jump of a kit latch"): 0 wrong captures in 300-406 clocks of
+  `retime_captures` at tt (three offset draws), ss_cold and ff_hot, where the kit latches gave 7
+  in 405 and a static latch with a 20 fF node 4 in 406. The comparator has its input switches.
+- Run: `signoff sim records/loop_record.toml loop_cal --corner tt` (benches/loop_cal.sp whole:
+  code 30, 1,168 clocks, 1,024 analysed after 128), started at 11:04 with the cell's write PMOS
+  still of regular Vt (commit cca1c67; at tt they differ from the present high-Vt ones only in a
+  few tens of ps of the write edge), beside the cancel record (same cell: 0 flips, 0 missing
+  phases in 608 clocks; 7,537 s) and up to eight other runs.
+- Figure: the run had not ended when this entry was written.
