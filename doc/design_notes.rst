@@ -130,7 +130,12 @@ Loop design and integration
     are judged by the model). Behavioural, ``python3 -m design.cal_runs cosim --phases 10 --t0-q4
     2``: 3-7 steps in 40 of 40 runs. On the transistors (``signoff sim signoff/adc.toml cosim
     --corner tt``, retime's dynamic latches, 1,520 s with four other runs on the machine): 5
-    steps, 63 -> 58, flips 0, missing phases 0 in 104 recorded clocks.
+    steps, 63 -> 58, flips 0, missing phases 0 in 104 recorded clocks. Not yet fixed: CI's run
+    of the same logic build on the latch with high-Vt write PMOS stepped once (63 -> 62), its
+    digital state right; the loop is chaotic and a window's correlation is a few units against a
+    threshold of half a unit, yet a replay of the rules on that record's own v and w2 gives 3
+    codes at nine of ten window alignments, so the logic's own windows are still to be traced
+    (cosim_steps pending).
 
 Integrators
 -----------

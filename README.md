@@ -50,7 +50,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Retime captures next to slow comparator decisions (quantizer and retime, 300 clocks within 4 mV of a threshold, the loop benches' setting) | 0 at tt, ss_cold and ff_hot (kit latches: 7 in 405 clocks of a scratch form; a static latch with a 20 fF node: 4 in 406) | 0 (project's row retime_captures) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
 | Retime latch: DAC element switching instant after CLK falls, rising data; falling minus rising | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
 | Test-line cancellation at the typical code (fs/16 line with DACk2 off and on, code 30, -3 dBFS tone) | at least 18.4 dB: line_off -19.0 dBFS, line_on -37.5 dBFS, below the -25.9 dBFS floor around it in 256 clocks; digital state right (0 flips, 0 missing phases in 608 clocks); 7,537 s | none yet (pending key cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
-| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 5 steps in 121 clocks (63 -> 58; test build: 16-clock FAST windows, threshold scaled as the window, T0_Q4 = 2); digital state right: 0 flips, 0 missing phases in 104 recorded clocks; 1,520 s with four other runs on the machine | >= 3; digital state 0 (project's rows) | `signoff sim signoff/adc.toml cosim --corner tt`; behavioural expectation `python3 -m design.cal_runs cosim --phases 10 --t0-q4 2` (3-7 steps in 40 of 40 runs) | schematic + RTL; behavioural |
+| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in CI (63 -> 62) and 5 (63 -> 58) in a run before the retime latch's high-Vt write PMOS (test build: 16-clock FAST windows, threshold scaled as the window, T0_Q4 = 2); digital state right in both: 0 flips, 0 missing phases in 104 recorded clocks; 1,471 s in CI | >= 3 (pending); digital state 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run`; `signoff sim signoff/adc.toml cosim --corner tt`; behavioural expectation `python3 -m design.cal_runs cosim --phases 10 --t0-q4 2` (3-7 steps in 40 of 40 runs) | schematic + RTL; behavioural |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (126 runs: 7 inputs, CAL_FAST 0 and 1, 3 dither seeds) | 29-31 / 12-13 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2: 24 of 126 more than 1 LSB off, at most 1.88 LSB (18 of the 24 in the six corner-and-input cases where the correlation itself crosses zero 1.1-1.6 codes below the least-IBN code: `python3 -m design.cal_runs zero`); frozen within 65,258 clocks (median 61,942), 65,535 at most by the logic's budget | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
 
