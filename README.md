@@ -46,7 +46,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
 | PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
-| Whole modulator SNDR on transistors | not yet counted: the last whole record (52.9 dB at code 30, tt, 1,168 clocks) had 3 retime captures not equal to the comparators' decisions (the kit latches' numerical jump, doc/design_notes.rst), which set about that floor; the record with retime's dynamic latches is attempt 5 of runs/attempts/loop_sndr_typical.md | >= 70 dB (typical code), >= 60 dB (code 63) | `signoff sim records/loop_record.toml loop_cal --corner tt` | schematic |
+| Whole modulator SNDR on transistors | 82.8 dB at code 30, tt, -3 dBFS tone (1,168 clocks, 1,024 analysed; in-band noise and distortion -85.8 dBFS), digital state right (0 flips, 0 missing phases in 1,152 clocks), idd 186.8 uA; 12,938 s, outside CI; retime's latch with its write PMOS of regular Vt (commit cca1c67). The earlier records' 47-53 dB were the kit latches' numerical jumps | >= 70 dB (typical code), >= 60 dB (code 63; not rerun) | `signoff sim records/loop_record.toml loop_cal --corner tt` (runs/attempts/loop_sndr_typical.md, attempt 5) | schematic |
 | Retime captures next to slow comparator decisions (quantizer and retime, 300 clocks within 4 mV of a threshold, the loop benches' setting) | 0 at tt, ss_cold and ff_hot (kit latches: 7 in 405 clocks of a scratch form; a static latch with a 20 fF node: 4 in 406) | 0 (project's row retime_captures) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
 | Retime latch: DAC element switching instant after CLK falls, rising data; falling minus rising | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
 | Test-line cancellation at the typical code (fs/16 line with DACk2 off and on, code 30, -3 dBFS tone) | at least 18.4 dB: line_off -19.0 dBFS, line_on -37.5 dBFS, below the -25.9 dBFS floor around it in 256 clocks; digital state right (0 flips, 0 missing phases in 608 clocks); 7,537 s | none yet (pending key cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |

@@ -92,4 +92,10 @@
   still of regular Vt (commit cca1c67; at tt they differ from the present high-Vt ones only in a
   few tens of ps of the write edge), beside the cancel record (same cell: 0 flips, 0 missing
   phases in 608 clocks; 7,537 s) and up to eight other runs.
-- Figure: the run had not ended when this entry was written.
+- Figure: sndr_db = 82.8 (tone -3.02 dBFS, in-band noise and distortion -85.8 dBFS, 1,024
+  analysed clocks), idd_ua = 186.8; digital state right: 0 flips, 0 missing phases, 0 undecided
+  samples in 1,152 clocks. 12,938 s on one thread (about 11 s a clock with up to nine other runs).
+- Analysis: the first record whose digital state is right meets the limit by 12.8 dB, so the
+  47-53 dB floors of attempts 1-4 were the kit latches' jumps. The row stays pending only because
+  the record does not fit CI's 20-minute cap (a limit of CPU time, not of the circuit). Not yet
+  done: the same record at a tighter setting (RV-12), and at the final cell (high-Vt write PMOS).
