@@ -623,6 +623,11 @@ retime_captures --corner tt`` for seed 1, scratch copies of its run folder for t
 corners; 1,000-1,200 s each with six runs on the machine; these runs had the write PMOS of
 regular Vt, below.) The bench now runs 300 clocks, at every corner in CI (row retime_captures: 0).
 
+The loop record with the dynamic latches (``signoff sim records/loop_record.toml loop_cal --corner
+tt``: code 30, 1,168 clocks, the write PMOS still of regular Vt; 12,938 s) read 82.8 dB with its
+digital state right (0 flips, 0 missing phases in 1,152 clocks), against 47-53 dB in every record
+with the kit latches: their jumps were the floor.
+
 A dynamic node leaks. ``benches/dlat_edges.sp`` holds each level through a closed phase while D
 moves the other way: with the write PMOS of regular Vt (1 um), a held 0 rose by 0.26 V at ff_hot
 (about 30 nA through the off 1 um PMOS at 85 C and 1.9 V), enough to start the next inverter's
