@@ -639,7 +639,8 @@ rail). Their width balances the element's switching instant (the mean of Q's and
 0.42 and 0.11 ns later at tt, ss_cold and ff_hot, with 2 um 0.11, 0.12 and 0.07 ns earlier, with
 1.6 um within 0.04 ns (the kit latch: 0.08 ns at tt on a scratch deck). The instant is 0.64, 1.01
 and 0.47 ns after CLK falls: a fixed delay against Ts/2 = 195 ns (``signoff sim signoff/adc.toml
-dlat_edges --corner tt,ss_cold,ff_hot``; dlat_edges runs at every corner in CI).
+dlat_edges --corner tt,ss_cold,ff_hot``; signoff run leaves out a bench that no row uses, so CI does not
+run it).
 
 Numerical charge error of the first integrator
 ----------------------------------------------
