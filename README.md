@@ -70,8 +70,9 @@ record of `loop` and `loop_cal` takes two and a half to four hours: they
 stop at a 20-minute cap in CI and stay pending, and `make loop-record` runs them whole. `loop50`
 holds the loop's digital state at every corner in CI: no latch or flop with constant inputs
 flips, every retime latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every
-clock. CI itself (`.ci/run`, from a clean clone) took 32 minutes (1,923 s) on 8 cores, with up
-to three other simulations running beside it: SIGNOFF OPEN, every miss in `signoff/pending`.
+clock. CI itself (`.ci/run`, from a clean clone at commit 1330088) took 48 minutes (2,873 s)
+on 8 cores, with the loop_cal record running beside it: SIGNOFF OPEN, every miss in
+`signoff/pending`, the planted fault caught.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 
