@@ -8,9 +8,10 @@ sample, and the run fails.
 python3 -m ctsd.bitstream FILE VDD SETTLE [--tone HZ] [--method decimated|fft] [--window W] [--plot PNG]
 prints `sndr_db = N` and a few more `name = number` lines for the samples after the first SETTLE
 clocks. The default method, `decimated` (ctsd.decimated: sinc^4 decimator, least-squares fit of the
-tone, sine-multitaper in-band noise), holds for the loop benches' short records of 1,024-4,096
-clocks; it needs at least 1,024 samples after SETTLE, and --tone need not be coherent, but the
-record's own tone must lie within ctsd.decimated.TONE_TOLERANCE_BINS of it. `--method fft` selects
+tone, sine-multitaper in-band noise), holds for the loop benches' short records of 768-4,096
+clocks; it needs at least ctsd.decimated.MIN_SAMPLES = 768 samples after SETTLE (its scatter
+against the record's length is tabled there: 2.34 dB at 768, 1.75 at 1,024), and --tone need not be
+coherent, but the record's own tone must lie within ctsd.decimated.TONE_TOLERANCE_BINS of it. `--method fft` selects
 the FFT of the raw record (ctsd.spectrum, with --window; rect needs a coherent tone), which on a
 short record lets the shaped noise leak into the few in-band bins and reads several dB low, by 30
 dB and more on some records (see ctsd.decimated). --window also sets the window of the plot's raw

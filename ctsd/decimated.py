@@ -1,6 +1,6 @@
 """SNDR of a short record of the modulator's output: decimate, fit the tone, taper the rest.
 
-The loop benches on transistors record 1,024-2,048 clocks of v(n) after 128 settling clocks. The FFT
+The loop benches on transistors record 768-2,048 clocks of v(n) after 128 settling clocks. The FFT
 of such a record with a rectangular window (ctsd.spectrum, window "rect") puts a coherent tone in one
 bin, but the shaped quantization noise is not periodic in the record: the window's sidelobes carry
 its large high-frequency part into the 8-16 in-band bins, and the figure reads low by several dB, by
@@ -11,14 +11,14 @@ The estimate, in four steps:
 
 1. Decimator: sinc^4 (four moving averages of RATIO = 16 samples), 2.56 MHz -> 160 kHz. Only its
    whole outputs are used: the first 60 analysed samples are its start-up, so N analysed samples
-   give floor((N - 61) / 16) + 1 decimated ones (61, 125 and 253 for 1,024, 2,048 and 4,096). It
+   give floor((N - 61) / 16) + 1 decimated ones (45, 61, 125 and 253 for 768, 1,024, 2,048 and 4,096). It
    takes the shaped noise above about 80 kHz away before the tapers of step 3, whose sidelobes fall
    in power only as 1/f^4 while that noise rises as f^4; the band folds onto itself from 140-180
    kHz, around the filter's null at 160 kHz (150 kHz comes back 94 dB down, from sinc_gain). Its
    droop in the band (0.9 dB at 20 kHz, from sinc_gain) is divided out of the noise, and the tone's amplitude is referred back through
    |H(f0)|. On the behavioural records the order and the ratio hardly matter (variants below), nor
    does leaving the decimator out; sinc^4 / 16 is one order above the loop's, as a product's first
-   decimation stage would be, at 6 % of a 1,024-sample record for its start-up.
+   decimation stage would be, at 6 % of a 1,024-sample record for its start-up (8 % of 768).
 2. Tone fit: weighted least squares at the tone's frequency, of the mean, the tone's cosine and sine,
    and the cosines and sines of its first HARMONICS = 3 harmonics above the band (for 7.5 kHz: 22.5,
    30 and 37.5 kHz). The weights are the tapers' mean power, so that the fit looks at the record as
@@ -39,9 +39,9 @@ The estimate, in four steps:
 4. Fit correction: the fit takes 3 + 2 HARMONICS parameters out of the record and with them a share
    of the in-band noise (near DC, the tone and the band's edge). The factor that gives it back is
    the exact expected value for a noise white at the modulator's output (correlated, after the
-   decimator, over its length), from the fit's and the tapers' matrices: 1.349, 1.127 and 1.058 at
-   1,024, 2,048 and 4,096 samples. A shaped noise loses less to the fit (little of it lies near DC
-   and 7.5 kHz), so there the figure reads a little low; without the factor a white noise would read
+   decimator, over its length), from the fit's and the tapers' matrices: 1.579, 1.349, 1.127 and
+   1.058 at 768, 1,024, 2,048 and 4,096 samples. A shaped noise loses less to the fit (little of it
+   lies near DC and 7.5 kHz), so there the figure reads a little low; without the factor a white noise would read
    26 % low in power (SNDR 1.3 dB high) on 1,024 samples (tests/test_decimated.py).
 
 Tone frequency: it need not be coherent (the fit needs no whole number of cycles). The record's own
@@ -66,11 +66,28 @@ from `python3 -m ctsd.loopcases --seeds 20 --fft`:
     2,048    fft, rect  -5.37 / 11.28 [-32.2, +3.2] -7.77 / 10.31 [-26.0, +0.6] -7.00 / 5.75 [-14.8, +0.4] -3.86 / 3.41 [-10.4, +1.0] -6.00 / 8.47 [-32.2, +3.2]
     4,096    fft, rect  -3.43 / 8.61 [-29.3, +2.2]  -8.78 / 9.38 [-23.1, +0.3]  -4.88 / 4.34 [-12.0, +1.1]  -1.63 / 1.94 [-5.3, +0.7]  -4.68 / 7.28 [-29.3, +2.2]
 
+Shorter records, the same 80 records, from `python3 -m ctsd.loopcases --seeds 20 --lengths 512 576
+640 704 768 1024 --below-minimum` (below MIN_SAMPLES the estimator's two guards are lifted, only to
+measure it there; the 1,024 row is the one above again):
+
+    samples  decimated  noise-free                 input noise 5e-4           2e-3                       4e-3                       all 80                    fit correction
+    512      29         -1.85 / 3.50 [-6.3, +6.2]  -0.17 / 2.31 [-4.4, +4.8]  +1.65 / 3.22 [-4.5, +10.2] +2.18 / 3.52 [-4.2, +12.9] +0.45 / 3.55 [-6.3, +12.9] 2.434
+    576      33         -1.60 / 2.50 [-7.1, +3.6]  -0.05 / 2.13 [-3.4, +5.9]  +1.33 / 3.91 [-5.7, +11.8] +1.65 / 4.00 [-5.9, +12.6] +0.33 / 3.49 [-7.1, +12.6] 1.997
+    640      37         -1.19 / 2.05 [-4.9, +2.1]  +0.14 / 2.06 [-2.4, +5.7]  +0.96 / 3.41 [-4.8, +8.8]  +1.22 / 3.58 [-4.9, +9.7]  +0.28 / 3.02 [-4.9, +9.7]  1.793
+    704      41         -0.76 / 2.37 [-4.4, +4.4]  +0.37 / 1.87 [-2.3, +4.3]  +0.79 / 2.79 [-3.9, +7.6]  +0.98 / 2.94 [-4.0, +8.2]  +0.34 / 2.62 [-4.4, +8.2]  1.673
+    768      45         -0.79 / 2.31 [-4.9, +4.8]  +0.25 / 1.88 [-2.6, +3.9]  +0.44 / 2.30 [-4.1, +6.4]  +0.73 / 2.54 [-4.0, +6.9]  +0.16 / 2.34 [-4.9, +6.9]  1.579
+    1,024    61         -0.11 / 2.11 [-5.4, +3.1]  -0.05 / 1.61 [-2.7, +3.6]  -0.20 / 1.60 [-3.7, +2.2]  -0.12 / 1.63 [-3.7, +2.3]  -0.12 / 1.75 [-5.4, +3.6]  1.349
+
 The scatter is that of the record, not of the estimator: the in-band noise of N samples has N/64
 degrees of freedom (DOF) when white (16 at 1,024), which alone scatters its power by about
-sqrt(2 / DOF): 1.5, 1.1 and 0.8 dB at 1,024, 2,048 and 4,096 samples: the rows with input noise sit at that floor. A shaped
-noise has its power in the band's top bins, so fewer degrees of freedom and more scatter (noise-free
-column). Only a longer record does better.
+sqrt(2 / DOF): 2.2, 1.8, 1.5, 1.1 and 0.8 dB at 512, 768, 1,024, 2,048 and 4,096 samples; from
+1,024 on, the rows with input noise sit at that floor. A shaped noise has its power in the band's
+top bins, so fewer degrees of freedom and more scatter (noise-free column). Only a longer record
+does better. Below 1,024 the estimate scatters above that floor and reads high on average on the
+records with input noise. Three likely causes, not separated here: the fit takes its 9 parameters
+from fewer decimated samples (the fit correction grows from 1.35 to 1.58 at 768 and 2.43 at 512);
+the three tapers on 45 or 29 samples each reach about 7 or 11 kHz either side, a third or half of
+the band; and a figure in dB of a power with few degrees of freedom reads high on average.
 
 Design variants, the standard deviation over all 80 records at 1,024 / 2,048 / 4,096 samples, from
 `python3 -m ctsd.loopcases --seeds 20` with the flags shown: this design 1.75 / 1.33 / 0.92;
@@ -80,12 +97,27 @@ Design variants, the standard deviation over all 80 records at 1,024 / 2,048 / 4
 1,024; --harmonics 0: 1.68 / 1.32 / 0.92 and --harmonics 8: 1.76 / 1.33 / 0.92 (the behavioural
 loop has no harmonics to speak of: the fit of those above the band is for the transistor loop's).
 
-Record length: 2,048 analysed samples (128 + 2,048 = 2,176 clocks a run). From 1,024 it takes the
-standard deviation from 1.75 to 1.33 dB and the worst of 80 records from -5.4 to -3.8 dB, and the fit
-correction from 1.35 to 1.13 (less weight on its white-noise model); 4,096 takes the deviation on to
-0.92 dB for another 2,048 clocks, twice the run. The tests hold every record of their own seeds
-within 4.0 dB (three standard deviations) of its reference at 2,048 samples
-(tests/test_short_record_sndr.py).
+Shortest record: MIN_SAMPLES = 768 analysed samples (16 + 128 + 768 = 912 clocks a loop bench,
+against 1,168 with 1,024). At 768 the decimator leaves 45 samples for the fit's 9 parameters, the
+band holds 12 degrees of freedom of a white noise, the fit correction is 1.58 (the fit takes 37 %
+of such a noise's in-band power, which the correction's model gives back), and the 80 records
+scatter by 2.34 dB, none reading high by more than three standard deviations (+6.9 dB against 7.0):
+high is the side on which a figure could pass a row it should fail. Shorter, the estimator is not
+sound: at 512 the decimator leaves 29 samples, the tone at 7.5 kHz lies 1.36 of the record's bins
+(5.5 kHz) from DC, inside the 1.5 bins that the estimator refuses (the mean's and the tone's
+columns of the fit nearly alike), the band holds 8 degrees of freedom, the fit correction is 2.43
+(more than half the noise power it gives comes from the correction's model, not from the record),
+and one record reads 12.9 dB high (3.6 standard deviations); from 576 to 704 the largest high
+readings are 3.6 to 3.1 standard deviations (+12.6 to +8.2 dB). Variants do not take the minimum
+lower (standard deviation over the 80 records at 512 / 768 samples, the same command with
+--lengths 512 768 and the flag shown): --tapers 2: 3.77 / 2.43, and +14.1 dB at 512; --harmonics 1:
+3.62 / 2.35.
+
+So a row can be judged on a 768-sample record when its figure clears its limit by more than 7.0 dB
+(three standard deviations), as the typical code's record on transistors does (82.8 dB against 70).
+1,024 samples take the standard deviation to 1.75 dB (5.3 dB for three), 2,048 to 1.33 dB and the
+fit correction to 1.13 (less weight on its white-noise model), 4,096 to 0.92 dB. The tests hold every record of their own seeds within 4.0 dB (three standard deviations) of its
+reference at 2,048 samples and within 7.0 dB at 768 (tests/test_short_record_sndr.py).
 """
 
 import math
@@ -100,7 +132,7 @@ RATIO = 16  # 2.56 MHz -> 160 kHz: the band 0-20 kHz folds from 140-180 kHz, bes
 TAPERS = 3  # sine tapers of the residual
 HARMONICS = 3  # the tone's lowest harmonics above the band, fitted and removed with it (they do not count)
 PAD = 16  # zero padding of the tapered transforms: the band's integral on a grid of 1/16 of a bin
-MIN_SAMPLES = 1024  # analysed samples: 8 bins in the band (the scatter table's shortest row)
+MIN_SAMPLES = 768  # analysed samples: 45 decimated, 12 degrees of freedom in the band (the shortest sound row above)
 TONE_TOLERANCE_BINS = 0.005  # the record's tone must lie this close to the named one (in 1/T of the record)
 
 
@@ -132,7 +164,8 @@ def sine_tapers(m, k=TAPERS):
     return np.array([math.sqrt(2 / (m + 1)) * np.sin(math.pi * j * n / (m + 1)) for j in range(1, k + 1)])
 
 
-def sndr(v, fs=FS, bandwidth=BANDWIDTH, tone_hz=None, order=ORDER, ratio=RATIO, tapers=TAPERS, harmonics=HARMONICS):
+def sndr(v, fs=FS, bandwidth=BANDWIDTH, tone_hz=None, order=ORDER, ratio=RATIO, tapers=TAPERS, harmonics=HARMONICS,
+         guarded=True):
     """SNDR in dB of v in [0, bandwidth] from a short record, with the tone's amplitude and frequency.
 
     v: the modulator's output, one sample a clock, the settling clocks already left out. tone_hz: the
@@ -145,12 +178,14 @@ def sndr(v, fs=FS, bandwidth=BANDWIDTH, tone_hz=None, order=ORDER, ratio=RATIO, 
     ratio), and the residual's one-sided density in units of v squared per Hz, droop compensated and
     fit corrected).
     order, ratio, tapers, harmonics: the design's choices (ORDER, RATIO, TAPERS, HARMONICS); others
-    only to compare.
+    only to compare. guarded=False lifts the two guards of a record too short for the estimator
+    (MIN_SAMPLES, and the tone at least 1.5 bins of the record from DC), only to measure its scatter
+    there (ctsd.loopcases --below-minimum): never for a figure.
     """
     v = np.asarray(v, float)
     if v.ndim != 1:
         raise ValueError(f"need a one-dimensional sequence, got shape {v.shape}")
-    if len(v) < MIN_SAMPLES:
+    if guarded and len(v) < MIN_SAMPLES:
         raise ValueError(f"a record of {len(v)} samples is too short: the estimator needs at least {MIN_SAMPLES}")
     if not np.all(np.isfinite(v)):
         raise ValueError("the sequence holds a value that is not a finite number")
@@ -167,7 +202,7 @@ def sndr(v, fs=FS, bandwidth=BANDWIDTH, tone_hz=None, order=ORDER, ratio=RATIO, 
         tone = found
     else:
         tone = float(tone_hz)
-        if not 1.5 * resolution <= tone < bandwidth:
+        if not (0 < tone < bandwidth and (tone >= 1.5 * resolution or not guarded)):
             raise ValueError(f"tone at {tone_hz!r} Hz is not inside the band's usable part "
                              f"({1.5 * resolution:.0f} Hz to {bandwidth:.0f} Hz for {len(v)} samples)")
         if abs(found - tone) > TONE_TOLERANCE_BINS * resolution:

@@ -10,10 +10,11 @@ clocks after SETTLE with the 4-term Blackman-Harris window (ctsd.spectrum.sndr);
 that a bench would analyse is the first N of those clocks, as the bench drops its first SETTLE.
 
 python3 -m ctsd.loopcases [--seeds S] [--lengths N ...] [--fft] [--order K --ratio R --tapers T --harmonics H]
-prints, for each analysed length, the mean and standard deviation of (estimate - reference) in dB,
-and their least and largest, over S seeds at each input noise level and over all of them, for
-ctsd.decimated.sndr (with its own design, or the one of the flags) and, with --fft, for the
-rectangular-window FFT of ctsd.spectrum.
+[--below-minimum] prints, for each analysed length, the mean and standard deviation of (estimate -
+reference) in dB, and their least and largest, over S seeds at each input noise level and over all
+of them, for ctsd.decimated.sndr (with its own design, or the one of the flags) and, with --fft, for
+the rectangular-window FFT of ctsd.spectrum. A length below ctsd.decimated.MIN_SAMPLES is refused
+unless --below-minimum lifts the estimator's guards for it (to measure why it is the minimum).
 """
 
 import argparse
@@ -59,8 +60,11 @@ def reference_sndr(v):
 
 def short_result(v, samples, method="decimated", **design):
     """The estimator's result for the first `samples` clocks after SETTLE, as a loop bench takes it.
-    design: order, ratio, tapers, harmonics of ctsd.decimated.sndr, to compare with its own choices."""
+    design: order, ratio, tapers, harmonics (and guarded) of ctsd.decimated.sndr, to compare with
+    its own choices."""
     part = np.asarray(v)[SETTLE:SETTLE + samples]
+    if len(part) < samples:
+        raise ValueError(f"the record holds {len(part)} clocks after the first {SETTLE}, not {samples}")
     if method == "decimated":
         return decimated.sndr(part, FS, BANDWIDTH, TONE_HZ, **design)
     return spectrum.sndr(part, FS, BANDWIDTH, TONE_HZ, "rect")
@@ -73,7 +77,8 @@ def short_sndr(v, samples, method="decimated", **design):
 
 def scatter(seeds, lengths, levels=NOISE_LEVELS, methods=("decimated",), first_seed=1, **design):
     """{(method, length, level): [estimate - reference, ...]}, {level: [reference, ...]} and, for the
-    decimated method, {length: (largest |tone found - TONE_HZ| in bins of the record, fit correction)}."""
+    decimated method, {length: (largest |tone found - TONE_HZ| in bins of the record, fit correction,
+    decimated samples)}."""
     errors, references, details = {}, {}, {}
     for level in levels:
         for seed in range(first_seed, first_seed + seeds):
@@ -87,7 +92,7 @@ def scatter(seeds, lengths, levels=NOISE_LEVELS, methods=("decimated",), first_s
                     if method == "decimated":
                         offset = abs(result["tone_found_hz"] - TONE_HZ) * result["decimated"] * design.get("ratio", decimated.RATIO) / FS
                         worst = max(details.get(length, (0.0,))[0], offset)
-                        details[length] = (worst, result["fit_correction"])
+                        details[length] = (worst, result["fit_correction"], result["decimated"])
     return errors, references, details
 
 
@@ -100,10 +105,17 @@ def main(argv=None):
     parser.add_argument("--ratio", type=int, default=decimated.RATIO, help="decimation ratio")
     parser.add_argument("--tapers", type=int, default=decimated.TAPERS, help="number of sine tapers")
     parser.add_argument("--harmonics", type=int, default=decimated.HARMONICS, help="harmonics above the band fitted")
+    parser.add_argument("--below-minimum", action="store_true",
+                        help=f"lift the estimator's guards, to measure lengths below its minimum ({decimated.MIN_SAMPLES})")
     args = parser.parse_args(argv)
+    short = [n for n in args.lengths if n < decimated.MIN_SAMPLES]
+    if short and not args.below_minimum:
+        parser.error(f"lengths {short} lie below the estimator's minimum of {decimated.MIN_SAMPLES} samples: "
+                     f"add --below-minimum to measure them anyway")
     methods = ("decimated", "fft") if args.fft else ("decimated",)
     errors, references, details = scatter(args.seeds, args.lengths, methods=methods,
-                                 order=args.order, ratio=args.ratio, tapers=args.tapers, harmonics=args.harmonics)
+                                 order=args.order, ratio=args.ratio, tapers=args.tapers, harmonics=args.harmonics,
+                                 guarded=not args.below_minimum)
     print(f"decimated: sinc^{args.order}, ratio {args.ratio}, {args.tapers} sine tapers, {args.harmonics} harmonics above the band fitted")
     print("reference SNDR (dB), 65,536 samples, Blackman-Harris: " + "; ".join(
         f"input noise {level:g}: {np.min(r):.1f}-{np.max(r):.1f}" for level, r in references.items()))
@@ -121,9 +133,9 @@ def main(argv=None):
             e = np.array(pooled)
             cells.append(f"{e.mean():+.2f} / {e.std():.2f} [{e.min():+.1f}, {e.max():+.1f}]")
             print(" | ".join(cells))
-    for length, (offset, correction) in details.items():
-        print(f"decimated, {length} samples: fit correction {correction:.3f}, largest |tone found - {TONE_HZ:g} Hz| "
-              f"{offset:.1e} of a bin")
+    for length, (offset, correction, kept) in details.items():
+        print(f"decimated, {length} samples: {kept} after the decimator, fit correction {correction:.3f}, "
+              f"largest |tone found - {TONE_HZ:g} Hz| {offset:.1e} of a bin")
     return 0
 
 

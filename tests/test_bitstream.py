@@ -127,8 +127,8 @@ def test_wrong_tone_and_short_record_fail_on_the_command_line(tmp_path):
     write(tmp_path / "b.txt", loop_record())
     with pytest.raises(ValueError, match="not at the given 7000"):
         bitstream.main([str(tmp_path / "b.txt"), "1.8", "128", "--tone", "7000"])
-    with pytest.raises(ValueError, match="settle 1200 leaves 976 .* at least 1024"):
-        bitstream.main([str(tmp_path / "b.txt"), "1.8", "1200", "--tone", "7500"])
+    with pytest.raises(ValueError, match="settle 1500 leaves 676 .* at least 768"):
+        bitstream.main([str(tmp_path / "b.txt"), "1.8", "1500", "--tone", "7500"])
     with pytest.raises(OSError):
         bitstream.main([str(tmp_path / "missing.txt"), "1.8", "128", "--tone", "7500"])
 

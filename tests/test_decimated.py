@@ -143,8 +143,8 @@ def test_wrong_tone_frequency_fails_or_reads_low():
 
 
 def test_bad_input_fails_with_a_clear_error():
-    with pytest.raises(ValueError, match="too short"):
-        decimated.sndr(tone_and_noise(1023), FS, BW, F0)
+    with pytest.raises(ValueError, match="767 samples is too short: the estimator needs at least 768"):
+        decimated.sndr(tone_and_noise(767), FS, BW, F0)
     with pytest.raises(ValueError, match="finite"):
         decimated.sndr(np.r_[tone_and_noise(1024), math.nan], FS, BW, F0)
     with pytest.raises(ValueError, match="one-dimensional"):
@@ -157,3 +157,19 @@ def test_bad_input_fails_with_a_clear_error():
         decimated.sndr(tone_and_noise(1024, f=2e3), FS, BW, 2e3)  # within 1.5 bins of DC
     with pytest.raises(ValueError, match="bandwidth"):
         decimated.sndr(tone_and_noise(2048), FS, 60e3, F0)
+
+
+def test_guards_lifted_only_to_measure_below_the_minimum():
+    """guarded=False lets a 512-sample record through (29 decimated samples, 7.5 kHz 1.36 bins from
+    DC), as ctsd.loopcases --below-minimum measures it; at 768 and above it changes nothing."""
+    short = tone_and_noise(512, seed=11)
+    with pytest.raises(ValueError, match="too short"):
+        decimated.sndr(short, FS, BW, F0)
+    assert decimated.sndr(short, FS, BW, F0, guarded=False)["decimated"] == 29
+    v = tone_and_noise(768, seed=12)
+    lifted, guarded = decimated.sndr(v, FS, BW, F0, guarded=False), decimated.sndr(v, FS, BW, F0)
+    assert (lifted["sndr_db"], lifted["amplitude"]) == (guarded["sndr_db"], guarded["amplitude"])
+    with pytest.raises(ValueError, match="not inside the band"):
+        decimated.sndr(tone_and_noise(1024, f=2e3), FS, BW, 2e3)  # 1.5 bins from DC: 3.9 kHz at 1,024
+    with pytest.raises(ValueError, match="the record's tone is at"):  # lifted, the line search misses it
+        decimated.sndr(tone_and_noise(1024, f=2e3), FS, BW, 2e3, guarded=False)
