@@ -67,14 +67,17 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 
 # --- Project targets ------------------------------------------------------------------------------
 #   make setup        Python packages of requirements.txt and the d_cosim libraries
-#   make run          the main job: the whole modulator on transistors at typical (loop_cal, 1,168
-#                     clocks: two to four hours on one thread), its SNDR and
-#                     spectrum plot (build/run/)
+#   make run          the main job, in seconds after the setup: the behavioural loop model of design/
+#                     (no transistors) at typical, the typical calibrated code of
+#                     design/loop_design.json, -3 dBFS tone, test DACs idle; prints its SNDR (65,536
+#                     clocks, and the short-record estimate on the loop benches' analysed length) and
+#                     writes its spectrum to build/run/spectrum_behavioural.png
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
 #   make loop-record  the transistor loops whole at typical (records/loop_record.toml), outside CI:
-#                     loop_cal, loop and cancel at typical
+#                     loop_cal, loop and cancel at typical. Hours: the whole loop_cal record (1,168
+#                     clocks, as loop's) took 12,938 s (3.6 h) on one thread, cancel (624) 7,537 s
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -86,10 +89,7 @@ setup:
 	$(MAKE) cosim cosim-bench
 
 run: setup
-	signoff sim records/loop_record.toml loop_cal --corner tt --out build/run
-	$(PYTHON) -m ctsd.bitstream build/run/spec/loop_cal/tt/rec.txt 1.8 128 --tone 7500 \
-	    --grid 390.625e-9,0,6 --plot build/run/spectrum.png
-	@echo "spectrum: build/run/spectrum.png"
+	$(PYTHON) -m design.behavioural_run --out build/run
 
 pytest:
 	$(PYTHON) -m pytest -q tests
