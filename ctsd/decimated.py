@@ -114,7 +114,8 @@ lower (standard deviation over the 80 records at 512 / 768 samples, the same com
 3.62 / 2.35.
 
 So a row can be judged on a 768-sample record when its figure clears its limit by more than 7.0 dB
-(three standard deviations), as the typical code's record on transistors does (82.8 dB against 70).
+(three standard deviations), as the typical code's record on transistors does (82.8 dB against 70;
+schematic, 1,024 analysed samples, `signoff sim records/loop_record.toml loop_cal --corner tt`).
 1,024 samples take the standard deviation to 1.75 dB (5.3 dB for three), 2,048 to 1.33 dB and the
 fit correction to 1.13 (less weight on its white-noise model), 4,096 to 0.92 dB. The tests hold every record of their own seeds within 4.0 dB (three standard deviations) of its
 reference at 2,048 samples and within 7.0 dB at 768 (tests/test_short_record_sndr.py).
