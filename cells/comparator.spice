@@ -1,31 +1,14 @@
-* comparator: StrongARM latch with a signal and a reference NMOS pair behind four track-and-hold switches, buffered NOR SR latch on its outputs
-*
-* Decides sign((INP - INN) - (REFP - REFN)) on the CLK rising edge: CLK high evaluates, CLK low
-* precharges OUTP/OUTN and the drain nodes DX/DY to VDD. DX collects INP and REFN, DY collects
-* INN and REFP, so at the threshold each side carries one device at CM + t/2 and one at CM - t/2:
-* the threshold is exact whatever the pairs' non-linearity. The first side to discharge pulls its
-* output low: INP - INN > REFP - REFN -> OUTN low -> Q = 1. The SR latch holds Q/QB while the
-* StrongARM precharges (OUTP/OUTN high, SET/RES low). No static path in either phase: dynamic only.
-* Kickback isolation (design review, RV-13): each of the four inputs reaches its gate through a
-* transmission gate onto its own 42 fF hold capacitor, tracking while CLK is low: opened by the
-* CLK rising edge before the tail conducts (the tail and precharge switches take CLK through four
-* local inverters) and closed after the tail has opened again. The evaluation kick then lands on four identical hold nodes, none on the summer
-* node or the ladder: at the threshold INP = REFP and INN = REFN (common mode 0.9 V on both), so
-* both pairs lose the same voltage and the threshold stays where it was sampled at every corner.
-* Without it the kick shrank QP - QN (four gates through the summer's 38 kOhm) and RPi - RNi (one
-* gate on its 10 kOhm + 42 fF filter) by amounts that matched only at one corner: the thresholds
-* read 1-3 % (1-4 mV) small at tt, ss_cold and ff_hot (comp_decisions; design notes). With the
-* switches (and TAIL precharged, below) comp_decisions finds no wrong decision down to 0.3 mV of
-* overdrive at tt, ss_cold and ff_hot.
-*
-* Ports: VDD VSS, CLK (evaluate high), INP INN (signal pair, CM 0.9 V), REFP REFN (threshold pair,
-* CM 0.9 V), Q (1 when INP - INN > REFP - REFN), QB (its complement), SET RES (the output
-* inverters: both low in precharge, one high once the latch has decided; clkgen ORs them into its
-* completion detector, so each carries one kit gate input of the same size, symmetric).
+* comparator: StrongARM, signal and reference pairs behind track-and-hold switches, NOR SR latch
+* Q = 1 when INP - INN > REFP - REFN, decided on the CLK rising edge; CLK low precharges and the
+* inputs track. Dynamic only: no static path in either phase.
+* Ports: VDD VSS, CLK (evaluate high), INP INN (signal, CM 0.9 V), REFP REFN (threshold, CM 0.9 V),
+* Q QB, SET RES (output inverters: both low in precharge, one high once decided; each carries one
+* kit gate input in clkgen's completion detector, the same on both).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (um).
 .subckt comparator VDD VSS CLK INP INN REFP REFN Q QB SET RES
 
-* Local clocks: CKE = CLK through four inverters (CKB, C2, C3, CKE: ~0.3 ns later at tt) turns the
+* --- Local clocks ---------------------------------------------------------------------------------
+* CKE = CLK through four inverters (CKB, C2, C3, CKE: ~0.3 ns later at tt) turns the
 * tail on and the precharge off. The input switches track while TRK = NOR(CLK, CKE) is high (NMOS
 * halves; TRKB = not TRK drives the PMOS halves): they open with CLK rising, before CKE starts the
 * evaluation, and close only after CKE has fallen, so the channel charge that the pairs give back
@@ -48,15 +31,16 @@ XTRP2 TRK CKE NTR VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 XTBN  TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTBP  TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Input track-and-hold: one transmission gate and one hold capacitor per input, all four alike, so
-* the signal and reference gates see the same source during the kick. Minimum TGs (NMOS and PMOS
-* W = 0.42 L = 0.15: the inputs span 0.7-1.1 V, where one device alone is weak at ss_cold); their
-* opening charge is the same on INP and REFP at the threshold. Hold capacitors 42 fF MIM
-* (4.43 x 4.43 um) plus the gate: the kick divides the held difference by ~1.3 (simulated at tt
-* before the TAIL precharge: 60.2 -> 47.2 mV; the pairs' common mode fell ~160 mV), as the summer
-* node did, and kT/C is ~0.3 mV rms a node. Tracking through the TG (estimated 10-20 kOhm at ss_cold) onto
-* ~0.1 pF: a few ns, far inside the 195 ns low phase. While tracking, each input adds ~45 fF to
-* its source (QP/QN: four comparators, ~0.2 pF).
+* --- Input track-and-hold -------------------------------------------------------------------------
+* Kickback isolation: the evaluation kick lands on four identical hold nodes, none on the summer
+* node or the ladder; at the threshold (INP = REFP, INN = REFN) both pairs lose the same voltage.
+* One transmission gate and one hold capacitor per input, all four alike. Minimum TGs (NMOS and
+* PMOS W = 0.42 L = 0.15: the inputs span 0.7-1.1 V, where one device alone is weak at ss_cold);
+* their opening charge is the same on INP and REFP at the threshold. Hold capacitors 42 fF MIM
+* (4.43 x 4.43 um) plus the gate: the kick divides the held difference by ~1.3, as the summer node
+* did, and kT/C is ~0.3 mV rms a node. Tracking through the TG (estimated 10-20 kOhm at ss_cold)
+* onto ~0.1 pF: a few ns, far inside the 195 ns low phase. While tracking, each input adds ~45 fF
+* to its source (QP/QN: four comparators, ~0.2 pF).
 XSIN  GP  TRK INP  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIP  GP  TRKB INP  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCHI  GP  VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
@@ -70,28 +54,28 @@ XSRNN GRN TRK REFN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 XSRNP GRN TRKB REFN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCHRN GRN VSS sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
 
+* --- Tail, input pairs, latch ---------------------------------------------------------------------
 * Tail switch: conducts 4 x ~6 uA at the start of evaluation with < 20 mV drop; W = 2 keeps the
 * common source node low so the pairs see the full VGS at ss_cold (1.7 V, -20 C).
 XMT   TAIL CKE  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pairs: W L = 8 um^2 each, sigma VT 1.3 mV per device (kit mismatch model). At the
+* Input pairs: DX collects INP and REFN, DY collects INN and REFP, so at the threshold each side
+* carries one device at CM + t/2 and one at CM - t/2: the threshold does not depend on the pairs'
+* non-linearity. W L = 8 um^2 each, sigma VT 1.3 mV per device (kit mismatch model). At the
 * +-0.75 a thresholds the pairs run 0.35 V from balance: the device at CM + t/2 carries most of
-* the gm (the one at CM - t/2 is near weak inversion, 0.3 of it), and the evaluation kick divides
-* the signal by ~1.4 (then on the summer node; ~1.3 on the hold capacitors now), so each high-side
-* device's VT reaches the input with a weight of 2.2 (simulated in the quantizer before the input
-* switches): 2 x (2.2 x 1.3)^2 -> 4.1 mV rms from the pairs.
-* L = 4 rather than a wider device: half the overlap capacitance (regeneration kickback, now onto
-* the hold capacitors), and a slower integration whose larger gain hides the latch's offset; the
-* decision stays at 4.4-6.6 ns at tt, <= 9.7 ns at ss_cold (design/tables/comp_delay.csv, made
-* before the input switches, whose local clock adds ~0.3 ns; not made again).
+* the gm (the one at CM - t/2 is near weak inversion, 0.3 of it), and the kick divides the signal
+* by ~1.3-1.4, so each high-side device's VT reaches the input with a weight of ~2.2:
+* 2 x (2.2 x 1.3)^2 -> 4.1 mV rms from the pairs.
+* L = 4 rather than a wider device: half the overlap capacitance (regeneration kickback), and a
+* slower integration whose larger gain hides the latch's offset; the decision stays at 4.4-6.6 ns
+* at tt, <= 9.7 ns at ss_cold (design/tables/comp_delay.csv).
 XM1   DX  GP    TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1R  DX  GRN   TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2   DY  GN    TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2R  DY  GRP   TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Regenerative latch. NMOS W L = 2 um^2 (sigma VT 2.8 mV); its VT offset reaches the input with
-* a weight of ~0.3 (simulated): ~1.2 mV rms. At W=1 L=0.3 (sigma 10.6 mV) it was half of the
-* offset (design note). The PMOS pair engages late (weight 0.1, simulated); W = 2 sets the latch's
+* a weight of ~0.3: ~1.2 mV rms. The PMOS pair engages late (weight 0.1); W = 2 sets the latch's
 * metastable point near 0.9 V, above the output inverters' switching point (sigma VT 7.6 mV,
 * 0.8 mV at the input).
 XM3   OUTN OUTP DX  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,28 +83,25 @@ XM4   OUTP OUTN DY  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XM5   OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6   OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* --- Precharge ------------------------------------------------------------------------------------
 * Precharge switches (CKE low): minimum L; W = 0.5 restores the 20-30 fF nodes in < 1 ns, far
 * inside the 195 ns low phase, and adds little capacitance to slow the decision.
 XMR1  OUTP CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR2  OUTN CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR3  DX   CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR4  DY   CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* TAIL too: left floating, it crept up through the pairs' subthreshold current for the whole low
-* phase (0.3 V at 20 ns, still rising at the next edge), so the gates kept drawing charge through
-* the tracking switches, ~20 nA into the ladder's ~140 kOhm: the reference pairs sat 3.4 mV above
-* the signal pairs in common mode at the edge, which moved the +-0.75 a thresholds by ~2 mV through
-* the pairs' unequal gm (design notes). At VDD the pairs are off in precharge and draw nothing.
+* TAIL too: at VDD the pairs are off in precharge and draw no charge through the tracking switches
+* (a floating TAIL crept up all through the low phase and moved the +-0.75 a thresholds ~2 mV).
 XMR5  TAIL CKE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Output buffers then NOR SR latch. Each StrongARM output drives one inverter, whose input
-* capacitance does not depend on the latch state: a NAND latch on OUTP/OUTN directly loads them by
-* an amount that depends on the stored bit, which gave +-9 mV of hysteresis (design note). The
-* inverters are skewed (NMOS W/L = 13, PMOS 1.7): switching point ~0.6 V, below the latch's
-* metastable point (~0.9 V), so the common-mode dip of OUTP/OUTN near threshold does not fire
-* SET and RES together and Q does not glitch (it did with a 0.85 V inverter: design note).
-* SET and RES also leave the cell for clkgen's completion gate (one o22ai input, ~2 fF, and ~5 fF
-* of route on each, the same on both): they switch only once the latch has decided, so the load
-* cannot reach the offset (comp_offset at tt, nominal devices: -3.927 mV before, -3.921 mV after).
+* --- Output inverters and SR latch ----------------------------------------------------------------
+* Each StrongARM output drives one inverter, whose input capacitance does not depend on the latch
+* state (a NAND latch there loads OUTP/OUTN by the stored bit: hysteresis). The inverters are
+* skewed (NMOS W/L = 13, PMOS 1.7): switching point ~0.6 V, below the latch's metastable point
+* (~0.9 V), so the common-mode dip of OUTP/OUTN near threshold does not fire SET and RES together
+* and Q does not glitch. SET and RES also leave the cell for clkgen's completion gate (one o22ai
+* input, ~2 fF, and ~5 fF of route on each, the same on both): they switch only once the latch
+* has decided, so the load cannot reach the offset.
 XIN1 SET OUTN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP1 SET OUTN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIN2 RES OUTP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -139,6 +120,7 @@ XMN4 QB  Q   VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.24
 XMP3 QB  SET NQ2 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMP4 NQ2 Q   VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
+* --- Internal wires -------------------------------------------------------------------------------
 * Wire loads of the internal nets (short, symmetric routing inside the cell).
 Cw_dx   DX   VSS 1f
 Cw_dy   DY   VSS 1f

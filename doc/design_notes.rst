@@ -343,6 +343,11 @@ with input switches: kick_mv                0.03        0.11        0.01
 - With the input switches and the TAIL precharge every decision is right down to 0.3 mV at the
   three corners; ``comp_offset --corner tt --samples 0`` reads +0.58 mV (was -3.92 mV) and
   icomp_ua 0.54 (was 0.48; budget 3).
+- The hold capacitors take the kick as the summer node did: at tt, before the TAIL precharge, the
+  kick took the held difference from 60.2 to 47.2 mV (a division by ~1.3, against ~1.4 on the summer
+  node) and the pairs' common mode fell ~160 mV. The input devices' offset weights (offset budget
+  above) were found before the switches; the switches' local clock adds ~0.3 ns to the decision
+  time of the table above.
 - Solver: the tt run's deck with reltol = 1e-5 in place of 1e-4 (scratch copy, not committed;
   20 ns maximum step, 180 s against 125 s) gave the same figures, the same 192 decisions and
   overdrives within 0.03 mV. A copy with reltol = 1e-5 and a 5 ns maximum step was stopped
@@ -429,11 +434,43 @@ Clock generator and retime, second cut
 --------------------------------------
 
 Blocks: clkgen, retime (cells), with the comparator's SET/RES brought out through the quantizer.
-What changed from the first cut and why is in the cells' header comments; the figures are in
-``doc/notes_logic.rst``. The benches were scratch decks run through ``signoff sim`` with the kit's
-models (clkgen + retime + the quantizer with adc_core's loads, 46 clocks with a reset pulse, a
-moving k1 and a quantizer input stepped every clock; and a 40-clock copy of ``loop_bench.inc``
-ending in ``quit``); they are not committed.
+What changed from the first cut and why is in clkgen's header comment and, for retime, in
+"retime's clock phases and reset" below; the figures are in the logic notes (Calibration logic,
+clocking and retiming: design notes). The benches were scratch decks run through ``signoff sim``
+with the kit's models (clkgen + retime + the quantizer with adc_core's loads, 46 clocks with a
+reset pulse, a moving k1 and a quantizer input stepped every clock; and a 40-clock copy of
+``loop_bench.inc`` ending in ``quit``); they are not committed.
+
+retime's clock phases and reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Quantizer data: latches open while CLK is low. The comparators' SR latches hold Q through the
+  low phase and change only after a decision (>= 2.6 ns after the rising edge), when these latches
+  have closed: each SR latch is the master of a falling-edge flop whose slave is in retime. D
+  changes on the CLK falling edge and holds for a clock: the main DACs and the ELD elements switch
+  Ts/2 after the comparators sample (NRZ, delayed exactly half a clock).
+- k2 and dither: the same latches. The logic launches them from flops on LCLK (CLK through the
+  clock gate), a clock gate, a clock tree and a flop after the CLK rising edge, when these latches
+  have closed (~0.1 ns after it): lock-up latches between the logic and the DACs, as in a scan
+  chain.
+- k1: a hold latch open while CLKH is high (from t_DL after CLK falls to CLK rising), then a drive
+  latch open while CLKD is high (from the last comparator decision to DL2, shortly after CLK
+  falls). k1 launched at edge n drives the DAC from n + 1 + t_CLKD to n + 2 + t_CLKD, exactly one
+  clock, after the comparators of edge n + 1 have decided. The hold latch closes at edge n + 1,
+  before k1 moves, and opens again at n + 3/2 + t_DL, after the drive latch has closed with DL2
+  (also when a comparator is undecided and CLKD is only the pulse after CLK falls), so the drive
+  latch cannot catch the next sample. The pair is the first cut's falling-edge flop and delayed
+  rising-edge flop, with the master of the second folded into the first.
+- No set or reset. CLK runs during reset (clkgen does not gate it), and the logic holds k1 = k2 =
+  dither = 10 (differential zero) from RST_N falling until two clocks after it rises. So the K2
+  and dither latches are at 10 half a clock after RST_N falls and the K1 latches one and a half
+  clocks after; the integrators are shorted by RST (straight from RST_N) meanwhile, so nothing of
+  those clocks is integrated. D follows the comparators in reset as at any time: it is the loop's
+  state, with no idle value to force. With no asynchronous pin, nothing in retime can go
+  metastable on RST_N's release.
+- CLK must run whenever VDD is up. The latches are dynamic since the third cut (below) and hold for
+  at most ~200 ns; with CLK stopped their storage nodes leak to undefined levels, and the output
+  stages and the DAC switches they drive pass through mid-rail (design review, RV-20).
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -601,9 +638,11 @@ Fix: ``cells/dlat.spice`` is dynamic. The same write path and output stages, no 
 its charge on the 20 fF MIM while the latch is closed, so no node of the cell has a second
 solution. It holds for at most ~200 ns (half a clock plus the K1 phases' offsets; CLK runs
 whenever the macro converts and is never stopped). retime's
-clock phases come from one inverter per phase (CLK itself is EB of the eight CLK-low latches); it
-shrinks from 256 to 150 transistors. Results, the loop benches' setting (default tolerances, KLU,
-20 ns step limit), 405-406 judged clocks each:
+clock phases come from one inverter per phase (CLK itself is EB of the eight CLK-low latches); a
+skew of one inverter between E and EB only delays the closing of one half of the write stack by
+~0.1 ns, while D has been still for many ns. retime shrinks from 256 to 150 transistors and 12
+MIMs (476 transistors in the first cut, with set/reset flops and 20 buf_1 drivers). Results, the
+loop benches' setting (default tolerances, KLU, 20 ns step limit), 405-406 judged clocks each:
 
 =================================  ========================  ================
 Latch                              deck, corner              wrong captures
