@@ -7,7 +7,8 @@ dlat_edges: retime's latch, its outputs' crossings after it opens, for rising an
 * instant, after CLK's falling crossing, is what the loop sees.
 * Figures (ns):
 *   t_rise, t_fall   switching instant after CLK falls, for D rising and for D falling
-*   skew_ns          t_rise - t_fall: the part of the delay that depends on the data
+*   skew_ns          rising minus falling, t_rise - t_fall: the part of the delay that depends on
+*                    the data (positive when rising data switch the element later)
 *   q_rise, qb_fall, q_fall, qb_rise   each output's crossing after CLK falls
 *   hold1_mv, hold0_mv   how far the storage node S leaves its rail while the latch is closed
 *                        (CLK high) and D moves the other way 10 ns into that phase: VDD - min(S)
