@@ -37,7 +37,7 @@ def write(rows, command, out):
         out.write(f"+ {{{clock - 0.5}*ts+10e-9}} {{{previous}}}\n")
         out.write(f"+ {{{clock - 0.5}*ts+20e-9}} {{{value}}}\n")
         previous = value
-    out.write(")\n")
+    out.write("+ )\n")
 
 
 def main(argv=None):

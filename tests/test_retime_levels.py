@@ -35,7 +35,7 @@ def test_pwl_holds_each_level_until_the_next_falling_edge():
     assert lines[3] == "+ {7.5*ts+10e-9} {0}"
     assert lines[4] == "+ {7.5*ts+20e-9} {6*tu+1.000000e-03}"
     assert lines[5] == "+ {8.5*ts+10e-9} {6*tu+1.000000e-03}"
-    assert lines[-1] == ")"
+    assert lines[-1] == "+ )"  # a continuation line: a bare ")" line is a comment to ngspice (with a warning)
 
 
 @pytest.mark.parametrize("argv", [["--clocks", "3"], ["--spread-mv", "0"], ["--spread-mv", "50"], ["--clocks", "x"]])
