@@ -50,20 +50,24 @@ smoke: cosim-smoke
 	SPICE_USERINIT_DIR=build/smoke $(NGSPICE) -b tests/cosim/smoke.sp -o build/smoke/smoke.log
 	grep -E '^[a-z_0-9]+ *= ' build/smoke/smoke.log
 
-# --- The cosim bench's logic, a test build: SETTLE = 32 and WDIV4 = 1 (windows / 4: 16-clock FAST
-# windows), so that several windows fit its 120 clocks; the loop design's D = 2 and CORR_SIGN = +1
-# (design/loop_design.json). Threshold: T0_Q4 = 2, a quarter of the design's 8, so that with
-# WDIV4's halving the FAST threshold is the product's divided by 4, as the window is: a window's
-# mean correlation at a given code error then meets it as the product's 64-clock window does. With
-# the product's T0_Q4 = 8 (threshold / 2 only) a 16-clock window at code 63 steps about half the
-# time (behavioural: python3 -m design.cal_runs cosim --t0-q4 8 gives 3 of 40 runs with 3 steps or
-# more in the bench's clocks; --t0-q4 2 gives 40 of 40). The test build steps on noise more often
-# than the product; it shows the loop's correlation on the transistors, not the thresholds' design.
+# --- The cosim bench's logic, a test build: the product's windows (WDIV4 = 0: 64-clock FAST windows)
+# with SETTLE = 16 and T0_Q4 = 1 (FAST threshold T = 8, half a unit of v w2), so that two FAST
+# windows fit the bench's 160 clocks; the loop design's D = 2, CORR_SIGN = +1, BIAS 0
+# (design/loop_design.json). Chosen on the behavioural loop (python3 -m design.cal_runs windows
+# --phases 100, 400 runs, the logic's window alignment): at code 63 the first window's sum of v w2
+# is -9.7 with a standard deviation of 2.8, so its step lies 3.3 sd beyond T, a step of 2 codes or
+# more (4 T) 2.8 sd, of 4 or more (8 T) 2.0 sd; the second window (code 55-62) -8.3, sd 2.7: its
+# step 2.9 sd beyond T. python3 -m design.cal_runs cosim --phases 100: 5 to 16 steps in 400 of 400
+# runs. The build before (WDIV4 = 1: 16-clock windows, SETTLE = 32, T0_Q4 = 2) had its first
+# window's sum at -2.1, sd 1.2, 1.4 sd from T (the second 0.4 sd): 3 steps or more in 341 of 400
+# runs at the logic's alignment. With T0_Q4 = 1 a window steps on any nonzero sum (the sum of
+# v w2 is an integer): the test build shows the loop's correlation on the transistors, not the
+# thresholds' design, which the model judges.
 .PHONY: cosim-bench
 cosim-bench: build/cosim_bench/cal_ctrl_cosim.so
 
 build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
-	$(call vlnggen,build/cosim_bench,-GSETTLE=32 -GWDIV4=1 -GD=2 -GCORR_SIGN=1 -GT0_Q4=2 -GBIAS_Q4=0)
+	$(call vlnggen,build/cosim_bench,-GSETTLE=16 -GWDIV4=0 -GD=2 -GCORR_SIGN=1 -GT0_Q4=1 -GBIAS_Q4=0)
 
 # --- Project targets ------------------------------------------------------------------------------
 #   make setup        Python packages of requirements.txt and the d_cosim libraries

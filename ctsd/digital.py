@@ -121,12 +121,8 @@ def grid_step(times, period):
     return step
 
 
-def check(times, columns, vdd, period, edge, holds=(), follows=(), fires=()):
-    """Judge a record: times (s), columns {name: volts} (names matched case-insensitively), the supply,
-    the clock period and one rising CLK edge (s); holds and fires are node names, follows are
-    (Q, D, PHASE) tuples or 'Q=D@PHASE' strings. Returns {flips, missing_phases, undecided, clocks,
-    checks}, checks one dict a check with its node(s), counts and first_fault (s, None without a fault).
-    """
+def clock_of(vdd, period, edge):
+    """(V, TS, T0) as floats; raises unless V and TS are positive and T0 a time."""
     vdd, period, edge = float(vdd), float(period), float(edge)
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"the supply V must be positive, not {vdd}")
@@ -134,6 +130,16 @@ def check(times, columns, vdd, period, edge, holds=(), follows=(), fires=()):
         raise ValueError(f"the period TS must be positive, not {period}")
     if not math.isfinite(edge):
         raise ValueError(f"the CLK edge T0 must be a time, not {edge}")
+    return vdd, period, edge
+
+
+def check(times, columns, vdd, period, edge, holds=(), follows=(), fires=()):
+    """Judge a record: times (s), columns {name: volts} (names matched case-insensitively), the supply,
+    the clock period and one rising CLK edge (s); holds and fires are node names, follows are
+    (Q, D, PHASE) tuples or 'Q=D@PHASE' strings. Returns {flips, missing_phases, undecided, clocks,
+    checks}, checks one dict a check with its node(s), counts and first_fault (s, None without a fault).
+    """
+    vdd, period, edge = clock_of(vdd, period, edge)
     holds, fires = list(holds), list(fires)
     follows = [parse_follow(f) if isinstance(f, str) else _follow(f[0], f[1], float(f[2])) for f in follows]
     if not (holds or follows or fires):

@@ -2,14 +2,18 @@
 
 The case set: three RC factors (design.design.CORNERS) x CAL_FAST 0 and 1 x three dither seeds x seven
 inputs = 126 calibrations from code 63, each judged against its corner's least-IBN code. The
-co-simulation's setting: the logic's test build of `make cosim-bench` (SETTLE = 32, WDIV4 = 1, so
-16-clock FAST windows with halved thresholds, BIAS 0), CAL_FAST = 1, typical RC factor, -3 dBFS at
-7.5 kHz, over the 115 clocks after the reset synchroniser that benches/cosim.sp's 121 clocks hold
-(five window decisions), at several tone phases and dither seeds.
+co-simulation's setting: the logic's test build of `make cosim-bench` (COSIM_BUILD: the product's
+64-clock FAST windows, WDIV4 = 0, with SETTLE = 16 and T0_Q4 = 1, BIAS 0), CAL_FAST = 1, typical RC
+factor, -3 dBFS at 7.5 kHz, over benches/cosim.sp's 160 clocks, at several tone phases and dither
+seeds, with the logic's own window alignment (cosim_rule).
 
     python3 -m design.cal_runs set       the case set (least-IBN codes from design/loop_design.json)
     python3 -m design.cal_runs cosim     steps down from 63 at the co-simulation's setting
-                                         (--t0-q4: the test build's threshold)
+                                         (--t0-q4, --wdiv4, --settle, --clocks: another build)
+    python3 -m design.cal_runs windows   the first two windows' sums at the co-simulation's
+                                         setting: mean, standard deviation and the distance of
+                                         each threshold (T, 4 T, 8 T, 16 T) from the mean in
+                                         standard deviations
     python3 -m design.cal_runs zero      where the correlation crosses zero, per corner and input,
                                          against the least-IBN code (what the estimate finds)
 
@@ -38,9 +42,20 @@ INPUTS = {
     "19k_-3dBFS": (-3.0, 19e3),
     "100_-1dBFS": (-1.0, 100.0),
 }
-COSIM_CLOCKS = 115  # benches/cosim.sp: 120 rising edges, the logic's first on the 8th (reset synchroniser)
 COSIM_FIN = 3 * L.FS / 1024  # 7.5 kHz
 PRODUCT_T0_Q4 = 8  # rtl/cal_ctrl.sv's T0_Q4 for the design's T0 (design/loop_design.json)
+# The cosim bench: its clocks (benches/cosim.sp, edges 1..clocks) and the logic's test build (the
+# Makefile's cosim-bench target). Chosen by `windows --phases 100` (400 runs, behavioural): at code
+# 63 the first 64-clock window's sum of v w2 is -9.7 (standard deviation 2.8) against T = 0.5,
+# 4 T = 2, 8 T = 4, so its step (3.3 sd beyond T) and a step of 2 codes or more (2.8 sd) are
+# sure, one of 4 or more likely (2.0 sd); the second window's step 2.9 sd. `cosim --phases 100`:
+# 5-16 steps in 400 of 400 runs. The 16-clock windows of the build before (--wdiv4 1 --settle 32
+# --t0-q4 2 --clocks 120) read -2.1 (sd 1.2) against T = 0.5: 1.4 sd; 341 of 400 runs 3 steps or more.
+COSIM_BUILD = {"wdiv4": 0, "settle": 16, "t0_q4": 1, "clocks": 160}
+# The logic's first active edge: CLK rises at n Ts (n = 1, 2, ...), RST_N at 5.13 Ts, and the
+# reset synchroniser releases the logic after edges 6 and 7, so edge 8 launches sample 0 of the
+# test sequence (the behavioural loop's clock 0).
+COSIM_FIRST_EDGE = 8
 
 
 def sine(n_clocks, dbfs, freq, phase=0.0, sub=8):
@@ -90,20 +105,60 @@ def summary(rows, limit=1.0):
     return out
 
 
-def cosim_steps(loop, cal, phases=5, seeds=(0xACE1, 0x3B5D, 0x9C27, 0x52F1), t0_q4=PRODUCT_T0_Q4):
-    """Steps down from 63 within the co-simulation's clocks, one count per (tone phase, seed).
+def cosim_rule(cal, wdiv4, settle, t0_q4, seed):
+    """The behavioural rules of the logic's cosim build, with the logic's window alignment.
 
-    t0_q4: the test build's T0_Q4 (the product's is PRODUCT_T0_Q4, which is the design's T0)."""
-    counts = []
+    The logic correlates, at the edge that launches sample m, v(m - 1) (the decision of the edge
+    before) with w2(m - 1 - D); its first window's first edge is the one that launches sample
+    SETTLE, so it correlates v(SETTLE - 1 ..). design.loop.Calibration counts the reset
+    synchroniser's two clocks inside its own sequence and sums v(clock) from 2 + settle on:
+    settle - 3 there gives the logic's windows on the same samples of v and w2."""
+    if settle < 3:
+        raise ValueError(f"settle {settle}: the logic's alignment needs at least 3 clocks")
+    return L.Calibration(d=cal["D"], bias=0, t0=cal["T0"] * t0_q4 / PRODUCT_T0_Q4, sign=cal["CORR_SIGN"],
+                         settle=settle - 3, cal_fast=True, frac=cal["FRAC"], wdiv4=wdiv4, seed=seed)
+
+
+def cosim_runs(loop, cal, phases=5, seeds=(0xACE1, 0x3B5D, 0x9C27, 0x52F1), build=None):
+    """One run per (tone phase, seed) of the cosim bench's logic build: (steps from 63, trace).
+
+    build: wdiv4, settle, t0_q4, clocks (default COSIM_BUILD). A window counts if its last edge
+    comes by the bench's last edge `clocks`; trace holds (clock, N, acc, code) per window, acc in
+    units of 1/FRAC of v w2."""
+    b = dict(COSIM_BUILD, **(build or {}))
+    until = b["clocks"] - COSIM_FIRST_EDGE  # a window whose clock count ends at c ends on edge c + 8
+    out = []
     for k in range(phases):
-        u = sine(COSIM_CLOCKS + 64, -3.0, COSIM_FIN, 2 * math.pi * k / phases)
+        u = sine(until + 64, -3.0, COSIM_FIN, 2 * math.pi * k / phases)
         for seed in seeds:
-            rule = L.Calibration(d=cal["D"], bias=0, t0=cal["T0"] * t0_q4 / PRODUCT_T0_Q4, sign=cal["CORR_SIGN"],
-                                 settle=32, cal_fast=True,
-                                 frac=cal["FRAC"], wdiv4=1, seed=seed)
-            code, _, _, _ = rule.run(loop, 1.0, lambda n0, n: u[n0 * 8:(n0 + n) * 8], until=COSIM_CLOCKS)
-            counts.append(63 - code)
-    return counts
+            rule = cosim_rule(cal, b["wdiv4"], b["settle"], b["t0_q4"], seed)
+            trace = []
+            code, _, _, _ = rule.run(loop, 1.0, lambda n0, n: u[n0 * 8:(n0 + n) * 8], until=until, trace=trace)
+            out.append((63 - code, trace))
+    return out
+
+
+def cosim_steps(loop, cal, phases=5, seeds=(0xACE1, 0x3B5D, 0x9C27, 0x52F1), build=None):
+    """Steps down from 63 within the co-simulation's clocks, one count per (tone phase, seed)."""
+    return [steps for steps, _ in cosim_runs(loop, cal, phases, seeds, build)]
+
+
+def window_margins(loop, cal, phases=25, build=None):
+    """Per window (first, second): its sums of v w2 over the runs, their mean and standard deviation,
+    and (mean - k T) / sd for the thresholds k T, k = 1, 4, 8, 16, with the mean taken as |mean|."""
+    b = dict(COSIM_BUILD, **(build or {}))
+    runs = cosim_runs(loop, cal, phases, build=b)
+    n_fast = 64 >> (2 * b["wdiv4"])
+    t = cal["T0"] * b["t0_q4"] / PRODUCT_T0_Q4 * math.sqrt(n_fast) / cal["FRAC"]  # T in units of v w2
+    rows = []
+    for index in (0, 1):
+        sums = np.array([trace[index][2] / cal["FRAC"] for _, trace in runs if len(trace) > index])
+        if sums.size < 2:
+            raise ValueError(f"window {index + 1}: fewer than two runs reach it")
+        mean, sd = float(np.mean(sums)), float(np.std(sums))
+        rows.append({"window": index + 1, "runs": int(sums.size), "mean": mean, "sd": sd, "T": t,
+                     "sd_from": {f"{k}T": (abs(mean) - k * t) / sd for k in (1, 4, 8, 16)}})
+    return rows
 
 
 def correlation_zero(loop, rho, cal, dbfs, freq, codes, n_clocks=2 ** 16):
@@ -123,22 +178,39 @@ def correlation_zero(loop, rho, cal, dbfs, freq, codes, n_clocks=2 ** 16):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=("set", "cosim", "zero"))
-    parser.add_argument("--phases", type=int, default=5, help="cosim: tone phases (4 dither seeds each)")
-    parser.add_argument("--t0-q4", type=int, default=PRODUCT_T0_Q4,
-                        help="cosim: the test build's T0_Q4 (the product's: %(default)s)")
+    parser.add_argument("what", choices=("set", "cosim", "windows", "zero"))
+    parser.add_argument("--phases", type=int, default=5, help="cosim, windows: tone phases (4 dither seeds each)")
+    parser.add_argument("--t0-q4", type=int, default=COSIM_BUILD["t0_q4"],
+                        help="cosim, windows: the test build's T0_Q4 (default %(default)s; the product's: 8)")
+    parser.add_argument("--wdiv4", type=int, default=COSIM_BUILD["wdiv4"], choices=(0, 1, 2, 3),
+                        help="cosim, windows: the test build's WDIV4 (default %(default)s)")
+    parser.add_argument("--settle", type=int, default=COSIM_BUILD["settle"],
+                        help="cosim, windows: the test build's SETTLE (default %(default)s)")
+    parser.add_argument("--clocks", type=int, default=COSIM_BUILD["clocks"],
+                        help="cosim, windows: the bench's clocks (default %(default)s)")
     args = parser.parse_args(argv)
     if args.phases < 1:
         parser.error("--phases must be at least 1")
     if args.t0_q4 < 1:
         parser.error("--t0-q4 must be at least 1")
+    if args.settle < 3:
+        parser.error("--settle must be at least 3")
+    if args.clocks < COSIM_FIRST_EDGE + args.settle:
+        parser.error(f"--clocks must be at least {COSIM_FIRST_EDGE} + SETTLE")
     design = json.loads((ROOT / "design" / "loop_design.json").read_text())
     loop, cal = loop_of(design["nominal"]), design["calibration"]
+    build = {"wdiv4": args.wdiv4, "settle": args.settle, "t0_q4": args.t0_q4, "clocks": args.clocks}
     if args.what == "cosim":
-        counts = cosim_steps(loop, cal, args.phases, t0_q4=args.t0_q4)
+        counts = cosim_steps(loop, cal, args.phases, build=build)
         hist = {s: counts.count(s) for s in range(max(counts) + 1)}
-        print(json.dumps({"runs": len(counts), "steps_histogram": hist,
+        print(json.dumps({"build": build, "runs": len(counts), "steps_histogram": hist,
                           "at_least_3": sum(c >= 3 for c in counts)}))
+        return 0
+    if args.what == "windows":
+        for row in window_margins(loop, cal, args.phases, build=build):
+            print(json.dumps({"build": build} | {k: (round(v, 2) if isinstance(v, float) else v) for k, v in row.items()
+                                                 if k != "sd_from"}
+                             | {"sd_from": {k: round(v, 2) for k, v in row["sd_from"].items()}}))
         return 0
     corners = {name: (c["rc_factor"], c["least_ibn_code"]) for name, c in design["corners"].items()}
     if args.what == "zero":

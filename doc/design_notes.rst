@@ -136,6 +136,41 @@ Loop design and integration
     threshold of half a unit, yet a replay of the rules on that record's own v and w2 gives 3
     codes at nine of ten window alignments, so the logic's own windows are still to be traced
     (cosim_steps pending).
+19. **The co-simulation's step count hung on chance, and the replay that doubted the logic was
+    not at the logic's windows** (design review RV-17). Failure: item 18's build stepped once in
+    CI (63 -> 62) and 5 times in a run before, while a replay of the rules on the CI record gave 3
+    codes at nine of ten window alignments. Trace: the test build's output vector now carries a
+    window trace (``rtl/cal_ctrl_cosim.sv``: correlated clocks, the q taken, window ends, each
+    window's decision and sum), bridged into the record and read by ``ctsd.calwin`` against a
+    replay on the record's own v and w2. The same build on the CI's circuit, with only the trace
+    added (schematic, tt, a scratch copy of the bench at its 120 clocks through ``signoff sim
+    signoff/adc.toml cosim --corner tt``, 692 s): windows on edges 40-55, 56-71, 80-95 and
+    96-111 (the synchroniser releases the logic after edges 6 and 7, SETTLE counts from edge 8),
+    sums of v w2 0, -2, 0 and -8, codes 63 63 62 62 58 (5 steps); every traced q, sum and
+    decision equals the replay's. So neither the logic, the reset synchroniser, D, the sign nor
+    the w2 phase differs from the rules. Cause: (a) chance: at code 63 a 16-clock window's sum
+    is -2.1 with a standard deviation of 1.2 against T = 0.5 in the behavioural loop (1.4 sd; the
+    second window 0.4 sd), so a few flipped decisions change the count: the same build and
+    circuit with the trace's bridges added (a different time-step history) stepped 5 times where
+    CI's stepped once; (b) alignment: on this
+    record a replay of the FAST rules at the logic's windows gives the logic's codes exactly, and
+    at each of the 15 other first edges from 32 to 47 its first window steps where the logic's
+    held (a scratch script on ``ctsd.calwin``'s clock samples, not kept), so a replay
+    at other alignments can disagree with the logic without any fault; and the behavioural
+    expectation had its windows 3 clocks late against the test sequence
+    (``design.loop.Calibration`` counts the synchroniser's two clocks inside its sequence, and the
+    logic takes v one clock after its decision): at the logic's alignment the build gives 3 steps
+    or more in 341 of 400 runs (42 with none), not in 40 of 40. Fix: the bench's build takes the
+    product's 64-clock FAST windows (WDIV4 = 0) with SETTLE = 16 and T0_Q4 = 1 over 160 clocks,
+    two windows. Behavioural, at the logic's alignment (``python3 -m design.cal_runs windows
+    --phases 100``): the first window's sum -9.7, standard deviation 2.8, 3.3 sd beyond T (2.8 sd
+    beyond 4 T, 2.0 beyond 8 T), the second -8.3, sd 2.7, 2.9 sd beyond T; ``cosim --phases 100``:
+    5-16 steps in 400 of 400 runs. On the transistors (schematic, tt, ``signoff sim
+    signoff/adc.toml cosim --corner tt``, 1,049 s of analysis): windows on edges 24-87 and 96-159,
+    sums -6 and -20 (the replay's the same), codes 63 59 51, 12 steps, flips 0, missing phases 0
+    in 144 recorded clocks. The two windows' total, -26, is near the behavioural loop's -23 at the
+    same tone phase and dither seed (-13 and -10). Not changed: ``design.loop.Calibration``'s own
+    window alignment for the product's runs (3 clocks off the logic's, whole periods either way).
 
 Integrators
 -----------

@@ -212,3 +212,39 @@ will carry them.
      - ``comp_decisions`` prints ``decision_errors`` (wrong decisions at 1 mV or more),
        ``worst_wrong_mv`` and ``kick_mv``; row comparator_decisions holds decision_errors to 0 at
        every corner.
+
+Review of the second landing
+----------------------------
+
+A review of the second landing ran CI from a clean clone, the loop records and the block benches
+at two crossings of the specification's ranges, and read the changed cells, benches and logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - RV-17
+     - cosim: the logic on the transistors took 1 step (63 to 62) in CI and 5 in an earlier run,
+       while a replay of its rules on the CI record's own v and w2 gave 3 codes at nine of ten
+       window alignments; each 16-clock FAST decision of the test build sat about one threshold
+       from zero.
+     - major
+     - Traced: the test build's output vector carries the logic's window trace (correlated
+       clocks, the q taken, window ends, decisions and sums) into the record; on the CI's circuit
+       and build every traced decision equals the replay at the logic's own windows, so the
+       difference was chance (16-clock decisions 1.4 and 0.4 standard deviations from T) and the
+       replay's and the behavioural model's window alignment (design notes, Loop design and
+       integration, item 19). The bench's build now has the product's 64-clock FAST windows,
+       SETTLE 16 and T0_Q4 = 1 over 160 clocks: at code 63 the first window's decision lies 3.3
+       standard deviations beyond T in the behavioural loop, the second 2.9; 5-16 steps in 400 of
+       400 behavioural runs; 12 steps (63, 59, 51) on the transistors (schematic, tt, ``signoff sim
+       signoff/adc.toml cosim --corner tt``).
+     - ``cosim`` prints ``steps``, ``windows``, each window's edges, sum and code, the codes in
+       order, and ``q_mismatches``, ``sum_mismatches``, ``decision_mismatches`` (``ctsd.calwin``,
+       ``tests/test_calwin.py``); ``tests/test_cosim_trace.py`` (the trace against a replay in
+       Icarus); ``python3 -m design.cal_runs windows`` and ``cosim``; row cosim_steps.

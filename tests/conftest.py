@@ -31,3 +31,8 @@ def digital_record(tmp_path_factory):
 @pytest.fixture(scope="session")
 def testline_record(tmp_path_factory):
     return ngspice_record("testline_record.sp", "testline_record.txt", tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def calwin_record(tmp_path_factory):
+    return ngspice_record("calwin_record.sp", "calwin_record.txt", tmp_path_factory)

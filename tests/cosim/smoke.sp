@@ -71,9 +71,11 @@ XDEC CLK 0 0 VDD VDD DECS sky130_fd_sc_hd__dlygate4sd3_1
 * Inputs, MSB first: din[6:0] = {clk, rst_n, cal_fast, q3, q2, q1, q0}
 AIN [LCLK RST_N CAL_FAST D3 D2 D1 D0] [d_clk d_rstn d_fast d_q3 d_q2 d_q1 d_q0] a2d
 .model a2d adc_bridge(in_low=0.6 in_high=1.2)
-* Outputs, MSB first: dout[13:0] = {k1[1:0], k2[1:0], dith[1:0], code[5:0], cal_done, cal_sat}
+* Outputs, MSB first: dout[28:0] = {k1[1:0], k2[1:0], dith[1:0], code[5:0], cal_done, cal_sat,
+* window trace[14:0]} (the trace is left on digital nodes here)
 ALOG [d_clk d_rstn d_fast d_q3 d_q2 d_q1 d_q0]
-+    [d_k1a d_k1b d_k2a d_k2b d_dta d_dtb d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_sat] null logic
++    [d_k1a d_k1b d_k2a d_k2b d_dta d_dtb d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_sat
++    d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] null logic
 .model logic d_cosim(simulation="build/cosim_smoke/cal_ctrl_cosim.so" delay=1n)
 AOUT [d_k1a d_k1b d_k2a d_k2b d_dta d_dtb d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_sat]
 +    [L_K1A L_K1B L_K2A L_K2B L_DTA L_DTB L_C5 L_C4 L_C3 L_C2 L_C1 L_C0 L_DONE L_SAT] d2a
