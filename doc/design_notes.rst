@@ -160,13 +160,16 @@ Loop design and integration
     expectation had its windows 3 clocks late against the test sequence
     (``design.loop.Calibration`` counts the synchroniser's two clocks inside its sequence, and the
     logic takes v one clock after its decision): at the logic's alignment the build gives 3 steps
-    or more in 341 of 400 runs (42 with none), not in 40 of 40. Fix: the bench's build takes the
+    or more in 341 of 400 runs (42 with none), not in 40 of 40 (``python3 -m design.cal_runs
+    cosim --phases 100 --wdiv4 1 --settle 32 --t0-q4 2 --clocks 120``: item 18's build, whose
+    commands there now need these options). Fix: the bench's build takes the
     product's 64-clock FAST windows (WDIV4 = 0) with SETTLE = 16 and T0_Q4 = 1 over 160 clocks,
     two windows. Behavioural, at the logic's alignment (``python3 -m design.cal_runs windows
     --phases 100``): the first window's sum -9.7, standard deviation 2.8, 3.3 sd beyond T (2.8 sd
     beyond 4 T, 2.0 beyond 8 T), the second -8.3, sd 2.7, 2.9 sd beyond T; ``cosim --phases 100``:
     5-16 steps in 400 of 400 runs. On the transistors (schematic, tt, ``signoff sim
-    signoff/adc.toml cosim --corner tt``, 1,049 s of analysis): windows on edges 24-87 and 96-159,
+    signoff/adc.toml cosim --corner tt``, 1,049 s of analysis; the same figures again in a second
+    run, 1,086 s, 18 minutes with about eight runs on the machine): windows on edges 24-87 and 96-159,
     sums -6 and -20 (the replay's the same), codes 63 59 51, 12 steps, flips 0, missing phases 0
     in 144 recorded clocks. The two windows' total, -26, is near the behavioural loop's -23 at the
     same tone phase and dither seed (-13 and -10). Not changed: ``design.loop.Calibration``'s own
