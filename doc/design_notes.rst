@@ -168,11 +168,12 @@ Loop design and integration
     --phases 100``): the first window's sum -9.7, standard deviation 2.8, 3.3 sd beyond T (2.8 sd
     beyond 4 T, 2.0 beyond 8 T), the second -8.3, sd 2.7, 2.9 sd beyond T; ``cosim --phases 100``:
     5-16 steps in 400 of 400 runs. On the transistors (schematic, tt, ``signoff sim
-    signoff/adc.toml cosim --corner tt``, 1,049 s of analysis; the same figures again in a second
-    run, 1,086 s, 18 minutes with about eight runs on the machine): windows on edges 24-87 and 96-159,
-    sums -6 and -20 (the replay's the same), codes 63 59 51, 12 steps, flips 0, missing phases 0
-    in 144 recorded clocks. The two windows' total, -26, is near the behavioural loop's -23 at the
-    same tone phase and dither seed (-13 and -10). Not changed: ``design.loop.Calibration``'s own
+    signoff/adc.toml cosim --corner tt``, 1,049 s of analysis; the same figures again in a
+    second run, 1,086 s, 18 minutes with about eight runs on the machine): windows on edges 24-87
+    and 96-159, sums -6 and -20 (the replay's the same), codes 63 59 51, 12 steps, flips 0,
+    missing phases 0 in 144 recorded clocks. The two windows' total, -26, is near the behavioural
+    loop's -23 at the same tone phase and dither seed (-13 and -10; a scratch run of
+    ``design.cal_runs.cosim_rule``, not kept). Not changed: ``design.loop.Calibration``'s own
     window alignment for the product's runs (3 clocks off the logic's, whole periods either way).
 
 Integrators
