@@ -21,7 +21,9 @@ own v and w2. Counted faults:
   decision_mismatches windows whose decision disagrees with the sign of their sum, or whose code
                       does not move as the decision says (a step blocked at a rail aside), or a
                       code that moves where no window ends.
-The trace is exact for a build with BIAS_Q4 = 0 (acc is then 16 x the sum of v w2).
+The trace is exact for a build with BIAS_Q4 = 0 (acc is then 16 x the sum of v w2). Made for the
+walking windows (FAST, COARSE, FINE): the first estimate window moves the code up on a zero sum,
+which its decision bits (acc > 0, acc < 0) do not show, and counts as a decision mismatch.
 
 python3 -m ctsd.calwin FILE --vdd V --period TS --edge T0 [--d 2] [--sign 1] [--start 63] prints
 `windows`, the three mismatch counts and per window k `windowK_first_edge`, `_last_edge`,
