@@ -122,7 +122,7 @@ loop-record: cosim-bench
 PDK_ROOT      ?= /opt/pdk
 NUMERR_DIR    := build/int1_numerr
 NUMERR_CLOCKS ?= 514
-NUMERR_SETTINGS ?= ref ref2 a b c d e f g h i j k l
+NUMERR_SETTINGS ?= ref ref2 a b c d e f g h i j k l m n o
 NUMERR_KIT    := $(PDK_ROOT)/sky130A/libs.tech/combined
 NUMERR_NAME_ref  := ref: reltol 1e-5 abstol 1e-14 vntol 1e-8 chgtol 1e-17, tmax 5n
 NUMERR_OPT_ref   := klu reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
@@ -166,6 +166,15 @@ NUMERR_TMAX_k    := 10n
 NUMERR_NAME_l    := l: b with tmax 5n
 NUMERR_OPT_l     := klu chgtol=1e-13
 NUMERR_TMAX_l    := 5n
+NUMERR_NAME_m    := m: a with method=trap
+NUMERR_OPT_m     := klu method=trap
+NUMERR_TMAX_m    := 20n
+NUMERR_NAME_n    := n: m + trtol 20
+NUMERR_OPT_n     := klu method=trap trtol=20
+NUMERR_TMAX_n    := 20n
+NUMERR_NAME_o    := o: m + chgtol 1e-13
+NUMERR_OPT_o     := klu method=trap chgtol=1e-13
+NUMERR_TMAX_o    := 20n
 # ref3: ref with a 2 ns step limit, over the first 128 clocks only (about 15 minutes): shows how far
 # ref has converged in the step limit (make int1-numerr-tmax).
 NUMERR_NAME_ref3 := ref3: ref with tmax 2n (128 clocks)

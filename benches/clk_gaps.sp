@@ -9,8 +9,10 @@
 * Prints, in ns: phase_gap_ns, the smallest of the four gaps (PHI1 falling to PHI2 rising and PHI2
 * falling to PHI1 rising at 10 % of VDD; PHI1B rising to PHI2B falling and PHI2B rising to PHI1B
 * falling at 90 % of VDD) over the analysed clocks; each gap's own smallest value; clkh_open_ns,
-* the bench clock's falling edge (VDD/2 at CLKIN) to CLKH rising (VDD/2). The plan of record asks
-* for gaps of at least 2 ns.
+* the bench clock's falling edge (VDD/2 at CLKIN) to CLKH rising (VDD/2); phase_min_ns, the shortest
+* PHI1 or PHI2 pulse at VDD/2; clkd_clkh_ns, the least time from CLKD falling to CLKH rising (VDD/2):
+* the DACk1 drive latches close before the hold latches open. The plan of record asks for gaps of at
+* least 2 ns and phases of more than 190 ns.
 .include ../cells/clkgen.spice
 
 .param fs=2.56e6 ts={1/fs}
@@ -45,25 +47,37 @@ let g21 = 1
 let g12c = 1
 let g21c = 1
 let ckh = 0
+let pw = 1
+let dh = 1
 * Clocks 6..13 (rising edges at k Ts): the reset is released before clock 4, RSYNC by clock 5.
 foreach k 6 7 8 9 10 11 12 13
   let t0 = ($k - 0.25)*390.625e-9
+* PHI1's pulse of the same clock starts half a clock before its rising edge.
+  let t1 = ($k - 0.75)*390.625e-9
 * A failed measure keeps its old value: start each from one that fails the row.
   let a = -1
   let b = -1
   let c = -1
   let d = -1
   let e = 1
+  let f = -1
+  let g = -1
+  let h = -1
   meas tran a trig v(phi1) val=$&lo fall=1 td=$&t0 targ v(phi2) val=$&lo rise=1 td=$&t0
   meas tran b trig v(phi2) val=$&lo fall=1 td=$&t0 targ v(phi1) val=$&lo rise=1 td=$&t0
   meas tran c trig v(phi1b) val=$&hi rise=1 td=$&t0 targ v(phi2b) val=$&hi fall=1 td=$&t0
   meas tran d trig v(phi2b) val=$&hi rise=1 td=$&t0 targ v(phi1b) val=$&hi fall=1 td=$&t0
   meas tran e trig v(clkin) val=$&mid fall=1 td=$&t0 targ v(clkh) val=$&mid rise=1 td=$&t0
+  meas tran f trig v(phi2) val=$&mid rise=1 td=$&t0 targ v(phi2) val=$&mid fall=1 td=$&t0
+  meas tran g trig v(phi1) val=$&mid rise=1 td=$&t1 targ v(phi1) val=$&mid fall=1 td=$&t1
+  meas tran h trig v(clkd) val=$&mid fall=1 td=$&t0 targ v(clkh) val=$&mid rise=1 td=$&t0
   let g12 = min(g12, a)
   let g21 = min(g21, b)
   let g12c = min(g12c, c)
   let g21c = min(g21c, d)
   let ckh = max(ckh, e)
+  let pw = min(pw, min(f, g))
+  let dh = min(dh, h)
 end
 let gmin = min(min(g12, g21), min(g12c, g21c))*1e9
 let g12n = g12*1e9
@@ -71,12 +85,16 @@ let g21n = g21*1e9
 let g12cn = g12c*1e9
 let g21cn = g21c*1e9
 let ckhn = ckh*1e9
+let pwn = pw*1e9
+let dhn = dh*1e9
 echo "phase_gap_ns = $&gmin"
 echo "gap_phi1_phi2_ns = $&g12n"
 echo "gap_phi2_phi1_ns = $&g21n"
 echo "gap_phi1b_phi2b_ns = $&g12cn"
 echo "gap_phi2b_phi1b_ns = $&g21cn"
 echo "clkh_open_ns = $&ckhn"
+echo "phase_min_ns = $&pwn"
+echo "clkd_clkh_ns = $&dhn"
 quit
 .endc
 .end

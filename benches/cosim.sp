@@ -8,7 +8,7 @@
 * latest. Behavioural expectation (python3 -m design.cal_runs cosim --phases 100): 5 to 16 steps
 * in 400 of 400 runs. It reads Q3..Q0 on LCLK; its outputs reach the core through kit buffers.
 * Prints the code's steps down from 63 after 160 clocks. One transient (the .control block ends
-* with quit); signoff's gear, KLU, a 20 ns step limit and ngspice's default tolerances, as the
+* with quit); trapezoidal integration, KLU, a 20 ns step limit and ngspice's default tolerances, as the
 * loop benches (benches/loop_bench.inc).
 *
 * Record: as the loop benches, every saved node on a grid of Ts/8 from (16 + 1/16) Ts in rec.txt,
@@ -96,7 +96,9 @@ CTS2 t_s2 vss 1f
 CTS1 t_s1 vss 1f
 CTS0 t_s0 vss 1f
 
-.option klu
+* The loop benches' solver (benches/loop_bench.inc): trap, not signoff's gear, which can hold a
+* regenerating comparator at its metastable point.
+.option klu method=trap
 .save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(cal_done) v(k1a) v(k1b) v(k2a) v(k2b) v(dta) v(dtb)
 + v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1)
 + v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da)

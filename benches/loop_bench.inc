@@ -20,11 +20,15 @@
 * is steady) for the SNDR, and ctsd.digital for the digital state: the K1, K2 and dither latches
 * and flops and the phase generator's reset flop hold (their inputs are constant after reset), the
 * retime latches take the comparators' decision at the CLK falling edge and hold it for a clock,
-* and PHI1, PHI2 and CLKD fire in every clock.
+* and PHI1, PHI2 and CLKD fire in every clock; ctsd.swing for the integrators' outputs (O1P/O1N,
+* O2P/O2N: peak differential output and output common mode).
 *
-* Solver: signoff's method=gear (the deck sets no method: trapezoidal integration rings on the
-* kit cells' internal nodes) with KLU and the default tolerances; time step limited to tmax (set by
-* each deck, 20 ns) and by the bench clock's edges (breakpoints).
+* Solver: trapezoidal integration (method=trap below overrides signoff's gear), KLU and ngspice's
+* default tolerances; time step limited to tmax (set by each deck, 20 ns) and by the bench clock's
+* edges (breakpoints). Gear damps a regenerating comparator: where a step grows past a few of the
+* latch's time constants it holds the latch at its metastable point (a clock without CLKD), while
+* trap keeps the unstable mode unstable at any step; trap needs about a third fewer time points and
+* Newton iterations than gear for the same loop (doc/design_notes.rst, "The loop benches' solver").
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/quantizer.spice
@@ -97,12 +101,13 @@ CLQ1 q1 vss 5f
 CLQ0 q0 vss 5f
 CLCK lclk vss 5f
 
-* KLU; ngspice's default abstol, vntol and chgtol: with the first cut's looser ones (1e-10 A, 10 uV,
-* 1e-13 C) retime latches whose input moved while closed were seen to follow it (doc/design_notes.rst).
-.option klu
+* KLU; ngspice's default abstol, vntol, chgtol and trtol: with chgtol 1e-13 or trtol 20 the steps
+* grow past the comparators' regeneration (missing CLKD under gear, and under trap with trtol 20), and
+* with the first cut's looser abstol and vntol closed latches followed their inputs.
+.option klu method=trap
 * The macro's supply current in uA, as a voltage (a bench meter, not part of the circuit).
 HIDD iddmon 0 VDD -1e6
-.save v(iddmon) v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
+.save v(iddmon) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
 .tran {ts/8} {tstop} {tstart} {tmax}
 .meas tran idd_ua avg v(iddmon) from={tstart+settle*ts} to={tstop}
 
@@ -113,6 +118,6 @@ set wr_vecnames
 run
 rusage time
 linearize
-wrdata rec.txt v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
+wrdata rec.txt v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(q3) v(q2) v(q1) v(q0) v(k1a) v(k1b) v(k2a) v(k2b) v(xdut.phi1) v(xdut.phi2) v(xdut.clkd) v(xdut.xclk.rsync) v(xdut.cq3) v(xdut.cq2) v(xdut.cq1) v(xdut.cq0) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.k1da) v(xdut.k1db) v(xdut.k2da) v(xdut.k2db) v(xdut.dtda) v(xdut.dtdb) v(xdut.xrt.k1ha) v(xdut.xrt.k1hb)
 quit
 .endc

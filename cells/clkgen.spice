@@ -8,7 +8,7 @@
 *   CLK        CLKIN buffered: the comparators sample on its rising edge, the retime latches
 *              follow their data while it is low.
 *   DL         CLK through two kit delay cells (DL1, DL2) and two long-channel inverters closed
-*              by two kit inverters, t_DL (about 2.5-4.8 ns over the corners): a delay with few
+*              by two kit inverters, t_DL (CLKH opens 3.7-6.3 ns after CLKIN falls, clk_gaps): a delay with few
 *              switching nodes (8 a clock edge, against 40 in a chain of ten kit delay cells,
 *              which set most of the loop's time points). Only the phase gates and CLKH see DL.
 *   CLKD       rises after the last of the four comparators has decided: CLK AND (SET + RES of
@@ -23,8 +23,8 @@
 *   PHI1/PHI2  non-overlapping at fs for the OTAs' switched-capacitor CMFB:
 *                PHI2 = CLK.DL.RSYNC                 (t_DL after CLK rises, to CLK falling)
 *                PHI1 = not((CLK + DL).RSN1.RSYNC)    (t_DL after CLK falls, to CLK rising)
-*              Either gap is t_DL less at most one driver stage (2.4-3.6 ns at 10 %/90 % of VDD
-*              over the corners); each phase keeps > 190 ns.
+*              Either gap is t_DL less at most one driver stage (2.2-4.1 ns at 10 %/90 % of VDD
+*              over the corners and crossings); each phase keeps > 189 ns.
 *              PHI1B/PHI2B: complements from the same nodes. They do not wait for the
 *              comparators, so no comparator can stop them.
 *   RSN1,      RST_N through two kit latches on CLK, a rising-edge flop whose master output is used
@@ -74,18 +74,20 @@ XBCLKB CIN   VSS VSS VDD VDD CLKB  sky130_fd_sc_hd__clkinv_1
 * --- DL: CLK delayed for the phase gaps and the DACk1 latch gates ---------------------------------
 * Two kit delay cells give DL2 (CLKD's fall, ~0.5-1 ns after CLK), then two long-channel inverters
 * and two kit inverters give DL. The long-channel pair carries most of the delay with two switching
-* nodes: each drives only the next gate (~3 fF), so L = 2 um (W = 0.42 N, 0.84 P: weak, slow
-* ramps) gives ~0.8-1.6 ns a stage over the corners, about as much as three to four kit delay
-* cells, whose delay spreads more (clk_gaps: smallest gap 2.35 ns at ff_hot, 3.11 ns at ss_cold).
+* nodes: each drives only the next gate (~3 fF), so L = 2.2 um (W = 0.42 N, 0.84 P: weak, slow
+* ramps) gives ~0.9-1.9 ns a stage over the corners, about as much as three to four kit delay
+* cells, whose delay spreads more. L = 2.2, not 2: the smallest gap must hold 2 ns at the fastest
+* crossing (ff, -20 C, 1.9 V): 2.19 ns there, 2.71 at ff_hot, 3.55 at ss_cold (clk_gaps; with
+* L = 2 it was 1.94 ns at that crossing, design review RV-16).
 * The kit clkinv_1 squares the ramp and inv_1 restores the polarity, so the phase gates see a
 * sharp edge. A line of ten kit delay cells (0.24-0.5 ns each in the kit's netlists) made 40
 * switching nodes a clock edge.
 XDL1   CLK  VSS VSS VDD VDD DL1  sky130_fd_sc_hd__clkdlybuf4s50_1
 XDL2   DL1  VSS VSS VDD VDD DL2  sky130_fd_sc_hd__dlygate4sd3_1
-XLCN1  DLA  DL2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLCP1  DLA  DL2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLCN2  DLB  DLA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLCP2  DLB  DLA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLCN1  DLA  DL2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLCP1  DLA  DL2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLCN2  DLB  DLA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLCP2  DLB  DLA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=2.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDLI1  DLB  VSS VSS VDD VDD DLC  sky130_fd_sc_hd__clkinv_1
 XDLI2  DLC  VSS VSS VDD VDD DL   sky130_fd_sc_hd__inv_1
 

@@ -628,6 +628,23 @@ iterations do not depend on the machine's load; seconds do (three to eight runs 
   ten-cell line at tt with fewer (``signoff sim signoff/adc.toml loop50 --corner
   tt,ss_cold,ff_hot``).
 
+- Failure (design review, RV-16): **the phase gap fell under 2 ns at the fastest crossing.** At ff,
+  -20 C, 1.9 V with res and cap low clk_gaps read phase_gap_ns = 1.938 (the three corners 2.35-3.11
+  ns). Cause: the gap is t_DL less one driver stage, and the line's delay is least where the
+  transistors are fastest, cold at high supply, which the locked corners (ff is hot) do not reach.
+  Fix: the long-channel inverters at L = 2.2 um instead of 2 (a stage's delay goes about as L
+  squared: it drives the next such gate): 2.191 ns there, 2.713 at ff_hot, 3.067 at tt, 3.552 at
+  ss_cold and 4.123 at ss, 85 C, 1.7 V; the shortest phase 189.5 ns at the slow corners
+  (``signoff sim records/crossings.toml clk_gaps --corner ff_cold_hv,tt,ss_cold,ff_hot,ss_hot_lv``;
+  the case stands in runs/crossings.md). clk_gaps now also prints phase_min_ns and clkd_clkh_ns.
+- Tried, not adopted: clkgen in hand-written static gates (83 MOS against 180 of kit cells, fewer
+  stages to CLKD) took 11 % fewer Newton iterations in a scratch loop50 copy at tt (1,063 against
+  1,193 a clock) with flips 0 and missing phases 0 at the three corners (loop50). It held its gap
+  at the fast crossing with a res_xhigh_po resistor in the delay line, whose temperature
+  coefficient ngspice drops (known on these machines), and replaced the kit latches of the reset
+  synchroniser by static latches with weak keepers, the kind of storage node that jumped in
+  retime; for 11 % it was not worth those two risks in this step.
+
 A wrong retime capture is a numerical jump of a kit latch
 ---------------------------------------------------------
 
@@ -861,3 +878,59 @@ minutes each, three at a time with other jobs on the machine) and ``make int1-nu
 bench pulses set them, with breakpoints the loop does not have at the PHI edges), trapezoidal
 integration and maxord, int2 and the quantizer in the same way, and the whole loop at a 5 or 10
 ns step limit.
+
+The loop benches' solver: trapezoidal integration
+-------------------------------------------------
+
+Runs: scratch copies of the deck that ``signoff sim signoff/adc.toml loop50 --corner tt`` wrote
+(the loop bench at code 63, cut to 32 clocks, 16 of them recorded), one ``.option`` line changed at
+a time, ``rusage all`` at the end; then 200-clock copies at tt (code 30, the loop_cal case) and
+ss_cold (code 63) for the candidates. Counts of iterations and time points do not depend on the
+machine's load; the digital state is ctsd.digital's, as the loop benches judge it (16 and 184
+recorded clocks). Scratch decks, not committed.
+
+==========================================  ==========  ========  ========  ==============================
+Setting (KLU, 20 ns step limit)             iterations  accepted  rejected  digital state
+==========================================  ==========  ========  ========  ==============================
+gear, ngspice defaults (the benches before)  38,008      5,367     1,981     0 flips, 0 missing phases
+gear, itl4 = 40                              38,008      5,367     1,981     same run
+gear, trtol 1                                74,810      12,980    5,389     0, 0
+gear, chgtol 1e-13                           23,147      2,897     808       2 clocks without CLKD
+gear, trtol 20                               23,514      3,229     956       3 without CLKD
+gear, chgtol 1e-13, trtol 20                 15,232      2,048     316       3 without CLKD
+trap, ngspice defaults                       24,024      3,608     1,049     0, 0
+trap, chgtol 1e-13                           19,005      2,423     363       0, 0
+trap, trtol 20                               16,423      2,327     219       0, 0
+trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 without CLKD
+200 clocks, tt, code 30: trap, trtol 20      104,370     14,668    1,499     3 without CLKD, 1 wrong capture
+200 clocks, tt, code 30: trap, chgtol 1e-13  123,072     15,399    2,500     0, 0
+200 clocks, ss_cold: trap, trtol 20          107,331     14,787    1,615     0, 0
+200 clocks, ss_cold: trap, chgtol 1e-13      114,347     14,952    3,009     0, 0
+==========================================  ==========  ========  ========  ==============================
+
+- Where the time points fall (gear, defaults, 14 clocks): 174 accepted a clock, 88 of them steps
+  under 0.1 ns; about 80 in the 20 ns after the rising edge (clock buffers, the comparators'
+  integration and regeneration, SR latches, CLKD, PHI2 at t_DL) and 63 within 7 ns of the falling
+  edge (retime, the DAC elements, PHI1); about 25 elsewhere, where the 20 ns limit sets the step.
+  The rejections are truncation-error rejections (itl4 changes nothing).
+- Failure: **looser tolerances stall a comparator under gear** (the clock without CLKD of the
+  earlier study, there always seen with device bypass; it needs none). In the gear, chgtol 1e-13 run
+  the comparator of threshold 2 had 9 mV of overdrive at clock 22; its outputs fell together for 5
+  ns, then the steps grew to 1.4, 2.7 and 3.6 ns while OUTP - OUTN grew to 44 mV: the difference
+  changed sign at every step (-44, +41, -16, +10, -3 mV) and the latch settled at its metastable
+  point (OUTP 0.838 V, OUTN 0.836 V) for the rest of the high phase. Cause: an implicit step of
+  many of the latch's time constants turns its unstable mode into a damped, sign-alternating one;
+  gear (and backward Euler, at each breakpoint) does this for any step beyond a few time
+  constants, and the truncation error of a small difference does not keep the step short.
+  The trapezoidal rule keeps an unstable mode unstable at any step (its growth factor
+  (1 + h/2tau)/(1 - h/2tau) has magnitude above 1 for every h), so the latch resolves; with both
+  tolerances loosened the steps grew so long that it too stalled, and with trtol 20 it stalled at
+  tt in 200 clocks.
+- Fix: the loop benches integrate with trap at ngspice's default tolerances (``.option klu
+  method=trap`` in benches/loop_bench.inc, after signoff's gear): 37 % fewer Newton iterations
+  than gear at the same tolerances, with the margin of chgtol 1e-13 and of trtol 20 (both clean in
+  the runs above at ss_cold, and chgtol 1e-13 also at tt) to the first stall. The first cut's
+  ringing under trap came with its loose abstol, vntol and chgtol and its RC-ramp clocks; the
+  records below judge the digital state over every recorded clock, and the first integrator's
+  numerical charge error at this setting is measured as in "Numerical charge error of the first
+  integrator" (settings m, n, o of ``make int1-numerr``).

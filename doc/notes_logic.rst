@@ -141,13 +141,17 @@ window after a step were half a period of w2: acc was the tone's value times abo
 (+-11,264 seen), and the 5-step runs were the tone phases where that was large and negative
 (design notes, "Loop design and integration", item 15).
 
-The co-simulation's logic is therefore built with T0_Q4 = 2 (``make cosim-bench``): with WDIV4's
-halving its FAST threshold is the product's divided by 4, as the window is, so a window's mean
-correlation at a given code error meets it as the product's 64-clock window does (its noise, half
-as averaged, makes it step on noise more often than the product). ``python3 -m design.cal_runs
-cosim --phases 10 --t0-q4 2``: 3, 4, 5, 6 and 7 steps in 4, 15, 12, 6 and 3 of 40 runs; with
-``--t0-q4 8``, 3 or more in 3 of 40. The co-simulation shows the loop's correlation and the logic
-on the transistors; the thresholds are judged by the model.
+The co-simulation's logic was therefore built with T0_Q4 = 2 (16-clock windows, the threshold a
+quarter of the product's). That build's count still hung on chance (design review, RV-17): at code
+63 its first decision lay 1.4 standard deviations from its threshold and the second 0.4, and the
+same logic on the same circuit stepped once in one CI run and five times in another. The
+co-simulation now uses the product's 64-clock FAST windows (``make cosim-bench``: SETTLE 16,
+WDIV4 0, T0_Q4 1, 160 clocks): at code 63 the first window's step lies 3.3 standard deviations
+beyond its threshold in the behavioural loop, and ``python3 -m design.cal_runs cosim --phases
+100`` gives 5 to 16 steps in all 400 runs (design notes, item 19; the table above is of the
+earlier 16-clock build). With T0_Q4 = 1 a window steps on any clearly nonzero sum: the
+co-simulation shows the loop's correlation and the logic on the transistors; the thresholds are
+judged by the model.
 
 The case set of the loop design, ``python3 -m design.cal_runs set`` (also in ``make design``,
 ``design/loop_design.json``: ``calibration_summary``): three RC factors (tt 1.0, ss_cold 1.236,

@@ -89,8 +89,9 @@ Rows not met, and parts not built yet, are listed in `signoff/pending` (printed 
 
 On a fresh machine of this kind, from the repository's root:
 
-    make run      # set up (Python packages, the d_cosim library) and run the main job: the whole
-                  # modulator on transistors at typical, -3 dBFS tone, with its spectrum plot
+    make run      # set up (Python packages, the d_cosim libraries) and run the main job in seconds: the
+                  # behavioural loop model (no transistors) at typical, -3 dBFS tone, its SNDR and
+                  # spectrum (build/run/); `make loop-record` runs the transistor records (hours)
     make test     # the tests: Python tests, the logic's bench, then `signoff run` on every
                   # configuration in signoff/ and the pending list (what .ci/run calls)
 
