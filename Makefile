@@ -79,9 +79,11 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
-#   make loop-record  the transistor loops whole at typical (records/loop_record.toml), outside CI:
-#                     loop_cal, loop and cancel at typical. Hours: the whole loop_cal record (1,168
-#                     clocks, as loop's) took 12,938 s (3.6 h) on one thread, cancel (624) 7,537 s
+#   make loop-record  the transistor records outside CI (records/loop_record.toml), at typical: the
+#                     test-line cancellation (cancel, 624 clocks) and loop_cal at two tighter settings
+#                     (loop_cal_tight, loop_cal_tight2, 816 clocks each). About 45 minutes to two
+#                     hours each on one thread (loop_cal_tight: 2,776 s); loop and loop_cal
+#                     themselves run in CI
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -109,7 +111,8 @@ design:
 	$(PYTHON) -m design.design
 
 loop-record: cosim-bench
-	signoff sim records/loop_record.toml loop_cal loop cancel --corner tt --out build/records/loop
+	signoff sim records/loop_record.toml cancel loop_cal_tight loop_cal_tight2 --corner tt \
+	    --out build/records/loop
 
 # --- Numerical charge error of integrator 1 (doc/design_notes.rst, of that title) -------------------
 #   make int1-numerr  benches/int1_numerr.sp (int1 open loop at code 30, driven as in the loop) at

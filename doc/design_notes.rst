@@ -889,11 +889,11 @@ ss_cold (code 63) for the candidates. Counts of iterations and time points do no
 machine's load; the digital state is ctsd.digital's, as the loop benches judge it (16 and 184
 recorded clocks). Scratch decks, not committed.
 
-==========================================  ==========  ========  ========  ==============================
-Setting (KLU, 20 ns step limit)             iterations  accepted  rejected  digital state
-==========================================  ==========  ========  ========  ==============================
+===========================================  ==========  ========  ========  ===============================
+Setting (KLU, 20 ns step limit)              iterations  accepted  rejected  digital state
+===========================================  ==========  ========  ========  ===============================
 gear, ngspice defaults (the benches before)  38,008      5,367     1,981     0 flips, 0 missing phases
-gear, itl4 = 40                              38,008      5,367     1,981     same run
+gear, itl4 = 40                              38,008      5,367     1,981     0, 0 (counts identical)
 gear, trtol 1                                74,810      12,980    5,389     0, 0
 gear, chgtol 1e-13                           23,147      2,897     808       2 clocks without CLKD
 gear, trtol 20                               23,514      3,229     956       3 without CLKD
@@ -906,7 +906,7 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
 200 clocks, tt, code 30: trap, chgtol 1e-13  123,072     15,399    2,500     0, 0
 200 clocks, ss_cold: trap, trtol 20          107,331     14,787    1,615     0, 0
 200 clocks, ss_cold: trap, chgtol 1e-13      114,347     14,952    3,009     0, 0
-==========================================  ==========  ========  ========  ==============================
+===========================================  ==========  ========  ========  ===============================
 
 - Where the time points fall (gear, defaults, 14 clocks): 174 accepted a clock, 88 of them steps
   under 0.1 ns; about 80 in the 20 ns after the rising edge (clock buffers, the comparators'
@@ -934,3 +934,12 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
   records below judge the digital state over every recorded clock, and the first integrator's
   numerical charge error at this setting is measured as in "Numerical charge error of the first
   integrator" (settings m, n, o of ``make int1-numerr``).
+- Results at this setting (schematic; 816-clock records, 768 analysed; eight to nine runs on the
+  machine): loop_cal at tt 84.911 dB, 0 flips and 0 missing phases in 800 recorded clocks, 2,801 s;
+  the same deck with a 10 ns step limit 85.232 dB, 2,776 s (the step limit costs almost nothing:
+  most steps are set by the edges); loop at code 63: 80.127 / 80.600 / 81.354 dB at tt / ss_cold /
+  ff_hot, 0 and 0 at each, 2,725-2,881 s; cosim 694 s (1,086 s under gear). The first integrator's
+  numerical charge error (``make int1-numerr``, against ref): trap 112.1 dB ceiling (m), with trtol
+  20 110.4 (n), with chgtol 1e-13 110.8 (o), against 99.2 under gear (a): trap does not damp the
+  integrator's charge as gear's step-by-step correction does. retime_captures under trap: 0 wrong
+  captures at tt, ss_cold and ff_hot (153,000 Newton iterations against 231,000 under gear at tt).

@@ -228,6 +228,81 @@ at two crossings of the specification's ranges, and read the changed cells, benc
      - Severity
      - Fix (or reason for none)
      - Covered by
+   * - RV-14
+     - No loop row could be met in CI: a 1,168-clock record cost about 3.6 hours (11 s a clock), so
+       loop, loop_cal and supply_current timed out at their 20-minute caps.
+     - blocker
+     - Trapezoidal integration in the loop benches (gear held a regenerating comparator at its
+       metastable point once its steps grew, so it needed short steps everywhere; trap, 37 % fewer
+       Newton iterations; design notes, "The loop benches' solver"); records of 816 clocks (32
+       settling, 768 analysed: the SNDR code's shortest sound length, measured on 80 shaped
+       sequences); the loop records listed first. 2,725-2,881 s a record with eight to nine runs.
+       The first integrator's numerical ceiling at the new setting: 112 dB (99 under gear).
+     - loop (every corner) and loop_cal (tt) whole in CI, rows loop_sndr_startup_code,
+       loop_sndr_typical, supply_current, loop_flips, loop_missing_phases, loop_cal_flips,
+       loop_cal_missing_phases; ``make int1-numerr`` (settings m, n, o); loop_cal_tight and
+       loop_cal_tight2 (``make loop-record``); runs/attempts.
+   * - RV-15
+     - CI's verdict depended on the machine's load: cosim ended near its 30-minute cap.
+     - major
+     - Every bench's cap at least 1.5 times its run time with eight runs at once; the measured
+       times stand beside the caps in signoff/adc.toml and in the README.
+     - signoff/adc.toml ``minutes``; the README's CPU paragraph.
+   * - RV-16
+     - At ff, -20 C, 1.9 V (res and cap low) the PHI1/PHI2 gap was 1.938 ns, under 2 ns.
+     - major
+     - The delay line's long-channel inverters at L = 2.2 um: 2.191 ns there, 2.71-3.55 ns at the
+       corners, the shortest phase 189.5 ns.
+     - row phase_gap at the corners; ``signoff sim records/crossings.toml clk_gaps --corner
+       ff_cold_hv``; runs/crossings.md.
+   * - RV-18
+     - ``make run``, the main job, ran the 1,168-clock transistor record: about 3.6 hours.
+     - major
+     - ``make run`` runs the behavioural loop at typical with its spectrum in seconds (the
+       real-number model is still to come); the transistor records run in CI and ``make
+       loop-record``.
+     - ``tests/test_behavioural_run.py``; ``make run``.
+   * - RV-19
+     - No loop run printed an analog node: the integrators' swing and common mode were never seen.
+     - minor
+     - The loop benches save both integrators' outputs and print each one's peak differential
+       output and output common mode (``ctsd.swing``).
+     - loop and loop_cal print ``int1_peak_mv``, ``int1_cm_min_mv``, ``int1_cm_max_mv`` and the
+       same for int2; ``tests/test_swing.py``; the README's results table.
+   * - RV-20
+     - retime's dynamic latches need a running clock, stated nowhere; dlat_edges' skew named the
+       other way in the README; retime_captures' stimulus drew an ngspice warning.
+     - minor
+     - The clock condition in the cells' headers and the README (the datasheet is still to come);
+       skew named rising minus falling, as computed; the stimulus's closing parenthesis on a
+       continuation line (its generator and test changed with it).
+     - ``tests/test_retime_levels.py``; README.
+   * - RV-21
+     - The logic's constants are still not the model's (T0_Q4 16 against 8, BIAS not
+       representable).
+     - blocker
+     - Not mended here: one set of constants in the model's units, shared by the model and the RTL,
+       is part of the calibration's mend with the real-number model.
+     - pending: model, logic_tb.
+   * - RV-22
+     - The loop model switches DACk1 exactly one clock after the edge; the circuit does it at CLKD,
+       3.3-9.2 ns later (a gain error of 0.54 d in the correlation).
+     - minor
+     - Not mended here: the mean CLKD delay per corner goes into the loop model with the real-number
+       model, then D and BIAS are derived again.
+     - pending: model.
+   * - RV-23
+     - CAL_SAT stays low when the code freezes at a rail after the estimate.
+     - minor
+     - Not mended here (logic, with the calibration's mend).
+     - pending: logic_tb.
+   * - RV-24
+     - Cells opened with 20-60 lines of prose; the README's results table carried paragraphs.
+     - minor
+     - retime, dlat and comparator cut to a first line with labels above device groups, the reasons
+       beside the devices and the history in the design notes; the README's table keeps figure,
+       value, limit, run and source with numbered notes. clkgen's header is not cut yet.
+     - reading the files.
    * - RV-17
      - cosim: the logic on the transistors took 1 step (63 to 62) in CI and 5 in an earlier run,
        while a replay of its rules on the CI record's own v and w2 gave 3 codes at nine of ten
@@ -243,7 +318,8 @@ at two crossings of the specification's ranges, and read the changed cells, benc
        SETTLE 16 and T0_Q4 = 1 over 160 clocks: at code 63 the first window's decision lies 3.3
        standard deviations beyond T in the behavioural loop, the second 2.9; 5-16 steps in 400 of
        400 behavioural runs; 12 steps (63, 59, 51) on the transistors (schematic, tt, ``signoff sim
-       signoff/adc.toml cosim --corner tt``).
+       signoff/adc.toml cosim --corner tt``) with gear; 16 steps (63, 55, 47) with trapezoidal
+       integration, as the loop benches.
      - ``cosim`` prints ``steps``, ``windows``, each window's edges, sum and code, the codes in
        order, and ``q_mismatches``, ``sum_mismatches``, ``decision_mismatches`` (``ctsd.calwin``,
        ``tests/test_calwin.py``); ``tests/test_cosim_trace.py`` (the trace against a replay in

@@ -34,45 +34,55 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| OTA1 DC gain in its integrator | 65.6 dB (worst of tt, ss_cold, ff_hot) | >= 60 dB | `signoff run signoff/adc.toml` in `.ci/run` (bench ota1_loop) | schematic |
-| OTA1 phase margin (worst of codes 0, 63) | 65.0 deg (worst corner) | >= 60 deg | same run (ota1_loop) | schematic |
-| OTA1 CM loop phase margin | 122.4 deg (worst corner) | >= 45 deg | same run (ota1_loop) | schematic |
-| OTA2 phase margin / CM phase margin | 70.9 / 127.1 deg (worst corner) | >= 60 / 45 deg | same run (ota2_loop) | schematic |
-| Capacitor-array step DNL (capbank1) | 0.0006 LSB (worst corner); 0.0115 LSB worst of 20 mismatch samples, monotonic in all | <= 0.5 LSB | same run (capbank) | schematic |
-| Comparator offset sigma | 3.70 mV (30 mismatch samples, tt, comparator with its input switches) | <= 10 mV | `signoff run signoff/adc.toml` in `.ci/run` (comp_offset) | schematic |
-| Comparator decisions against overdrive (design review RV-13) | 0 wrong at 1 mV or more, and none at 0.3 mV, at tt, ss_cold and ff_hot (192 decisions a corner, through the summer's inputs) | 0 (project's row comparator_decisions) | `signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot` | schematic |
-| First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate: ngspice has no periodic noise analysis) | <= 30 uV | same run (int1_noise) | schematic |
-| Supply current, converting | 186.6 uA at code 63 over 34 clocks after reset (loop50, not the locked loop_cal figure) | <= 300 uA | `signoff sim signoff/adc.toml loop50 --corner tt` | schematic |
-| Loop digital state (flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD) | 0 flips, 0 missing phases in 34 clocks at tt, ss_cold and ff_hot | 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run` (bench loop50) | schematic |
-| PHI1/PHI2 non-overlap (clkgen alone, smallest of both gaps and their complements) | 2.35 ns (ff_hot); 2.68 tt, 3.11 ss_cold | >= 2 ns (plan; project's row phase_gap) | `signoff sim signoff/adc.toml clk_gaps --corner tt,ss_cold,ff_hot` | schematic |
-| First integrator's numerical charge error at the loop benches' setting (open loop against converged references) | SNDR ceiling about 99 dB (+-5 dB; 106 dB with a 10 ns step limit; 70-72 dB with device bypass) | none (chooses the benches' setting) | `make int1-numerr` | schematic |
-| Whole modulator SNDR on transistors | 82.8 dB at code 30, tt, -3 dBFS tone (1,168 clocks, 1,024 analysed; in-band noise and distortion -85.8 dBFS), digital state right (0 flips, 0 missing phases in 1,152 clocks), idd 186.8 uA; 12,938 s, outside CI; retime's latch with its write PMOS of regular Vt (commit cca1c67). The earlier records' 47-53 dB were the kit latches' numerical jumps | >= 70 dB (typical code), >= 60 dB (code 63; not rerun) | `signoff sim records/loop_record.toml loop_cal --corner tt` (runs/attempts/loop_sndr_typical.md, attempt 5) | schematic |
-| Retime captures next to slow comparator decisions (quantizer and retime, 300 clocks within 4 mV of a threshold, the loop benches' setting) | 0 at tt, ss_cold and ff_hot (kit latches: 7 in 405 clocks of a scratch form; a static latch with a 20 fF node: 4 in 406) | 0 (project's row retime_captures) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
-| Retime latch: DAC element switching instant after CLK falls, rising data; falling minus rising | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
-| Test-line cancellation at the typical code (fs/16 line with DACk2 off and on, code 30, -3 dBFS tone) | at least 18.4 dB: line_off -19.0 dBFS, line_on -37.5 dBFS, below the -25.9 dBFS floor around it in 256 clocks; digital state right (0 flips, 0 missing phases in 608 clocks); 7,537 s | none yet (pending key cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
-| Co-simulation: code steps from 63 (logic in d_cosim on adc_core) | 1 step in CI (63 -> 62) and 5 (63 -> 58) in a run before the retime latch's high-Vt write PMOS (test build: 16-clock FAST windows, threshold scaled as the window, T0_Q4 = 2); digital state right in both: 0 flips, 0 missing phases in 104 recorded clocks; 1,471 s in CI | >= 3 (pending); digital state 0 (project's rows) | `signoff run signoff/adc.toml` in `.ci/run`; `signoff sim signoff/adc.toml cosim --corner tt`; behavioural expectation `python3 -m design.cal_runs cosim --phases 10 --t0-q4 2` (3-7 steps in 40 of 40 runs) | schematic + RTL; behavioural |
+| Whole modulator SNDR at the typical calibrated code (30), tt, -3 dBFS | 84.9 dB (1) | >= 70 dB | loop_cal: `signoff sim signoff/adc.toml loop_cal --corner tt`; CI (2) | schematic |
+| The same record at tighter settings | 85.2 dB (10 ns step limit); reltol 1e-4 and 10 ns: see (3) | equal within the SNDR code's scatter | `signoff sim records/loop_record.toml loop_cal_tight --corner tt` (`make loop-record`) | schematic |
+| Whole modulator SNDR at the start-up code 63, tt / ss_cold / ff_hot | 80.1 / 80.6 / 81.4 dB (1) | >= 60 dB | loop: `signoff sim signoff/adc.toml loop --corner tt,ss_cold,ff_hot`; CI (2) | schematic |
+| Supply current, converting (code 30, tt) | 187.0 uA | <= 300 uA | loop_cal, as above | schematic |
+| Loop digital state: flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD | 0 and 0 in 800 recorded clocks of each record (loop at three corners, loop_cal, loop_cal_tight) | 0 (project's rows) | loop, loop_cal, as above | schematic |
+| Integrators' peak differential output, int1 / int2 (code 30, tt) | 573 / 395 mV; code 63: 449-550 / 273-383 mV over the corners; output CM 883-902 mV | none (printed; design review RV-19) | loop_cal, loop (ctsd.swing) | schematic |
+| The same, behavioural loop at code 29 | 546 / 426 mV (sampled once a clock) | none | `make run` | behavioural |
+| OTA1 DC gain in its integrator | 65.6 dB (worst of tt, ss_cold, ff_hot) | >= 60 dB | ota1_loop, CI | schematic |
+| OTA1 phase margin (worst of codes 0, 63) | 65.0 deg (worst corner) | >= 60 deg | ota1_loop, CI | schematic |
+| OTA1 CM loop phase margin | 122.4 deg (worst corner) | >= 45 deg | ota1_loop, CI | schematic |
+| OTA2 phase margin / CM phase margin | 70.9 / 127.1 deg (worst corner) | >= 60 / 45 deg | ota2_loop, CI | schematic |
+| Capacitor-array step DNL (capbank1) | 0.0006 LSB (worst corner); 0.0115 LSB worst of 20 mismatch samples, monotonic in all | <= 0.5 LSB | capbank, CI | schematic |
+| Comparator offset sigma | 3.70 mV (30 mismatch samples, tt) | <= 10 mV | comp_offset, CI | schematic |
+| Comparator decisions against overdrive (RV-13) | 0 wrong at 1 mV or more, none at 0.3 mV (tt, ss_cold, ff_hot) | 0 (project's row) | `signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot` | schematic |
+| First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate) | <= 30 uV | int1_noise, CI | schematic |
+| PHI1/PHI2 non-overlap, smallest gap | 2.19 ns at ff, -20 C, 1.9 V (crossing); 2.71 ff_hot, 3.07 tt, 3.55 ss_cold | >= 2 ns (project's row phase_gap) | `signoff sim records/crossings.toml clk_gaps --corner ff_cold_hv,tt,ss_cold,ff_hot,ss_hot_lv` | schematic |
+| Retime captures next to slow decisions (300 clocks within 4 mV of a threshold) | 0 at tt, ss_cold and ff_hot | 0 (project's row) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
+| Retime latch: element switching instant after CLK falls, rising data; rising minus falling | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
+| First integrator's numerical charge error at the loop benches' setting | SNDR ceiling 112 dB (trap); 99 dB under gear; 70-72 dB with device bypass | none (chooses the setting) | `make int1-numerr` | schematic |
+| Co-simulation: code steps down from 63 (logic in d_cosim, 64-clock test windows) | 16 steps (63 -> 55 -> 47), 0 flips, 0 missing phases, 0 mismatches against a replay of the rules | >= 3 | cosim: `signoff sim signoff/adc.toml cosim --corner tt`; CI (2) | schematic + RTL |
+| Test-line cancellation at code 30 (fs/16 line, DACk2 off and on) | at least 18.4 dB (line -19.0 -> -37.5 dBFS, under the -25.9 dBFS floor) (4) | none yet (pending cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
-| Calibrated code, typical / ss_cold / ff_hot (126 runs: 7 inputs, CAL_FAST 0 and 1, 3 dither seeds) | 29-31 / 12-13 / 53-55 against least-IBN codes 29.8 / 13.9 / 54.2: 24 of 126 more than 1 LSB off, at most 1.88 LSB (18 of the 24 in the six corner-and-input cases where the correlation itself crosses zero 1.1-1.6 codes below the least-IBN code: `python3 -m design.cal_runs zero`); frozen within 65,258 clocks (median 61,942), 65,535 at most by the logic's budget | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
+| Calibrated code, typical / ss_cold / ff_hot (126 runs) | 29-31 / 12-13 / 53-55 against least-IBN 29.8 / 13.9 / 54.2; 24 of 126 more than 1 LSB off, at most 1.88 LSB; frozen within 65,258 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
+| Behavioural loop SNDR, code 29, -3 dBFS (65,536 clocks) | 86.1 dB | none | `make run` | behavioural |
 
-CPU time (finding DR-7 of the design review), at the benches' setting (gear, KLU, ngspice's
-default tolerances, 20 ns step limit, no device bypass: bypass loses charge on the first
-integrator, `make int1-numerr`): the whole modulator on transistors takes about 171 accepted
-time points and 1,260 Newton iterations a clock, 78 % of the time in the devices' loads (scratch
-copies of the loop50 deck with `rusage all`, tt; doc/design_notes.rst, "Where the loop's time
-goes"). The delay line of kit cells and long-channel inverters took a quarter of the iterations
-out; the comparators' input switches put back about 18 % of the time; retime's dynamic latches
-took about a fifth out of the quantizer-and-retime deck (100 clocks: 289 s against 370 s with the
-kit latches, scratch copies run side by side). `loop50` (50 clocks) took 533 s at tt with two
-other runs on the 8-core machine (`signoff sim signoff/adc.toml loop50 --corner tt`), and
-498-520 s in CI before; `cosim` (121 clocks) 1,520 s at tt with four other runs; the 624-clock
-`cancel` record 7,537 s with three to nine other runs (about 12 s a clock). So the 1,168-clock
-record of `loop` and `loop_cal` takes two and a half to four hours: they
-stop at a 20-minute cap in CI and stay pending, and `make loop-record` runs them whole. `loop50`
-holds the loop's digital state at every corner in CI: no latch or flop with constant inputs
-flips, every retime latch takes the comparators' decision, and PHI1, PHI2 and CLKD fire in every
-clock. CI itself (`.ci/run`, from a clean clone at commit 1330088) took 48 minutes (2,873 s)
-on 8 cores, with the loop_cal record running beside it: SIGNOFF OPEN, every miss in
-`signoff/pending`, the planted fault caught.
+Notes:
+1. Records of 816 clocks: 16 from the VDD ramp and reset, 32 recorded to settle, 768 analysed by
+   the short-record estimator (ctsd.decimated: standard deviation 2.3 dB against 65,536-sample
+   references at that length, no record more than 7.0 dB high). Trapezoidal integration, KLU,
+   ngspice's default tolerances, 20 ns step limit (benches/loop_bench.inc). The loop_cal record's
+   spectrum: doc/img/loop_cal_tt_spectrum.png, made by `python3 -m ctsd.bitstream REC 1.8 32 --tone
+   7500 --grid 390.625e-9,0,6 --plot PNG` on that run's rec.txt.
+2. The CI run's own figures are in its log; the last one is quoted below under CPU time.
+3. loop_cal_tight2 (`signoff sim records/loop_record.toml loop_cal_tight2 --corner tt`): see
+   runs/attempts/loop_sndr_typical.md, attempt 6.
+4. A record of 624 clocks at the earlier solver (gear), 7,537 s.
+
+CPU time (design review DR-7, RV-14, RV-15). The loop benches integrate with the trapezoidal rule:
+under gear, steps that grow past a few of a StrongARM's regeneration time constants hold it at its
+metastable point, so gear needed short steps everywhere; trap keeps the latch's unstable mode
+unstable at any step and took 37 % fewer Newton iterations for the same loop (24,024 against 38,008
+in 32 clocks; doc/design_notes.rst, "The loop benches' solver"). A loop record of 816 clocks took
+2,725-2,881 s of analysis (3.3-3.5 s a clock, one transient pass of the whole record) with eight to
+nine runs on the 8-core machine; the same record with a 10 ns step limit 2,776 s; cosim (160
+clocks) 694 s. Caps: loop and loop_cal 80 minutes, cosim 30, at least 1.5 times those times.
+`signoff run` starts the loop records and cosim first. CI itself: see the last line of this section.
+
+Clock: retime's latches are dynamic; CLK must run whenever VDD is up (a stopped clock lets their
+storage nodes drift and the DAC drives pass through mid-rail).
 
 Rows not met, and parts not built yet, are listed in `signoff/pending` (printed by CI).
 

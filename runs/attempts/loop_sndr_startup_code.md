@@ -36,3 +36,12 @@
   same attempt shows 3 numerically wrong retime captures in 1,152 clocks, which set its floor: the
   same would void a code-63 record.
 - In CI the bench stops at its 20-minute cap: the row stays pending.
+
+## Attempt 5 — trapezoidal integration and an 816-clock record, whole in CI (2026-12-21)
+- What changed: as attempt 6 of loop_sndr_typical (trap, 816 clocks, 768 analysed, final dlat).
+- Run: `signoff sim signoff/adc.toml loop --corner tt,ss_cold,ff_hot` (code 63), 2,825 / 2,881 /
+  2,725 s of analysis with eight to nine runs on the machine.
+- Figure: sndr_db = 80.127 / 80.600 / 81.354 at tt / ss_cold / ff_hot; idd_ua 186.75 / 181.51 /
+  192.15; 0 flips and 0 missing phases in 800 recorded clocks at each; int1 peak 480 / 449 / 550
+  mV, int2 peak 301 / 273 / 383 mV differential; output CM 883-901 mV.
+- Analysis: met at every corner by 20 dB or more. In CI: see the README.

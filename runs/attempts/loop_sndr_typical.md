@@ -99,3 +99,22 @@
   47-53 dB floors of attempts 1-4 were the kit latches' jumps. The row stays pending only because
   the record does not fit CI's 20-minute cap (a limit of CPU time, not of the circuit). Not yet
   done: the same record at a tighter setting (RV-12), and at the final cell (high-Vt write PMOS).
+
+## Attempt 6 — trapezoidal integration and an 816-clock record, whole in CI (2026-12-21)
+- What changed: the loop benches integrate with trap at ngspice's default tolerances (gear held a
+  regenerating comparator at its metastable point once its steps grew; trap does not, and takes
+  37 % fewer Newton iterations: design notes, "The loop benches' solver"); the record is 16 + 32
+  settling + 768 analysed clocks, the shortest that the SNDR code holds (ctsd.decimated: standard
+  deviation 2.3 dB at 768 samples); retime with its high-Vt write PMOS (the final dlat).
+- Run: `signoff sim signoff/adc.toml loop_cal --corner tt` (code 30, with eight to nine other runs
+  on the machine), 2,801 s of analysis.
+- Figure: sndr_db = 84.911 (tone -3.02 dBFS, in-band noise and distortion -87.9 dBFS), idd_ua =
+  186.99; digital state right: 0 flips, 0 missing phases, 0 undecided in 800 recorded clocks;
+  int1 peak 573 mV, int2 peak 395 mV differential, output CM 898-902 mV. Waveforms of int1, int2
+  and v looked at (a scratch plot): sinusoidal integrator outputs within +-0.6 V, no rail, the
+  loop settled from the first recorded clock.
+- Tighter settings, same deck: a 10 ns step limit (`signoff sim records/loop_record.toml
+  loop_cal_tight --corner tt`): 85.232 dB, 0 flips, 0 missing phases, 2,776 s. reltol 1e-4 with the
+  10 ns limit (loop_cal_tight2): started, result below when it has one.
+- Analysis: the row is met on the whole record, 14.9 dB over its limit, about 6 standard deviations
+  of the SNDR code at this length; the 10 ns record agrees within 0.3 dB. In CI: see the README.
