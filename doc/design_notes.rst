@@ -943,3 +943,9 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
   20 110.4 (n), with chgtol 1e-13 110.8 (o), against 99.2 under gear (a): trap does not damp the
   integrator's charge as gear's step-by-step correction does. retime_captures under trap: 0 wrong
   captures at tt, ss_cold and ff_hot (153,000 Newton iterations against 231,000 under gear at tt).
+- In CI (``.ci/run`` from a clean clone at commit e58afbe, with the delay line's inverters at L = 2.2
+  um, design review RV-16): loop_cal 81.839 dB, 187.0 uA; loop 85.456 / 83.593 / 86.777 dB at tt /
+  ss_cold / ff_hot; 0 flips and 0 missing phases in every record; 1,522-1,681 s of analysis a
+  record with one to five other runs; cosim 16 steps, 407 s; the whole of CI 1,926 s. The loop
+  figures moved by up to 5 dB from the runs above (a chaotic loop on another path after the delay
+  change), within the scatter of the difference of two 768-sample records (about 3.3 dB).

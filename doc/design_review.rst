@@ -236,8 +236,8 @@ at two crossings of the specification's ranges, and read the changed cells, benc
        metastable point once its steps grew, so it needed short steps everywhere; trap, 37 % fewer
        Newton iterations; design notes, "The loop benches' solver"); records of 816 clocks (32
        settling, 768 analysed: the SNDR code's shortest sound length, measured on 80 shaped
-       sequences); the loop records listed first. 2,725-2,881 s a record with eight to nine runs.
-       The first integrator's numerical ceiling at the new setting: 112 dB (99 under gear).
+       sequences). 2,725-2,881 s a record with eight to nine runs, 1,522-1,681 s in CI; CI whole
+       1,926 s. The first integrator's numerical ceiling at the new setting: 112 dB (99 under gear).
      - loop (every corner) and loop_cal (tt) whole in CI, rows loop_sndr_startup_code,
        loop_sndr_typical, supply_current, loop_flips, loop_missing_phases, loop_cal_flips,
        loop_cal_missing_phases; ``make int1-numerr`` (settings m, n, o); loop_cal_tight and

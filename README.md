@@ -34,12 +34,12 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Whole modulator SNDR at the typical calibrated code (30), tt, -3 dBFS | 84.9 dB (1) | >= 70 dB | loop_cal: `signoff sim signoff/adc.toml loop_cal --corner tt`; CI (2) | schematic |
-| The same record at tighter settings | 85.2 dB (10 ns step limit); reltol 1e-4 and 10 ns: see (3) | equal within the SNDR code's scatter | `signoff sim records/loop_record.toml loop_cal_tight --corner tt` (`make loop-record`) | schematic |
-| Whole modulator SNDR at the start-up code 63, tt / ss_cold / ff_hot | 80.1 / 80.6 / 81.4 dB (1) | >= 60 dB | loop: `signoff sim signoff/adc.toml loop --corner tt,ss_cold,ff_hot`; CI (2) | schematic |
-| Supply current, converting (code 30, tt) | 187.0 uA | <= 300 uA | loop_cal, as above | schematic |
-| Loop digital state: flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD | 0 and 0 in 800 recorded clocks of each record (loop at three corners, loop_cal, loop_cal_tight) | 0 (project's rows) | loop, loop_cal, as above | schematic |
-| Integrators' peak differential output, int1 / int2 (code 30, tt) | 573 / 395 mV; code 63: 449-550 / 273-383 mV over the corners; output CM 883-902 mV | none (printed; design review RV-19) | loop_cal, loop (ctsd.swing) | schematic |
+| Whole modulator SNDR at the typical calibrated code (30), tt, -3 dBFS | 81.8 dB in CI (2); 84.9 dB in a run before the delay line's L = 2.2 um (1) | >= 70 dB | loop_cal: CI; `signoff sim signoff/adc.toml loop_cal --corner tt` | schematic |
+| The same record at tighter settings (before L = 2.2 um) | 85.2 dB (10 ns step limit, against 84.9); reltol 1e-4 and 10 ns: see (3) | equal within the SNDR code's scatter | `signoff sim records/loop_record.toml loop_cal_tight --corner tt` (`make loop-record`) | schematic |
+| Whole modulator SNDR at the start-up code 63, tt / ss_cold / ff_hot | 85.5 / 83.6 / 86.8 dB in CI (2); 80.1 / 80.6 / 81.4 dB before L = 2.2 um | >= 60 dB | loop: CI; `signoff sim signoff/adc.toml loop --corner tt,ss_cold,ff_hot` | schematic |
+| Supply current, converting (code 30, tt) | 187.0 uA (CI) | <= 300 uA | loop_cal, CI | schematic |
+| Loop digital state: flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD | 0 and 0 in 800 recorded clocks of each record (loop at three corners and loop_cal, in CI and before; loop_cal_tight) | 0 (project's rows) | loop, loop_cal, CI | schematic |
+| Integrators' peak differential output, int1 / int2 (code 30, tt) | 625 / 451 mV; code 63: 448-562 / 274-378 mV over the corners; output CM 883-903 mV | none (printed; design review RV-19) | loop_cal, loop (ctsd.swing), CI | schematic |
 | The same, behavioural loop at code 29 | 546 / 426 mV (sampled once a clock) | none | `make run` | behavioural |
 | OTA1 DC gain in its integrator | 65.6 dB (worst of tt, ss_cold, ff_hot) | >= 60 dB | ota1_loop, CI | schematic |
 | OTA1 phase margin (worst of codes 0, 63) | 65.0 deg (worst corner) | >= 60 deg | ota1_loop, CI | schematic |
@@ -53,7 +53,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Retime captures next to slow decisions (300 clocks within 4 mV of a threshold) | 0 at tt, ss_cold and ff_hot | 0 (project's row) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
 | Retime latch: element switching instant after CLK falls, rising data; rising minus falling | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting | SNDR ceiling 112 dB (trap); 99 dB under gear; 70-72 dB with device bypass | none (chooses the setting) | `make int1-numerr` | schematic |
-| Co-simulation: code steps down from 63 (logic in d_cosim, 64-clock test windows) | 16 steps (63 -> 55 -> 47), 0 flips, 0 missing phases, 0 mismatches against a replay of the rules | >= 3 | cosim: `signoff sim signoff/adc.toml cosim --corner tt`; CI (2) | schematic + RTL |
+| Co-simulation: code steps down from 63 (logic in d_cosim, 64-clock test windows) | 16 steps (63 -> 55 -> 47), 0 flips, 0 missing phases, 0 mismatches against a replay of the rules (CI and before) | >= 3 | cosim, CI; `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
 | Test-line cancellation at code 30 (fs/16 line, DACk2 off and on) | at least 18.4 dB (line -19.0 -> -37.5 dBFS, under the -25.9 dBFS floor) (4) | none yet (pending cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (126 runs) | 29-31 / 12-13 / 53-55 against least-IBN 29.8 / 13.9 / 54.2; 24 of 126 more than 1 LSB off, at most 1.88 LSB; frozen within 65,258 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
@@ -66,7 +66,10 @@ Notes:
    ngspice's default tolerances, 20 ns step limit (benches/loop_bench.inc). The loop_cal record's
    spectrum: doc/img/loop_cal_tt_spectrum.png, made by `python3 -m ctsd.bitstream REC 1.8 32 --tone
    7500 --grid 390.625e-9,0,6 --plot PNG` on that run's rec.txt.
-2. The CI run's own figures are in its log; the last one is quoted below under CPU time.
+2. CI: `.ci/run` from a clean clone at commit e58afbe (figures from its build/signoff/adc report and
+   post logs). The delay line's long-channel inverters went from L = 2 to 2.2 um between the
+   earlier runs and CI (design review RV-16): the chaotic loop then takes another path, and its
+   figures moved by up to 5 dB, within the SNDR code's scatter of two records (about 3.3 dB).
 3. loop_cal_tight2 (`signoff sim records/loop_record.toml loop_cal_tight2 --corner tt`): see
    runs/attempts/loop_sndr_typical.md, attempt 6.
 4. A record of 624 clocks at the earlier solver (gear), 7,537 s.
@@ -79,7 +82,9 @@ in 32 clocks; doc/design_notes.rst, "The loop benches' solver"). A loop record o
 2,725-2,881 s of analysis (3.3-3.5 s a clock, one transient pass of the whole record) with eight to
 nine runs on the 8-core machine; the same record with a 10 ns step limit 2,776 s; cosim (160
 clocks) 694 s. Caps: loop and loop_cal 80 minutes, cosim 30, at least 1.5 times those times.
-`signoff run` starts the loop records and cosim first. CI itself: see the last line of this section.
+In CI (`.ci/run` from a clean clone at commit e58afbe, empty HOME, with one or two other runs
+beside it) the loop records took 1,522-1,681 s of analysis and cosim 407 s; the whole of CI 1,926 s
+(32 minutes): SIGNOFF OPEN, every miss in `signoff/pending`, the planted fault caught.
 
 Clock: retime's latches are dynamic; CLK must run whenever VDD is up (a stopped clock lets their
 storage nodes drift and the DAC drives pass through mid-rail).
@@ -113,7 +118,9 @@ On a fresh machine of this kind, from the repository's root:
 | `benches/` | plain ngspice decks, one a bench, named as the locked rows name them |
 | `rtl/` | the calibration controller in SystemVerilog and its d_cosim wrapper |
 | `design/` | loop design (NTF, g-sweep, component values, calibration constants) and gm/ID and delay tables |
-| `ctsd/` | spectrum, short-record SNDR, bitstream, digital-state and test-line code used by the loop benches |
+| `ctsd/` | spectrum, short-record SNDR, bitstream, digital-state, integrator-swing, test-line and calibration-window code used by the loop benches |
 | `tests/` | pytest tests, the logic's Icarus bench, a d_cosim smoke deck, planted faults |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | datasheet, design review table, design notes, plots |
+| `records/` | configurations for runs outside CI: the long transistor records (`make loop-record`), the crossings |
+| `runs/` | recorded attempts at missed rows, and the crossings' cases |
+| `doc/` | design review table, design notes, logic notes, plots (the datasheet is still to come) |

@@ -45,3 +45,6 @@
   192.15; 0 flips and 0 missing phases in 800 recorded clocks at each; int1 peak 480 / 449 / 550
   mV, int2 peak 301 / 273 / 383 mV differential; output CM 883-901 mV.
 - Analysis: met at every corner by 20 dB or more. In CI: see the README.
+- In CI (`.ci/run` from a clean clone at commit e58afbe; L = 2.2 um in the delay line):
+  sndr_db = 85.456 / 83.593 / 86.777 at tt / ss_cold / ff_hot, 0 flips and 0 missing phases at
+  each; 1,522-1,681 s of analysis. Row met in CI at every corner.

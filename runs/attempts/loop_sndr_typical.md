@@ -118,3 +118,6 @@
   10 ns limit (loop_cal_tight2): started, result below when it has one.
 - Analysis: the row is met on the whole record, 14.9 dB over its limit, about 6 standard deviations
   of the SNDR code at this length; the 10 ns record agrees within 0.3 dB. In CI: see the README.
+- In CI (`.ci/run` from a clean clone at commit e58afbe; the delay line's inverters at L = 2.2 um,
+  design review RV-16): sndr_db = 81.839, idd_ua = 187.01, 0 flips, 0 missing phases; 1,607 s of
+  analysis. Row met in CI.
