@@ -1,61 +1,10 @@
 * clkgen: clock buffers, self-timed DACk1 clock, non-overlapping CMFB phases, gated logic clock and reset buffers
-*
-* Kit standard cells only (sky130_fd_sc_hd, transistor level through the kit's netlists). Every
-* clock here is a kit gate's output switched by sharp edges (CLK, the delay line's cells, the
-* comparators' SET/RES): no RC or slow ramp reaches any gate. The clocks are also placed so that
-* no storage cell's data moves near one of its clock edges (rule in doc/design_notes.rst).
-*
-*   CLK        CLKIN buffered: the comparators sample on its rising edge, the retime latches
-*              follow their data while it is low.
-*   DL         CLK through two kit delay cells (DL1, DL2) and two long-channel inverters closed
-*              by two kit inverters, t_DL (CLKH opens 3.7-6.3 ns after CLKIN falls, clk_gaps): a delay with few
-*              switching nodes (8 a clock edge, against 40 in a chain of ten kit delay cells,
-*              which set most of the loop's time points). Only the phase gates and CLKH see DL.
-*   CLKD       rises after the last of the four comparators has decided: CLK AND (SET + RES of
-*              every StrongARM), so at every corner and input the DACk1 drive latches in retime
-*              open after the decisions, whatever their time, with no delay chain. If a
-*              comparator has not decided by the CLK falling edge (a latch held at its metastable
-*              point), CLKD rises there instead, so the drive latches open in every clock. Falls
-*              with DL2, two cells after CLK falls, closing them.
-*   CLKH       not(CLK + DL): high from t_DL after CLK falls to CLK rising; opens the DACk1 hold
-*              latches in retime onto still data after CLKD has fallen (DL2), closes them on the
-*              CLK rising edge, before the logic moves k1.
-*   PHI1/PHI2  non-overlapping at fs for the OTAs' switched-capacitor CMFB:
-*                PHI2 = CLK.DL.RSYNC                 (t_DL after CLK rises, to CLK falling)
-*                PHI1 = not((CLK + DL).RSN1.RSYNC)    (t_DL after CLK falls, to CLK rising)
-*              Either gap is t_DL less at most one driver stage (2.2-4.1 ns at 10 %/90 % of VDD
-*              over the corners and crossings); each phase keeps > 189 ns.
-*              PHI1B/PHI2B: complements from the same nodes. They do not wait for the
-*              comparators, so no comparator can stop them.
-*   RSN1,      RST_N through two kit latches on CLK, a rising-edge flop whose master output is used
-*   RSYNC      too: RSN1 follows RST_N while CLK is low, RSYNC takes RSN1 while CLK is high. In
-*              reset (RSN1 or RSYNC low) PHI1 = 1 and PHI2 = 0: the CMFB capacitors stay
-*              precharged. Entering, RSN1 falls in a CLK low phase, when PHI2 is already low, and
-*              holds PHI1 high from there (a PHI1 rise in the gap after the falling edge comes
-*              early, at worst); leaving, RSYNC rises as CLK rises, when PHI1 falls and PHI2 is
-*              still low anyway: no phase is ever cut. A sample of the asynchronous RST_N caught
-*              metastable as CLK rises can only delay PHI1's fall by its resolution time; PHI2
-*              looks at RSYNC t_DL later, some 50-80 time constants of a kit latch's regeneration.
-*   LCLK       logic clock through the kit clock gate dlclkp_1 with GATE = not CAL_DONE: the latch
-*              takes GATE while CLK is low, so the clock stops glitch-free after the freeze edge
-*              and restarts on the first CLK rising edge after CAL_DONE falls (reset).
-*   RST, RSTB  RST = not RST_N, RSTB = RST_N, buffered for the integrator reset switches.
-*   CLKB       (no longer a port) CLK inverted, local to the CLKD gates: retime's latches take
-*              CLK itself.
-*
-* Every storage cell here and in retime is a latch that closes on a CLK edge or within ~0.6 ns
-* after one, where the bench clock's breakpoints keep the simulator's steps short, and opens onto
-* data that have been still for a half clock or more, which no step can upset. Kit flops and
-* latches whose clock moved at a quiet instant (t_DL or more after an edge, or with the decisions),
-* when the steps have grown to 0.5-1.3 ns, lost or missed their data under the loop benches'
-* tolerances (doc/design_notes.rst).
-*
-* Ports: VDD VSS, CLKIN (bench clock, 2.56 MHz), RST_N (active-low reset), CAL_DONE (from the
-* logic), S3 R3 S2 R2 S1 R1 S0 R0 (SET/RES of comparators 3..0, in the quantizer), CLK, CLKD,
-* CLKH, PHI1, PHI1B, PHI2, PHI2B, LCLK, RST, RSTB (outputs as above).
-* Wire loads: estimated routes to the analog blocks (0.5-1 mm of metal 2-3 at ~0.05 fF/um).
-* 179 transistors, 24 of them the delay line (235 with a line of ten kit delay cells, 210 in the
-* first cut with its RC-ramp delay).
+* Kit standard cells and four long-channel MOS; no RC ramp reaches any gate. Each storage cell closes
+* on a CLK edge or within ~0.6 ns after one and opens onto still data (design notes, "Clock
+* generator and retime, second cut"). 179 transistors.
+* Ports: VDD VSS, CLKIN (2.56 MHz), RST_N, CAL_DONE, S3 R3 .. S0 R0 (comparators' SET/RES); outputs
+* CLK (comparators sample on its rise), CLKD, CLKH (retime's DACk1 latches), PHI1 PHI1B PHI2 PHI2B
+* (CMFB phases, gaps >= 2 ns), LCLK (logic clock, stopped while CAL_DONE), RST RSTB.
 .subckt clkgen VDD VSS CLKIN RST_N CAL_DONE S3 R3 S2 R2 S1 R1 S0 R0
 + CLK CLKD CLKH PHI1 PHI1B PHI2 PHI2B LCLK RST RSTB
 
@@ -92,11 +41,15 @@ XDLI1  DLB  VSS VSS VDD VDD DLC  sky130_fd_sc_hd__clkinv_1
 XDLI2  DLC  VSS VSS VDD VDD DL   sky130_fd_sc_hd__inv_1
 
 * --- DACk1 hold latch gate ------------------------------------------------------------------------
-* CLKH = not(CLK + DL) drives 2 latch gates in retime (~3 fF) and ~10 fF of route: nor2_1.
+* CLKH = not(CLK + DL): high from t_DL after CLK falls to CLK rising; opens retime's hold latches
+* onto still data after CLKD has fallen, closes them before the logic moves k1. It drives 2 latch
+* gates (~3 fF) and ~10 fF of route: nor2_1.
 XCKH   CLK  DL  VSS VSS VDD VDD CLKH sky130_fd_sc_hd__nor2_1
 Cw_clkh  CLKH VSS 10f
 
 * --- CLKD: the DACk1 drive latch gate -------------------------------------------------------------
+* Rises after the last of the four comparators has decided (CLK AND SET + RES of each), so the
+* drive latches open after the decisions at any corner and input, with no delay chain.
 * ND32 = not((S3 + R3).(S2 + R2)), ND10 likewise: low once both comparators of the pair have
 * decided. Each SET and each RES sees one o22ai input (one 0.65 um NMOS and one 1 um PMOS gate,
 * the same on both sides of a comparator), after the StrongARM's output inverters, so the load
@@ -115,11 +68,17 @@ Cw_clkd  CLKD VSS 10f
 
 * --- Reset resampling for the phase generator ---------------------------------------------------
 * Two latches without set/reset (their data is the reset): dlxtn_1 open while CLK is low, dlxtp_1
-* open while CLK is high.
+* open while CLK is high; kit latches, regenerative, as a synchroniser of RST_N needs. In reset
+* (RSN1 or RSYNC low) PHI1 = 1 and PHI2 = 0: the CMFB capacitors stay precharged. RSN1 falls in a
+* CLK low phase and RSYNC rises as CLK rises, when PHI2 is low anyway: no phase is ever cut.
 XRS1   RST_N CLK VSS VSS VDD VDD RSN1  sky130_fd_sc_hd__dlxtn_1
 XRS2   RSN1  CLK VSS VSS VDD VDD RSYNC sky130_fd_sc_hd__dlxtp_1
 
 * --- Non-overlapping phases ----------------------------------------------------------------------
+* PHI2 = CLK.DL.RSYNC (t_DL after CLK rises, to CLK falling); PHI1 = not((CLK + DL).RSN1.RSYNC)
+* (t_DL after CLK falls, to CLK rising). Either gap is t_DL less at most one driver stage (2.2-4.1
+* ns over the corners and crossings, clk_gaps); each phase keeps > 189 ns; no comparator can stop
+* them.
 * P1N = not((CLK + DL).RSN1.RSYNC) is PHI1's node (high while CLK and DL are both low, or in
 * reset); P2B = not(CLK.DL.RSYNC) is PHI2's complement node. Single-stage gates of similar delay.
 XP1    CLK DL RSN1 RSYNC VSS VSS VDD VDD P1N sky130_fd_sc_hd__o211ai_1
@@ -137,6 +96,8 @@ Cw_phi2  PHI2  VSS 30f
 Cw_phi2b PHI2B VSS 30f
 
 * --- Gated logic clock ---------------------------------------------------------------------------
+* GATE = not CAL_DONE, taken while CLK is low: LCLK stops glitch-free after the freeze edge and
+* restarts on the first CLK rise after CAL_DONE falls.
 * The clock gate's own output stage (0.65 um NMOS, 1 um PMOS) drives the root of the logic's
 * clock tree and its ~30 fF of route with ~0.3 ns edges: no separate buffer.
 XIGATE CAL_DONE VSS VSS VDD VDD GATE sky130_fd_sc_hd__inv_1

@@ -628,6 +628,12 @@ iterations do not depend on the machine's load; seconds do (three to eight runs 
   ten-cell line at tt with fewer (``signoff sim signoff/adc.toml loop50 --corner
   tt,ss_cold,ff_hot``).
 
+- clkgen's reset resampling, for the record (moved here from the cell's header, RV-24): RSN1
+  follows RST_N while CLK is low and RSYNC takes RSN1 while CLK is high (a rising-edge flop whose
+  master output is used too). A sample of the asynchronous RST_N caught metastable as CLK rises can
+  only delay PHI1's fall by its resolution time; PHI2 looks at RSYNC t_DL later, some 50-80 time
+  constants of a kit latch's regeneration. Entering reset, a PHI1 rise in the gap after the falling
+  edge comes early at worst.
 - Failure (design review, RV-16): **the phase gap fell under 2 ns at the fastest crossing.** At ff,
   -20 C, 1.9 V with res and cap low clk_gaps read phase_gap_ns = 1.938 (the three corners 2.35-3.11
   ns). Cause: the gap is t_DL less one driver stage, and the line's delay is least where the

@@ -299,9 +299,10 @@ at two crossings of the specification's ranges, and read the changed cells, benc
    * - RV-24
      - Cells opened with 20-60 lines of prose; the README's results table carried paragraphs.
      - minor
-     - retime, dlat and comparator cut to a first line with labels above device groups, the reasons
-       beside the devices and the history in the design notes; the README's table keeps figure,
-       value, limit, run and source with numbered notes. clkgen's header is not cut yet.
+     - retime, dlat, comparator and clkgen cut to a first line with labels above device groups,
+       the reasons beside the devices and the history in the design notes (clkgen's after the CI
+       run, comments only: its netlist without comments is unchanged); the README's table keeps
+       figure, value, limit, run and source with numbered notes.
      - reading the files.
    * - RV-17
      - cosim: the logic on the transistors took 1 step (63 to 62) in CI and 5 in an earlier run,
