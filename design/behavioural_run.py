@@ -28,7 +28,7 @@ from design import loop as L
 
 SETTLE = 16 + 128  # the loop benches' clocks before the analysed ones
 CLOCKS = 65536  # analysed: 512 bins in the band
-BENCH_SAMPLES = 1024  # the loop_cal record's analysed clocks
+BENCH_SAMPLES = 768  # the loop_cal record's analysed clocks (benches/loop_cal.sp)
 TONE_CYCLES_PER_1024 = 3  # 7.5 kHz at fs = 2.56 MHz
 CORNER = "tt"
 
