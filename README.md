@@ -54,7 +54,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Retime latch: element switching instant after CLK falls, rising data; rising minus falling | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting | SNDR ceiling 112 dB (trap); 99 dB under gear; 70-72 dB with device bypass | none (chooses the setting) | `make int1-numerr` | schematic |
 | Co-simulation: code steps down from 63 (logic in d_cosim, 64-clock test windows) | 16 steps (63 -> 55 -> 47), 0 flips, 0 missing phases, 0 mismatches against a replay of the rules (CI and before) | >= 3 | cosim, CI; `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
-| Test-line cancellation at code 30 (fs/16 line, DACk2 off and on) | at least 18.4 dB (line -19.0 -> -37.5 dBFS, under the -25.9 dBFS floor) (4) | none yet (pending cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
+| Test-line cancellation at code 30 (fs/16 line, DACk2 off and on) | at least 18.8 dB (line -18.1 -> -36.9 dBFS, the DACk2-on reading at the shaped noise around the line), 0 flips, 0 missing phases in 608 clocks (4) | none yet (pending cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
 | Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, typical / ss_cold / ff_hot (126 runs) | 29-31 / 12-13 / 53-55 against least-IBN 29.8 / 13.9 / 54.2; 24 of 126 more than 1 LSB off, at most 1.88 LSB; frozen within 65,258 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
 | Behavioural loop SNDR, code 29, -3 dBFS (65,536 clocks) | 86.1 dB | none | `make run` | behavioural |
@@ -72,7 +72,8 @@ Notes:
    figures moved by up to 5 dB, within the SNDR code's scatter of two records (about 3.3 dB).
 3. loop_cal_tight2 (`signoff sim records/loop_record.toml loop_cal_tight2 --corner tt`): see
    runs/attempts/loop_sndr_typical.md, attempt 6.
-4. A record of 624 clocks at the earlier solver (gear), 7,537 s.
+4. A record of 624 clocks with trapezoidal integration, 1,127 s of analysis; at the earlier solver (gear) it read at least
+   18.4 dB (-19.0 -> -37.5 dBFS).
 
 CPU time (design review DR-7, RV-14, RV-15). The loop benches integrate with the trapezoidal rule:
 under gear, steps that grow past a few of a StrongARM's regeneration time constants hold it at its
