@@ -943,7 +943,9 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
 - Results at this setting (schematic; 816-clock records, 768 analysed; eight to nine runs on the
   machine): loop_cal at tt 84.911 dB, 0 flips and 0 missing phases in 800 recorded clocks, 2,801 s;
   the same deck with a 10 ns step limit 85.232 dB, 2,776 s (the step limit costs almost nothing:
-  most steps are set by the edges); loop at code 63: 80.127 / 80.600 / 81.354 dB at tt / ss_cold /
+  most steps are set by the edges), and with reltol 1e-4 as well 81.012 dB, 3,860 s, both with 0
+  flips and 0 missing phases (a spread of 4.2 dB, within the scatter of the difference of two
+  768-sample records, about 3.3 dB); loop at code 63: 80.127 / 80.600 / 81.354 dB at tt / ss_cold /
   ff_hot, 0 and 0 at each, 2,725-2,881 s; cosim 694 s (1,086 s under gear). The first integrator's
   numerical charge error (``make int1-numerr``, against ref): trap 112.1 dB ceiling (m), with trtol
   20 110.4 (n), with chgtol 1e-13 110.8 (o), against 99.2 under gear (a): trap does not damp the

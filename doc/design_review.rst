@@ -191,15 +191,17 @@ will carry them.
      - With the flips gone the loop's in-band floor moved with the simulator's settings (about 50 dB
        at one setting, 56 dB at another).
      - blocker
-     - The loop benches integrate with gear (trapezoidal integration rings on the kit cells'
-       internal nodes), with ngspice's default tolerances and no device bypass. The first
-       integrator's numerical charge error, measured open loop against two converged references
-       (``make int1-numerr``, design notes "Numerical charge error of the first integrator"),
-       allows about 99 dB at that setting and 106-116 dB with a 10 or 5 ns step limit; device
-       bypass loses real charge (70-72 dB), so the first-cut records' floor was partly the
-       simulator's. The same loop record at two tighter settings is still to be compared.
-     - ``make int1-numerr``; ``runs/attempts/loop_sndr_typical.md`` (the loop records); open
-       while the record does not fit the CI time (pending).
+     - The loop benches integrated with gear at ngspice's default tolerances and no device bypass;
+       now with the trapezoidal rule (gear held regenerating comparators at their metastable
+       point under longer steps; design notes, "The loop benches' solver"). The first integrator's
+       numerical charge error, measured open loop against two converged references (``make
+       int1-numerr``), allows 112 dB with trap and 99 dB with gear at the benches' setting;
+       device bypass loses real charge (70-72 dB), so the first-cut records' floor was partly the
+       simulator's. The loop_cal record at two tighter settings (10 ns; reltol 1e-4 and 10 ns)
+       read 85.2 and 81.0 dB against 84.9, 0 flips and 0 missing phases in each: within the
+       768-sample records' scatter, not within 1-2 dB, which records of this length cannot show.
+     - ``make int1-numerr``; loop_cal_tight and loop_cal_tight2 (``make loop-record``);
+       ``runs/attempts/loop_sndr_typical.md``; the loop records in CI.
    * - RV-13
      - Comparator kickback shrinks QP - QN by about 36 mV within 0.4 ns of the clock edge.
      - major

@@ -35,7 +35,7 @@ model, not built yet). No block is drawn yet, so no figure is from an extracted 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | Whole modulator SNDR at the typical calibrated code (30), tt, -3 dBFS | 81.8 dB in CI (2); 84.9 dB in a run before the delay line's L = 2.2 um (1) | >= 70 dB | loop_cal: CI; `signoff sim signoff/adc.toml loop_cal --corner tt` | schematic |
-| The same record at tighter settings (before L = 2.2 um) | 85.2 dB (10 ns step limit, against 84.9); reltol 1e-4 and 10 ns: see (3) | equal within the SNDR code's scatter | `signoff sim records/loop_record.toml loop_cal_tight --corner tt` (`make loop-record`) | schematic |
+| The same record at tighter settings (before L = 2.2 um) | 85.2 dB (10 ns step limit) and 81.0 dB (reltol 1e-4 and 10 ns), against 84.9; 0 flips, 0 missing phases (3) | equal within the SNDR code's scatter | loop_cal_tight, loop_cal_tight2 (`make loop-record`) | schematic |
 | Whole modulator SNDR at the start-up code 63, tt / ss_cold / ff_hot | 85.5 / 83.6 / 86.8 dB in CI (2); 80.1 / 80.6 / 81.4 dB before L = 2.2 um | >= 60 dB | loop: CI; `signoff sim signoff/adc.toml loop --corner tt,ss_cold,ff_hot` | schematic |
 | Supply current, converting (code 30, tt) | 187.0 uA (CI) | <= 300 uA | loop_cal, CI | schematic |
 | Loop digital state: flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD | 0 and 0 in 800 recorded clocks of each record (loop at three corners and loop_cal, in CI and before; loop_cal_tight) | 0 (project's rows) | loop, loop_cal, CI | schematic |
@@ -70,8 +70,10 @@ Notes:
    post logs). The delay line's long-channel inverters went from L = 2 to 2.2 um between the
    earlier runs and CI (design review RV-16): the chaotic loop then takes another path, and its
    figures moved by up to 5 dB, within the SNDR code's scatter of two records (about 3.3 dB).
-3. loop_cal_tight2 (`signoff sim records/loop_record.toml loop_cal_tight2 --corner tt`): see
-   runs/attempts/loop_sndr_typical.md, attempt 6.
+3. `signoff sim records/loop_record.toml loop_cal_tight loop_cal_tight2 --corner tt` (2,776 and
+   3,860 s). The spread of 4.2 dB is within the scatter of the difference of two 768-sample records
+   (about 3.3 dB standard deviation); records of this length cannot show agreement within 1-2 dB
+   (runs/attempts/loop_sndr_typical.md, attempt 6).
 4. A record of 624 clocks with trapezoidal integration, 1,127 s of analysis; at the earlier solver (gear) it read at least
    18.4 dB (-19.0 -> -37.5 dBFS).
 

@@ -115,7 +115,10 @@
   loop settled from the first recorded clock.
 - Tighter settings, same deck: a 10 ns step limit (`signoff sim records/loop_record.toml
   loop_cal_tight --corner tt`): 85.232 dB, 0 flips, 0 missing phases, 2,776 s. reltol 1e-4 with the
-  10 ns limit (loop_cal_tight2): started, result below when it has one.
+  10 ns limit (`signoff sim records/loop_record.toml loop_cal_tight2 --corner tt`): 81.012 dB, 0
+  flips, 0 missing phases, 3,860 s. The three settings read 84.9, 85.2 and 81.0 dB: within the
+  scatter of the difference of two 768-sample records (about 3.3 dB standard deviation), not
+  within 1-2 dB, which records of this length cannot show.
 - Analysis: the row is met on the whole record, 14.9 dB over its limit, about 6 standard deviations
   of the SNDR code at this length; the 10 ns record agrees within 0.3 dB. In CI: see the README.
 - In CI (`.ci/run` from a clean clone at commit e58afbe; the delay line's inverters at L = 2.2 um,
