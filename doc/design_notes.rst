@@ -881,9 +881,10 @@ Design failures (cause and fix):
 Run: ``make int1-numerr`` (14 runs; the two references 56 and 77 minutes, the candidates 2-7
 minutes each, three at a time with other jobs on the machine) and ``make int1-numerr-tmax``
 (ref3). Not run: other corners and codes, the DAC edges from kit latches on a bench clock (here
-bench pulses set them, with breakpoints the loop does not have at the PHI edges), trapezoidal
-integration and maxord, int2 and the quantizer in the same way, and the whole loop at a 5 or 10
-ns step limit.
+bench pulses set them, with breakpoints the loop does not have at the PHI edges), maxord (the
+trapezoidal rule ran later: settings m, n and o, in "The loop benches' solver"), int2 and the
+quantizer in the same way, and the whole loop at a 5 ns step limit (10 ns ran later, in "The loop
+benches' solver").
 
 The loop benches' solver: trapezoidal integration
 -------------------------------------------------
