@@ -87,7 +87,9 @@ nine runs on the 8-core machine; the same record with a 10 ns step limit 2,776 s
 clocks) 694 s. Caps: loop and loop_cal 80 minutes, cosim 30, at least 1.5 times those times.
 In CI (`.ci/run` from a clean clone at commit e58afbe, empty HOME, with one or two other runs
 beside it) the loop records took 1,522-1,681 s of analysis and cosim 407 s; the whole of CI 1,926 s
-(32 minutes): SIGNOFF OPEN, every miss in `signoff/pending`, the planted fault caught.
+(32 minutes): SIGNOFF OPEN, every miss in `signoff/pending`, the planted fault caught. Again from a
+clean clone at commit 1206eff (after documents, comments and `make run`'s record length changed),
+alone on the machine: 1,659 s, the same figures.
 
 Clock: retime's latches are dynamic; CLK must run whenever VDD is up (a stopped clock lets their
 storage nodes drift and the DAC drives pass through mid-rail).
