@@ -251,8 +251,18 @@ def record_arguments(parser, grid):
     parser.add_argument("--edge", type=float, required=True, help="the time T0 of one rising CLK edge in seconds")
 
 
+class _ArgumentsFromFile(argparse.ArgumentParser):
+    """An @FILE argument reads more arguments from FILE: words split at white space, a line
+    starting with # a comment. One list of checks then serves every bench that needs it."""
+
+    def convert_arg_line_to_args(self, arg_line):
+        line = arg_line.strip()
+        return [] if not line or line.startswith("#") else line.split()
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Digital state of a loop bench's record: held flops, followed flops, firing phases")
+    parser = _ArgumentsFromFile(description="Digital state of a loop bench's record: held flops, followed flops, firing phases",
+                                fromfile_prefix_chars="@")
     record_arguments(parser, "on a uniform grid")
     parser.add_argument("--hold", action="append", default=[], metavar="NODE", help="a flop or latch with constant inputs")
     parser.add_argument("--follow", action="append", default=[], metavar="Q=D@PHASE", help="a flop clocked at T0 + (n + PHASE) TS")

@@ -1,6 +1,8 @@
 """Tests of the digital-state checks with synthetic records of known faults, and one ngspice record."""
 
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -383,3 +385,37 @@ def test_missing_required_option_exits(tmp_path):
     with pytest.raises(SystemExit) as exit_info:
         digital.main([str(good(tmp_path)), "--vdd", "1.8", "--edge", "0", "--hold", "v(clk)"])
     assert exit_info.value.code != 0
+
+
+# A list of checks from a file (@FILE), as the loop benches' post commands give it.
+
+def test_checks_from_a_file_equal_the_same_checks_inline(tmp_path, capsys):
+    times, columns, _ = record(40, seed=5)
+    columns["v(xdut.phi1)"][20 * SLOTS:21 * SLOTS] = 0.0  # one clock without PHI1
+    path = write(tmp_path / "loop.txt", times, columns)
+    inline = ["--follow", "v(xdut.q)=v(xdut.d)@0.54", "--fires", "v(xdut.phi1)", "--fires", "v(xdut.phi2)"]
+    listed = tmp_path / "checks.args"
+    listed.write_text("# the same checks, one or two words a line\n--follow v(xdut.q)=v(xdut.d)@0.54\n\n"
+                      "--fires v(xdut.phi1)\n   --fires   v(xdut.phi2)\n")
+    assert cli(path, *inline) == 0
+    from_args = figures(capsys.readouterr().out)
+    assert cli(path, f"@{listed}") == 0
+    from_file = figures(capsys.readouterr().out)
+    assert from_file == from_args and from_file["missing_phases"] == 1
+
+
+def test_a_missing_check_file_exits(tmp_path):
+    with pytest.raises(SystemExit) as exit_info:
+        cli(good(tmp_path), f"@{tmp_path / 'absent.args'}")
+    assert exit_info.value.code != 0
+
+
+def test_the_loop_benches_check_file_is_read_whole():
+    args = digital._ArgumentsFromFile(fromfile_prefix_chars="@")
+    args.add_argument("--hold", action="append", default=[])
+    args.add_argument("--follow", action="append", default=[])
+    args.add_argument("--fires", action="append", default=[])
+    checks = Path(__file__).resolve().parent.parent / "benches" / "loop_state.args"
+    got = args.parse_args([f"@{checks}"])
+    assert (len(got.hold), len(got.follow), len(got.fires)) == (9, 4, 3)
+    assert got.follow[0] == "v(xdut.d0)=v(xdut.cq0)@0.5" and got.fires[-1] == "v(xdut.clkd)"
