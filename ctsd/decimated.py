@@ -1,6 +1,6 @@
 """SNDR of a short record of the modulator's output: decimate, fit the tone, taper the rest.
 
-The loop benches on transistors record 768-2,048 clocks of v(n) after 128 settling clocks. The FFT
+The loop benches on transistors record 768 clocks of v(n) after 32 settling clocks. The FFT
 of such a record with a rectangular window (ctsd.spectrum, window "rect") puts a coherent tone in one
 bin, but the shaped quantization noise is not periodic in the record: the window's sidelobes carry
 its large high-frequency part into the 8-16 in-band bins, and the figure reads low by several dB, by
@@ -97,8 +97,8 @@ Design variants, the standard deviation over all 80 records at 1,024 / 2,048 / 4
 1,024; --harmonics 0: 1.68 / 1.32 / 0.92 and --harmonics 8: 1.76 / 1.33 / 0.92 (the behavioural
 loop has no harmonics to speak of: the fit of those above the band is for the transistor loop's).
 
-Shortest record: MIN_SAMPLES = 768 analysed samples (16 + 128 + 768 = 912 clocks a loop bench,
-against 1,168 with 1,024). At 768 the decimator leaves 45 samples for the fit's 9 parameters, the
+Shortest record: MIN_SAMPLES = 768 analysed samples (16 + 32 + 768 = 816 clocks a loop bench,
+against 16 + 128 + 1,024 = 1,168 before). At 768 the decimator leaves 45 samples for the fit's 9 parameters, the
 band holds 12 degrees of freedom of a white noise, the fit correction is 1.58 (the fit takes 37 %
 of such a noise's in-band power, which the correction's model gives back), and the 80 records
 scatter by 2.34 dB, none reading high by more than three standard deviations (+6.9 dB against 7.0):
@@ -114,8 +114,8 @@ lower (standard deviation over the 80 records at 512 / 768 samples, the same com
 3.62 / 2.35.
 
 So a row can be judged on a 768-sample record when its figure clears its limit by more than 7.0 dB
-(three standard deviations), as the typical code's record on transistors does (82.8 dB against 70;
-schematic, 1,024 analysed samples, `signoff sim records/loop_record.toml loop_cal --corner tt`).
+(three standard deviations), as the typical code's record on transistors does (81.8 dB against 70
+on 768 samples in CI, 82.8 on 1,024 before; schematic, bench loop_cal).
 1,024 samples take the standard deviation to 1.75 dB (5.3 dB for three), 2,048 to 1.33 dB and the
 fit correction to 1.13 (less weight on its white-noise model), 4,096 to 0.92 dB. The tests hold every record of their own seeds within 4.0 dB (three standard deviations) of its
 reference at 2,048 samples and within 7.0 dB at 768 (tests/test_short_record_sndr.py).
