@@ -89,7 +89,8 @@ In CI (`.ci/run` from a clean clone at commit e58afbe, empty HOME, with one or t
 beside it) the loop records took 1,522-1,681 s of analysis and cosim 407 s; the whole of CI 1,926 s
 (32 minutes): SIGNOFF OPEN, every miss in `signoff/pending`, the planted fault caught. Again from a
 clean clone at commit 1206eff (after documents, comments and `make run`'s record length changed),
-alone on the machine: 1,659 s, the same figures.
+alone on the machine: 1,659 s, the same figures; and at bd1561f (the loop benches' digital-state
+checks read from benches/loop_state.args): 1,644 s, the same figures.
 
 Clock: retime's latches are dynamic; CLK must run whenever VDD is up (a stopped clock lets their
 storage nodes drift and the DAC drives pass through mid-rail).
