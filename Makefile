@@ -88,7 +88,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff design loop-record
+.PHONY: setup run test pytest signoff design loop-record loop-corners
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -108,11 +108,17 @@ test: pytest rtl-test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 design:
-	$(PYTHON) -m design.design
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m design.design
 
 loop-record: cosim-bench
 	signoff sim records/loop_record.toml cancel loop_cal_tight loop_cal_tight2 --corner tt \
 	    --out build/records/loop
+
+# The transistor loop at ss_cold and ff_hot with each corner's calibrated code (design review R2-4):
+# the figures go in runs/loop_corners.md, failures too.
+loop-corners:
+	signoff sim records/loop_record.toml loop_ss_cold_cal --corner ss_cold --out build/records/ss_cold
+	signoff sim records/loop_record.toml loop_ff_hot_cal --corner ff_hot --out build/records/ff_hot
 
 # --- Numerical charge error of integrator 1 (doc/design_notes.rst, of that title) -------------------
 #   make int1-numerr  benches/int1_numerr.sp (int1 open loop at code 30, driven as in the loop) at

@@ -5,9 +5,22 @@
 * capacitor goes from OUTP to sn and from OUTN to sp, so d(OUTP-OUTN)/dt = (VIN_diff - DAC_diff)/(Rin C1).
 * Summing nodes sp/sn are internal; a test probes them as v(X.sp), v(X.sn).
 *
-* Rin = 100 kOhm per side: res_high_po W=2 L=615 (W=2 for matching and 1/f; 162.6 Ohm per um at W=2)
-XRinp VINP sp VSS sky130_fd_pr__res_high_po W=2 L=615
-XRinn VINN sn VSS sky130_fd_pr__res_high_po W=2 L=615
+* Rin = 100 kOhm per side: res_high_po W=2, 4 x L=152.77 (W=2 for matching and 1/f), four pieces with
+* their edge capacitance on the inner nodes so that benches see the distributed delay (design/resistors.py)
+XRinp_1 VINP rinp_1 VSS sky130_fd_pr__res_high_po W=2 L=152.77
+XRinp_2 rinp_1 rinp_2 VSS sky130_fd_pr__res_high_po W=2 L=152.77
+XRinp_3 rinp_2 rinp_3 VSS sky130_fd_pr__res_high_po W=2 L=152.77
+XRinp_4 rinp_3 sp VSS sky130_fd_pr__res_high_po W=2 L=152.77
+Ce_rinp_1 rinp_1 VSS 16.9f
+Ce_rinp_2 rinp_2 VSS 16.9f
+Ce_rinp_3 rinp_3 VSS 16.9f
+XRinn_1 VINN rinn_1 VSS sky130_fd_pr__res_high_po W=2 L=152.77
+XRinn_2 rinn_1 rinn_2 VSS sky130_fd_pr__res_high_po W=2 L=152.77
+XRinn_3 rinn_2 rinn_3 VSS sky130_fd_pr__res_high_po W=2 L=152.77
+XRinn_4 rinn_3 sn VSS sky130_fd_pr__res_high_po W=2 L=152.77
+Ce_rinn_1 rinn_1 VSS 16.9f
+Ce_rinn_2 rinn_2 VSS 16.9f
+Ce_rinn_3 rinn_3 VSS 16.9f
 XOTA VDD VSS sp sn OUTP OUTN VCM NB1 PHI1 PHI1B PHI2 PHI2B ota1
 XDAC VDD VSS VREFP VREFN sp sn D3 D2 D1 D0 DB3 DB2 DB1 DB0 K1A K1B K1AB K1BB dac1
 * C1(code) = 12 pF x (0.66 + 0.0115 code) per side: OUTP -> sn, OUTN -> sp

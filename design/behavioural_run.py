@@ -1,9 +1,9 @@
 """The main job in seconds: the behavioural loop at typical, -3 dBFS tone, its SNDR and spectrum.
 
-The loop of design/loop.py with the coefficients of design/design.py's base_loop at the least-IBN
-gain of design/loop_design.json, at the typical corner (RC factor 1) and the capacitor code the
-calibration froze at most often there (the same file's typical calibration runs; a tie goes to the
-code nearest the least-IBN one); the test DACs and the dither idle, as in the loop benches after
+The delayed loop of design/loop.py (every lag of the circuit) with the nominal coefficients, lags and
+edge delays of design/loop_design.json, at the typical corner (RC factor 1) and the capacitor code the
+calibration froze at most often there with the -3 dBFS tone at fB/3 (the same file's typical
+calibration runs; a tie goes to the code nearest the least-IBN one); the test DACs and the dither idle, as in the loop benches after
 the freeze. From reset, SETTLE clocks (the loop benches' 16 + 128), then CLOCKS analysed ones with a
 -3 dBFS tone at 7.5 kHz (3 fs/1024, coherent in the analysed clocks). No transistor is simulated.
 
@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from design import design
+from design import cal_runs, design
 from design import loop as L
 
 SETTLE = 16 + 128  # the loop benches' clocks before the analysed ones
@@ -33,10 +33,10 @@ TONE_CYCLES_PER_1024 = 3  # 7.5 kHz at fs = 2.56 MHz
 CORNER = "tt"
 
 
-def typical_code(corner):
-    """The code the corner's calibration runs froze at most often; a tie goes to the code nearest
-    the least-IBN code."""
-    codes = Counter(run["code"] for run in corner.get("calibrations", []))
+def typical_code(corner, source="6k67_-3dBFS"):
+    """The code the corner's calibration runs with the design's input (-3 dBFS at fB/3) froze at most
+    often; a tie goes to the code nearest the least-IBN code."""
+    codes = Counter(run["code"] for run in corner.get("calibrations", []) if run["input"] == source)
     if not codes:
         raise ValueError("the design file holds no calibration runs at this corner: run `make design`")
     most = max(codes.values())
@@ -50,7 +50,7 @@ def run(design_file, code=None, clocks=CLOCKS, bench_samples=BENCH_SAMPLES):
     try:
         out = json.loads(Path(design_file).read_text())
         corner = out["corners"][CORNER]
-        g_star, rho, volts_per_unit = out["g_least_ibn"], corner["rc_factor"], out["nominal"]["int2_volts_per_unit"]
+        rho, volts_per_unit = corner["rc_factor"], out["nominal"]["int2_volts_per_unit"]
     except (OSError, ValueError, KeyError) as err:
         raise ValueError(f"{design_file}: not a loop design file with a typical corner ({err!r}): run `make design`") from None
     if clocks % 1024 or clocks < 4096:
@@ -61,7 +61,7 @@ def run(design_file, code=None, clocks=CLOCKS, bench_samples=BENCH_SAMPLES):
     gain = 1 / (rho * L.cap_factor(code))  # raises on a code outside 0..63
     cycles = TONE_CYCLES_PER_1024 * clocks // 1024
     u = L.tone(SETTLE + clocks, design.AMPLITUDE, cycles * (SETTLE + clocks) / clocks)  # coherent in the analysed clocks
-    modulator = design.base_loop(g_star)
+    modulator = cal_runs.loop_of(out, CORNER)
     modulator.reset()
     modulator.run(u[:SETTLE * 8], gain)  # test DACs and dither idle
     modulator.peak1 = modulator.peak2 = 0.0
@@ -73,7 +73,7 @@ def run(design_file, code=None, clocks=CLOCKS, bench_samples=BENCH_SAMPLES):
     figures = {"sndr_db": whole["sndr_db"], "sndr_bench_record_db": short["sndr_db"],
                "noise_dbfs": 20 * np.log10(whole["noise_rms"] / 2 / np.sqrt(0.5)),
                "code": code, "int1_peak_mv": 1e3 * modulator.peak1, "int2_peak_mv": 1e3 * modulator.peak2 * volts_per_unit}
-    return levels, figures, whole, dict(g=g_star, rho=rho, tone_hz=tone_hz, clocks=clocks, bench_samples=bench_samples)
+    return levels, figures, whole, dict(g=gain, rho=rho, tone_hz=tone_hz, clocks=clocks, bench_samples=bench_samples)
 
 
 def main(argv=None):
@@ -86,7 +86,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     levels, figures, whole, setting = run(args.design, args.code, args.clocks, args.bench_samples)
     print(f"behavioural loop model (design/loop.py, no transistors): {CORNER}, code {figures['code']}, "
-          f"g {setting['g']:.3f}, -3 dBFS at {setting['tone_hz']:.0f} Hz, test DACs and dither idle; "
+          f"integrator gain {setting['g']:.3f} of the nominal's, -3 dBFS at {setting['tone_hz']:.0f} Hz, test DACs and dither idle; "
           f"{SETTLE} clocks from reset, then {setting['clocks']} analysed")
     for key in ("sndr_db", "sndr_bench_record_db", "noise_dbfs", "int1_peak_mv", "int2_peak_mv"):
         print(f"{key} = {figures[key]:.3f}")

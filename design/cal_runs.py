@@ -66,16 +66,21 @@ def sine(n_clocks, dbfs, freq, phase=0.0, sub=8):
     return 10 ** (dbfs / 20) * np.sin(2 * np.pi * freq * t + phase)
 
 
-def loop_of(nominal):
-    """The behavioural loop of the nominal design (the "nominal" table of loop_design.json)."""
-    n = nominal
-    return L.Loop(n["a1"], n["c2"], n["a2"], n["d2"], n["a3"], k1=n["k1"], k2=n["k2"], kd=n["kd"])
+def loop_of(design, corner="tt"):
+    """The behavioural loop of the nominal design at a corner: loop_design.json's "nominal" table with
+    that corner's lags and edge delays (the delayed loop of design/loop.py)."""
+    n = design["nominal"]
+    return L.DelayedLoop(n["a1"], n["c2"], n["a2"], n["d2"], n["a3"], k1=n["k1"], k2=n["k2"], kd=n["kd"],
+                         lags=design["lags_ts"][corner], edges=design["edges_ts"][corner])
 
 
 def calibration_set(loop, corners, cal, t0, max_clocks=70000):
-    """The 126 calibrations. corners: name -> (RC factor, least-IBN code); cal: D, BIAS, CORR_SIGN, FRAC."""
+    """The 126 calibrations. loop: the loop, or a dict of each corner's; corners: name -> (RC factor,
+    least-IBN code); cal: D, BIAS, CORR_SIGN, FRAC."""
     rows = []
+    loops = loop if isinstance(loop, dict) else {name: loop for name in corners}
     for name, (rho, best) in corners.items():
+        loop = loops[name]
         for source, (dbfs, freq) in INPUTS.items():
             u = sine(max_clocks + 8192, dbfs, freq)
             for fast in (False, True):
@@ -198,7 +203,7 @@ def main(argv=None):
     if args.clocks < COSIM_FIRST_EDGE + args.settle:
         parser.error(f"--clocks must be at least {COSIM_FIRST_EDGE} + SETTLE")
     design = json.loads((ROOT / "design" / "loop_design.json").read_text())
-    loop, cal = loop_of(design["nominal"]), design["calibration"]
+    loop, cal = loop_of(design), design["calibration"]
     build = {"wdiv4": args.wdiv4, "settle": args.settle, "t0_q4": args.t0_q4, "clocks": args.clocks}
     if args.what == "cosim":
         counts = cosim_steps(loop, cal, args.phases, build=build)
@@ -217,11 +222,11 @@ def main(argv=None):
         for name, (rho, best) in corners.items():
             codes = list(range(int(best) - 2, int(best) + 4))
             for source, (dbfs, freq) in INPUTS.items():
-                zero, slope = correlation_zero(loop, rho, cal, dbfs, freq, codes)
+                zero, slope = correlation_zero(loop_of(design, name), rho, cal, dbfs, freq, codes)
                 print(f"{name:8s} {source:12s} least-IBN {best:5.2f} zero {zero:5.2f} ({zero - best:+.2f}) "
                       f"slope {slope:6.2f} per code and clock", flush=True)
         return 0
-    rows = calibration_set(loop, corners, cal, cal["T0"])
+    rows = calibration_set({name: loop_of(design, name) for name in corners}, corners, cal, cal["T0"])
     for r in rows:
         print(f"{r['corner']:8s} {r['input']:12s} fast={int(r['cal_fast'])} seed={r['seed']:04x} code {r['code']:2d} "
               f"err {r['code_error_lsb']:5.2f} clocks {r['clocks']:6d} sat {int(r['saturated'])}")

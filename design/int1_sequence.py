@@ -4,7 +4,7 @@ python3 -m design.int1_sequence CLOCKS OUT_FOLDER [--code 30] writes, in OUT_FOL
     numerr_dac.spice   PWL sources of D3..D0 and DB3..DB0 (thermometer, D0 first), for the bench
     numerr_seq.txt     one row a clock n: n, v(n) (v/2 units), x1(n) of the behavioural loop
 
-The sequence is v(n) of the behavioural loop (design/loop.py, the nominal loop of design/design.py at
+The sequence is v(n) of the behavioural loop (design/loop.py, the undelayed prototype of design/design.py at
 the least-IBN gain, test DACs idle) at the given code at typical (g = 1 / C(code)/Cnom), driven by the
 loop benches' tone: -3 dBFS at 3 fs / 1024 (7.5 kHz), sine phase 0 at t = 0. The bench's clock n
 starts at t = n Ts; the integrator's reset opens at 41/8 Ts = 2.002 us (the loop benches release
@@ -41,7 +41,7 @@ def behavioural_sequence(clocks, code=30):
     if clocks <= RESET_CLOCK + 1:
         raise ValueError(f"clocks must exceed {RESET_CLOCK + 1}, not {clocks!r}")
     design = json.loads((ROOT / "design" / "loop_design.json").read_text())
-    loop = base_loop(design["g_least_ibn"])
+    loop = base_loop(design["prototype"]["g_least_ibn"])  # the undelayed prototype: the study's sequence
     loop.k1 = loop.k2 = loop.kd = 0.0  # test DACs idle
     loop.reset()
     n_run = clocks - RESET_CLOCK

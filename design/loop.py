@@ -136,6 +136,166 @@ class Loop:
         return out
 
 
+# The delayed loop's lags (first-order, each path's first moment) and edge delays, in units of Ts:
+#   in, ru1, rk1     Rin, Ru1 and Rk1's distributed RC: current into int1's summing node
+#   ota1             int1's output behind its ideal integral (the OTA's finite bandwidth)
+#   r2, ru2, ota2    R2 and Ru2's distributed RC into int2; int2's OTA
+#   rs1, re, rsk, rsd  the summer's d2, ELD, DACk2 and dither resistors' distributed RC
+#   sum              the summer node and the comparators' hold capacitors
+#   dac              the main DACs', the ELD's, DACk2's and the dither's edges after Ts/2 (retime)
+#   k1               DACk1's edge after the clock edge one clock on (CLKD and its latch)
+LAG_NAMES = ("in", "ru1", "rk1", "ota1", "r2", "ru2", "ota2", "rs1", "re", "rsk", "rsd", "sum")
+EDGE_NAMES = ("dac", "k1")
+_TAU_MIN = 1e-6  # a lag of zero, as a time constant the exact discretisation still takes
+
+
+class DelayedLoop:
+    """The loop of Loop with every delay of the circuit: a linear state space, discretised exactly.
+
+    States (x1, x2 and the summer in the units of Loop):
+        i_u' = (u - i_u)/t_in      i_d1' = (vd - i_d1)/t_ru1      i_k1' = (w1d - i_k1)/t_rk1
+        x1'  = a1 g (i_u - i_d1 - k1 i_k1)                       x1o' = (x1 - x1o)/t_ota1
+        i_r2' = (x1o - i_r2)/t_r2  i_d2' = (vd - i_d2)/t_ru2
+        x2'  = c2 g i_r2 - a2 g i_d2                              x2o' = (x2 - x2o)/t_ota2
+        b_d2' = (x1o - b_d2)/t_rs1   b_e' = (vd - b_e)/t_re   b_k' = (w2d - b_k)/t_rsk   b_r' = (r - b_r)/t_rsd
+        ys'  = (x2o + d2 b_d2 - a3 b_e + k2 b_k + kd b_r - ys)/t_sum
+    v(n) = Q5(ys(n)). vd, w2d and r switch at (n + 1/2 + dac) Ts, w1d at (n + 1 + k1) Ts. With every
+    lag and edge delay zero it is Loop. Between edges the inputs are constant and the tone a
+    staircase of sub steps a clock, so each clock is x(n+1) = Phi x(n) + G e(n) + M u(n) exactly.
+    """
+
+    N_STATES = 14
+
+    def __init__(self, a1, c2, a2, d2, a3, k1=0.0, k2=0.0, kd=0.0, lags=None, edges=None,
+                 thresholds=(-0.75, -0.25, 0.25, 0.75)):
+        self.a1, self.c2, self.a2, self.d2, self.a3 = a1, c2, a2, d2, a3
+        self.k1, self.k2, self.kd = k1, k2, kd
+        self.lags = {name: 0.0 for name in LAG_NAMES}
+        self.edges = {name: 0.0 for name in EDGE_NAMES}
+        for given, known, what in ((lags or {}, self.lags, "lag"), (edges or {}, self.edges, "edge delay")):
+            for name, value in given.items():
+                if name not in known:
+                    raise ValueError(f"unknown {what} {name!r} (known: {', '.join(known)})")
+                if not 0 <= value < 0.45:
+                    raise ValueError(f"{what} {name} = {value!r} Ts: must lie in [0, 0.45)")
+                known[name] = float(value)
+        if self.edges["k1"] >= 0.5 + self.edges["dac"]:
+            raise ValueError("DACk1's edge must come before the main DACs' edge")
+        self.thresholds = tuple(sorted(thresholds))
+        self._cache = {}
+
+    def _continuous(self, g):
+        t = {k: max(v, _TAU_MIN) for k, v in self.lags.items()}
+        a = np.zeros((14, 14))
+        b = np.zeros((14, 5))  # inputs: u, vd, w1d, w2d, r
+        iu, id1, ik1, x1, x1o, ir2, id2, x2, x2o, bd2, be, bk, br, ys = range(14)
+
+        def lag(state, source, tau, inp=None):
+            a[state, state] = -1 / tau
+            if inp is None:
+                a[state, source] += 1 / tau
+            else:
+                b[state, inp] += 1 / tau
+
+        lag(iu, None, t["in"], 0)
+        lag(id1, None, t["ru1"], 1)
+        lag(ik1, None, t["rk1"], 2)
+        a[x1, iu], a[x1, id1], a[x1, ik1] = self.a1 * g, -self.a1 * g, -self.k1 * self.a1 * g
+        lag(x1o, x1, t["ota1"])
+        lag(ir2, x1o, t["r2"])
+        lag(id2, None, t["ru2"], 1)
+        a[x2, ir2], a[x2, id2] = self.c2 * g, -self.a2 * g
+        lag(x2o, x2, t["ota2"])
+        lag(bd2, x1o, t["rs1"])
+        lag(be, None, t["re"], 1)
+        lag(bk, None, t["rsk"], 3)
+        lag(br, None, t["rsd"], 4)
+        ts = t["sum"]
+        a[ys, ys] = -1 / ts
+        for src, w in ((x2o, 1.0), (bd2, self.d2), (be, -self.a3), (bk, self.k2), (br, self.kd)):
+            a[ys, src] += w / ts
+        return a, b
+
+    @staticmethod
+    def _step(a, b, h):
+        """(Phi, Gamma) of x' = a x + b e over h with e constant (the augmented exponential)."""
+        from scipy.linalg import expm
+
+        n, m = b.shape
+        big = np.zeros((n + m, n + m))
+        big[:n, :n], big[:n, n:] = a * h, b * h
+        e = expm(big)
+        return e[:n, :n], e[:n, n:]
+
+    def _matrices(self, g, sub):
+        key = (round(g, 12), sub)
+        if key in self._cache:
+            return self._cache[key]
+        a, b = self._continuous(g)
+        tk, td = self.edges["k1"], 0.5 + self.edges["dac"]
+        p1, g1 = self._step(a, b, tk) if tk > 0 else (np.eye(14), np.zeros((14, 5)))
+        p2, g2 = self._step(a, b, td - tk)
+        p3, g3 = self._step(a, b, 1 - td)
+        phi = p3 @ p2 @ p1
+        s1, s2 = p3 @ p2 @ g1, p3 @ g2
+        # e(n) = [v(n-1), v(n), w1(n-2), w1(n-1), w2(n-1), w2(n), r(n-1), r(n)]
+        gm = np.column_stack([
+            s1[:, 1] + s2[:, 1], g3[:, 1],
+            s1[:, 2], s2[:, 2] + g3[:, 2],
+            s1[:, 3] + s2[:, 3], g3[:, 3],
+            s1[:, 4] + s2[:, 4], g3[:, 4],
+        ])
+        # the tone's sub steps: step k holds over [k/sub, (k+1)/sub)
+        ph, gh = self._step(a, b[:, :1], 1.0 / sub)
+        mu = np.empty((14, sub))
+        acc = gh[:, 0]
+        for k in range(sub - 1, -1, -1):
+            mu[:, k] = acc
+            acc = ph @ acc
+        self._cache[key] = (phi, gm, mu)
+        return self._cache[key]
+
+    def q(self, y):
+        return (sum(y > t for t in self.thresholds) - 2) / 2
+
+    def reset(self):
+        """Integrators discharged, DACs at zero: the state after RST_N."""
+        self.x = np.zeros(14)
+        self.vprev = self.w1prev = self.w1prev2 = self.w2prev = self.rprev = 0.0
+        self.peak1 = self.peak2 = 0.0
+
+    def run(self, u, g=1.0, w1=None, w2=None, dither=None, sub=8):
+        """As Loop.run: v (v/2 units) of each clock; peaks of |x1| and |x2| (the OTAs' outputs)."""
+        if not hasattr(self, "x"):
+            self.reset()
+        u = np.asarray(u, float).reshape(-1, sub)
+        n_clocks = u.shape[0]
+        phi, gm, mu = self._matrices(g, sub)
+        bu = u @ mu.T
+        zero = np.zeros(n_clocks)
+        w1 = zero if w1 is None else np.asarray(w1, float)
+        w2 = zero if w2 is None else np.asarray(w2, float)
+        dither = zero if dither is None else np.asarray(dither, float)
+        x = self.x.copy()
+        vprev, w1p, w1p2, w2p, rp = self.vprev, self.w1prev, self.w1prev2, self.w2prev, self.rprev
+        peak1, peak2 = self.peak1, self.peak2
+        t0, t1, t2, t3 = self.thresholds
+        out = np.empty(n_clocks)
+        e = np.empty(8)
+        for n in range(n_clocks):
+            y = x[13]
+            v = (int(y > t0) + int(y > t1) + int(y > t2) + int(y > t3) - 2) / 2
+            out[n] = v
+            e[0], e[1], e[2], e[3], e[4], e[5], e[6], e[7] = vprev, v, w1p2, w1p, w2p, w2[n], rp, dither[n]
+            x = phi @ x + gm @ e + bu[n]
+            peak1, peak2 = max(peak1, abs(x[4])), max(peak2, abs(x[8]))
+            vprev, w1p2, w1p, w2p, rp = v, w1p, w1[n], w2[n], dither[n]
+        self.x = x
+        self.vprev, self.w1prev, self.w1prev2, self.w2prev, self.rprev = vprev, w1p, w1p2, w2p, rp
+        self.peak1, self.peak2 = peak1, peak2
+        return out
+
+
 def tone(n_clocks, amplitude, cycles, sub=8):
     """A sine of amplitude (full-scale units) with a whole number of cycles in n_clocks, sub points a clock."""
     t = (np.arange(n_clocks * sub) + 0.5) / sub

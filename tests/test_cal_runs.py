@@ -24,7 +24,7 @@ def test_bad_build_is_refused(argv, capsys):
 def loop_and_cal():
     import json
     design = json.loads((cal_runs.ROOT / "design" / "loop_design.json").read_text())
-    return cal_runs.loop_of(design["nominal"]), design["calibration"]
+    return cal_runs.loop_of(design), design["calibration"]
 
 
 def test_first_window_ends_on_the_logics_edge():
