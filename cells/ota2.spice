@@ -54,25 +54,30 @@ XCf1 OUTP ctl sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCf2 OUTN ctl sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCs1 sa1 sb1 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 XCs2 sa2 sb2 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
-* switches: minimum transmission gates (least charge injection); Ron < 10 kOhm, so Ron*Cs < 3 ns << 190 ns phase
+* switches: low-Vt transmission gates, NMOS W=1 L=0.15 and PMOS W=1 L=0.35. Regular-Vt minimum gates
+* were 0.29-0.75 MOhm at ss_cold at 0.8-0.9 V (body effect, |VT| ~1 V): Ron*Cs 35-95 ns against
+* a 190 ns phase. These: Ron <= 16 kOhm over 0.4-1.1 V at ss_cold (1.7 V, -20 C; 9.4 kOhm at 0.9 V with a
+* 2 um PMOS, not worth its charge), so Ron*Cs <= 2.0 ns, >= 45 time constants in a phase. Equal widths
+* cancel the overlap feedthrough of the complementary clocks; what is left of the channel charge
+* (~1 fC) lands alike on both sides, a mV-level CM offset that the loop holds.
 * PHI1: sa -> VCM, sb -> NBIAS
-XS1n sa1 PHI1 VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1p sa1 PHI1B VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2n sb1 PHI1 NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2p sb1 PHI1B NBIAS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3n sa2 PHI1 VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3p sa2 PHI1B VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS4n sb2 PHI1 NBIAS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS4p sb2 PHI1B NBIAS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1n sa1 PHI1 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1p sa1 PHI1B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2n sb1 PHI1 NBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2p sb1 PHI1B NBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3n sa2 PHI1 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3p sa2 PHI1B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4n sb2 PHI1 NBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4p sb2 PHI1B NBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PHI2: sa -> output, sb -> ctl
-XS5n sa1 PHI2 OUTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS5p sa1 PHI2B OUTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS6n sb1 PHI2 ctl VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS6p sb1 PHI2B ctl VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS7n sa2 PHI2 OUTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS7p sa2 PHI2B OUTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS8n sb2 PHI2 ctl VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS8p sb2 PHI2B ctl VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS5n sa1 PHI2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5p sa1 PHI2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6n sb1 PHI2 ctl VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6p sb1 PHI2B ctl VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7n sa2 PHI2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7p sa2 PHI2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8n sb2 PHI2 ctl VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8p sb2 PHI2B ctl VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * --- estimated wire loads ----------------------------------------------------------------------
 Cw_tail tail VSS 5f
