@@ -78,6 +78,8 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 #                     writes its spectrum to build/run/spectrum_behavioural.png
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)
+#   make gds          the drawn blocks' GDS from their scripts (layout/*.py -> build/gds/), which
+#                     signoff's configurations read; make signoff builds them first
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
 #   make loop-record  the transistor records outside CI (records/loop_record.toml), at typical: the
 #                     test-line cancellation (cancel, 624 clocks) and loop_cal at two tighter settings
@@ -88,7 +90,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff design loop-record
+.PHONY: setup run test pytest signoff design loop-record gds
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -100,7 +102,7 @@ run: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim-bench
+signoff: cosim-bench gds
 	@for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -109,6 +111,11 @@ test: pytest rtl-test signoff
 
 design:
 	$(PYTHON) -m design.design
+
+# --- Drawn blocks: each GDS is built from its script (never committed) before signoff runs
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds && $(PYTHON) layout/$*.py build/gds/$*.gds
+gds: build/gds/ota1.gds
 
 loop-record: cosim-bench
 	signoff sim records/loop_record.toml cancel loop_cal_tight loop_cal_tight2 --corner tt \
