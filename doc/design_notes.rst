@@ -958,3 +958,79 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
   record with one to five other runs; cosim 16 steps, 407 s; the whole of CI 1,926 s. The loop
   figures moved by up to 5 dB from the runs above (a chaotic loop on another path after the delay
   change), within the scatter of the difference of two 768-sample records (about 3.3 dB).
+
+Layout of ota1
+--------------
+
+The first integrator's OTA is drawn by ``layout/ota1.py`` (gdstk, one flat cell; ``make gds`` writes
+``build/gds/ota1.gds``, never committed) and judged by ``signoff/ota1.toml`` (kind analog: the kit's
+KLayout deck and Magic's full rules, LVS against ``cells/ota1.spice``, and one row on the OTA alone).
+``signoff/adc.toml`` gives ota1 its ``layout`` key, so every bench of the macro simulates the netlist
+Magic extracts from it (capacitance only). Picture: ``doc/img/ota1_layout.png`` (``python3
+layout/ota1.py build/gds/ota1.gds --png doc/img/ota1_layout.png``).
+
+Floorplan (144 x 145 um, 20,809 um^2): a centre column of transistor rows and a res_high_po block,
+a met3 spine of one column a net on each side of it, and the MIMs beyond the spines, the P half's on
+the left and the N half's mirrored on the right. From the top: an n-tap stripe, channel C0, the
+PMOS band (loads XM3/XM4 beside stage 2 XM5/XM6, one n-well), C1, the input pair, C2, the sinks
+XM7/XM8 beside the tail XM0, C3, the CMFB switches (PMOS in their own n-well), C4, C5 and the
+resistors. p-tap stripes run above and below the input pair and the sinks and above C4. In a row,
+every source/drain strip leaves on met1 into the channel on one side and every gate (a contacted
+poly head) into the channel on the other; a channel holds one horizontal met2 bus a net, and a net
+in several channels, or on a MIM or a resistor, reaches them through its met3 spine column. MIM
+top plates and bottom-plate tabs join the spines on met4.
+
+Common centroid: XM1/XM2, XM3/XM4, XM5/XM6 and XM7/XM8 are each one diffusion row of eight
+two-finger units placed A B B A A B B A (equal centroids), with a dummy gate at each end whose
+outer strip is on the row's source; XM0 is two units beside the sinks. Rcm1 and Rcm2 are each two
+20-leg serpentines of 1075 um (0.35 um wide, 0.8 um pitch), placed Rcm1a Rcm2a Rcm2b Rcm1b and
+joined in C5; Rz1 and Rz2 stand at the two ends of the block. Each MIM has its mirror image on the
+other side.
+
+Schematic changes the layout forced (device sizes kept): nf 10 -> 8 (XM1/XM2), 6 -> 8 (XM3/XM4),
+12 -> 8 (XM5/XM6), 9 -> 8 (XM7/XM8), for whole A B B A units; Rcm1 and Rcm2 each as two series
+pieces of 1075 um; the estimated wire loads (Cw_*) removed, extraction replaces them.
+
+What DRC and LVS found on the way (cause and fix):
+
+1. **LVS: one more nfet_01v8_lvt in the layout, net tail unmatched.** The input pair's dummy gates
+   were on VSS with both strips on tail: a device with drain on source but its gate elsewhere is not
+   a shorted dummy, so it stayed (the two ends' dummies, in parallel, counted as one). Fix: the dummy gates on
+   tail, all terminals but the body on one net.
+2. **KLayout via.1a_b (via longer than 0.15 um), four places.** Where a net's pins from both
+   sides of a channel land at one x (ctl in C3), two via1 overlapped into one long cut. Fix: one
+   via, the second pin's met1 joined to it.
+3. **Rcm halves 1068.4 um extracted against 1075.** Magic counts each bend of a serpentine as 0.8
+   um (the leg pitch) of length. Fix: legs 52.66 -> 52.99 um; the extracted halves read 1075 um.
+4. The generator's own check (met1 pins of different nets crossing in a channel) stopped the
+   script once, after item 1 moved the dummies' gate net into C2's tail bus: the buses of C2 were
+   reordered (pins from above on the upper buses, from below on the lower ones).
+
+After these, ``signoff run signoff/ota1.toml``: SIGNOFF PASS (DRC clean in both decks, LVS match).
+The extracted netlist adds 173 capacitors (1,183 fF of wiring, signoff's ota1.wiring_fF) and no
+node (25 nets, as the schematic); it has 112 devices against 43, Magic keeping each finger and the
+dummies. The largest wiring capacitances: OUTP-nz1 and OUTN-nz2 141 fF each (the MIM straps and
+plate edges, 4 % on Cc), OUTP/OUTN-ctl 47 fF (5 % on Cf), INP-INN 3.4 fF (adjacent buses in C2).
+
+================================  ======================  ======================  ======================
+ota1_loop: gain, PM, CM PM        tt (dB / deg / deg)     ss_cold                 ff_hot
+================================  ======================  ======================  ======================
+schematic, before the layout      67.66 / 70.26 / 125.74  68.22 / 78.55 / 126.92  65.59 / 64.90 / 122.33
+schematic, as drawn (no Cw)       67.67 / 70.78 / 126.50  68.24 / 79.25 / 128.04  65.60 / 65.24 / 122.60
+extracted                         67.67 / 71.47 / 126.75  68.19 / 79.54 / 128.19  65.64 / 66.19 / 123.02
+================================  ======================  ======================  ======================
+
+- Runs: ``signoff sim signoff/adc.toml ota1_loop --corner C`` (extracted; other cells schematic)
+  and the same with ``--schematic``; "before the layout" is the schematic with the low-Vt CMFB
+  switches (RV-6), the old nf and the wire loads. The phase margin rises by 0.7-0.9 deg with the
+  extraction: the straps' 141 fF add to Cc.
+- int1_noise at tt: 18.80 uV extracted, 18.80 uV schematic (``signoff sim signoff/adc.toml
+  int1_noise --corner tt``, limit 30 uV).
+- ota1 alone (``signoff run signoff/ota1.toml``, bench ota1_dc, extracted): open-loop gain with
+  int2's R2 and the summer's Rs1 as load 67.71 / 68.37 / 65.53 dB at tt / ss_cold / ff_hot.
+- Run time of ota1_loop at tt, two runs at once: 21.8 s extracted against 14.6 s schematic.
+
+Open points: the input pair has p-tap stripes above and below but no closed guard ring; the ports
+are labelled on their buses and spine columns inside the cell, not brought to its edge (no LEF
+yet); density, fill and antenna rules were not run; Cf's bottom plate (met3, to substrate) is on
+ctl, as the schematic orders its terminals.
