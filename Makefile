@@ -79,6 +79,9 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
+#   make gds          the drawn blocks' GDS from their scripts (build/gds/CELL.gds from layout/CELL.py),
+#                     which signoff reads; never committed
+#   make layout-png   the layout pictures of doc/img from the same scripts
 #   make loop-record  the transistor records outside CI (records/loop_record.toml), at typical: the
 #                     test-line cancellation (cancel, 624 clocks) and loop_cal at two tighter settings
 #                     (loop_cal_tight, loop_cal_tight2, 816 clocks each). About 45 minutes to two
@@ -88,7 +91,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff design loop-record
+.PHONY: setup run test pytest signoff design loop-record gds layout-png
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -100,7 +103,7 @@ run: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim-bench
+signoff: cosim-bench gds
 	@for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -109,6 +112,15 @@ test: pytest rtl-test signoff
 
 design:
 	$(PYTHON) -m design.design
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds && $(PYTHON) layout/$*.py build/gds/$*.gds
+
+gds: build/gds/capbank1.gds
+
+layout-png:
+	mkdir -p build/gds
+	$(PYTHON) layout/capbank1.py build/gds/capbank1.gds --png doc/img/capbank1_layout.png
 
 loop-record: cosim-bench
 	signoff sim records/loop_record.toml cancel loop_cal_tight loop_cal_tight2 --corner tt \

@@ -9,6 +9,8 @@
 * TGs: lvt devices, since at VCM = 0.9 V and 1.7 V a regular TG is nearly off (15 kOhm at ss_cold for W = 8);
 * MSB W = 16: Ron ~160 Ohm (tt) / ~600 Ohm (ss_cold), x 4.4 pF = 2.6 ns: its zero sits at >= 60 MHz,
 * well above the OTA's 6-10 MHz GBW
+* Drawn by layout/capbank1.py (common-centroid units in a dummy ring); no wire-load capacitors here:
+* the extracted netlist carries the wiring.
 *
 XCF0 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=27.99 L=27.99
 XCF1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=27.99 L=27.99
@@ -59,7 +61,6 @@ XT5n t5 D5 TOP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=4.64 as=4.64 
 XT5p t5 d5b TOP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XV5n t5 d5b VCM VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XV5p t5 D5 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Cw_t5 t5 VSS 7f
 * bit 4: 16 unit(s); TG W = 8 um (Ron*C of the bit kept the same as the MSB's)
 XC4_0 t4 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
 XC4_1 t4 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
@@ -81,7 +82,6 @@ XT4n t4 D4 TOP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 p
 XT4p t4 d4b TOP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XV4n t4 d4b VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XV4p t4 D4 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_t4 t4 VSS 6f
 * bit 3: 8 unit(s); TG W = 4 um (Ron*C of the bit kept the same as the MSB's)
 XC3_0 t3 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
 XC3_1 t3 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
@@ -95,7 +95,6 @@ XT3n t3 D3 TOP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 p
 XT3p t3 d3b TOP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV3n t3 d3b VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV3p t3 D3 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_t3 t3 VSS 5f
 * bit 2: 4 unit(s); TG W = 2 um (Ron*C of the bit kept the same as the MSB's)
 XC2_0 t2 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
 XC2_1 t2 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
@@ -105,7 +104,6 @@ XT2n t2 D2 TOP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 XT2p t2 d2b TOP VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XV2n t2 d2b VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XV2p t2 D2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cw_t2 t2 VSS 4f
 * bit 1: 2 unit(s); TG W = 1 um (Ron*C of the bit kept the same as the MSB's)
 XC1_0 t1 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
 XC1_1 t1 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
@@ -113,15 +111,10 @@ XT1n t1 D1 TOP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 XT1p t1 d1b TOP VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1n t1 d1b VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XV1p t1 D1 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_t1 t1 VSS 3f
 * bit 0: 1 unit(s); TG W = 0.5 um (Ron*C of the bit kept the same as the MSB's)
 XC0_0 t0 BOT sky130_fd_pr__cap_mim_m3_1 W=8.16 L=8.16
 XT0n t0 D0 TOP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT0p t0 d0b TOP VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XV0n t0 d0b VCM VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XV0p t0 D0 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Cw_t0 t0 VSS 2f
-* estimated wire loads
-Cw_top TOP VSS 15f
-Cw_bot BOT VSS 15f
 .ends capbank1

@@ -958,3 +958,116 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
   record with one to five other runs; cosim 16 steps, 407 s; the whole of CI 1,926 s. The loop
   figures moved by up to 5 dB from the runs above (a chaotic loop on another path after the delay
   change), within the scatter of the difference of two 768-sample records (about 3.3 dB).
+
+Layout of capbank1
+------------------
+
+capbank1 (integrator 1's 6-bit MIM array, both sides of int1) is drawn by ``layout/capbank1.py``
+(gdstk; ``make gds`` writes ``build/gds/capbank1.gds``, ``make layout-png`` the picture
+``doc/img/capbank1_layout.png``) and signed off alone by ``signoff/capbank1.toml`` (kind analog: DRC
+in the kit's KLayout deck and Magic's full rules, LVS, C-only extraction, the step DNL at tt,
+ss_cold and ff_hot). ``signoff/adc.toml`` names the GDS in a ``[[cell]]`` entry, so every bench
+there simulates capbank1's extracted netlist; capbank2 stays schematic. The schematic lost its
+estimated wire loads (Cw_t0..Cw_t5, Cw_top, Cw_bot); nothing else in it changed.
+
+Floorplan (164 x 121 um, 19,855 um^2 bounding box):
+
+- 63 units (cap_mim_m3_1, 8.16 x 8.16 um) on a 9 x 7 grid at a 9.6 um pitch inside a ring of 36
+  dummies; two fixed 27.99 um MIMs left of the array and three right. One met3 sheet is every
+  bottom plate (BOT).
+- Each unit: a via3 array under a met4 plate 9.2 x 9.2 um (0.52 um past the capm, 0.4 um between
+  plates), one via4 onto its bit's met5 line. Three met5 line slots (1.6 um wide, 1.6 um apart) over
+  each column; lines run down to six met4 bit buses under the array, met3 drops to the switches.
+- Dummies: capm tied to BOT (a narrow met4 pad and a via3 onto the sheet, on the side away from the
+  units: shorted, LVS drops them) under a met4 shield of a unit plate's outline tied to TOP; the
+  shields join round the ring and, in the bottom row, down to the TOP line.
+- Switches in one slice a bit under the array: nfet_01v8_lvt and pfet_01v8_lvt rows (T and V of a
+  bit in one diffusion sharing tk), gates joined on met3 (D left, complement right), the kit's
+  sky130_fd_sc_hd__inv_1 (mirrored, with a kit tap cell) under each slice; TOP and VCM on met2
+  rails, a p-tap strip (VSS) and an n-tap strip (VDD). The kit cell is placed as it is, so the
+  schematic's inverters stay.
+
+Common-centroid map (top row first, d = dummy, digits = bit): each bit's units are
+point-symmetric about the centre unit (bit 0); bits 3-5 sit on diagonals (c + 2r mod 7) in the left
+four columns and point-mirrored in the right four, one unit of bit 3, two of bit 4 and four of bit
+5 a column. ``tests/test_layout_capbank1.py`` checks the centroids on the GDS.
+
+::
+
+    d d d d d d d d d d d
+    d 4 5 3 5 2 5 4 5 3 d
+    d 5 5 4 5 2 4 5 5 4 d
+    d 5 4 5 5 1 3 5 4 5 d
+    d 5 3 5 4 0 4 5 3 5 d
+    d 5 4 5 3 1 5 5 4 5 d
+    d 4 5 5 4 2 5 4 5 5 d
+    d 3 5 4 5 2 5 3 5 4 d
+    d d d d d d d d d d d
+
+Results (extracted)
+~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/capbank1.toml``: SIGNOFF PASS (DRC no violation in KLayout or Magic, LVS 104
+devices and 11 ports match, wiring 1,733 fF), step DNL 0.016 / 0.014 / 0.018 LSB at tt / ss_cold /
+ff_hot, the planted fault caught by LVS. ``signoff sim signoff/adc.toml capbank --corner
+tt,ss_cold,ff_hot`` (capbank1 extracted, 20 mismatch samples a corner):
+
+========================  ==========  ==========  ==========  =========================
+Figure                    tt          ss_cold     ff_hot      schematic, tt
+========================  ==========  ==========  ==========  =========================
+C(0) (pF)                 8.268       9.238       7.349       7.919
+C(63) (pF)                17.489      19.683      15.437      16.620
+mean step (fF)            146.37      165.79      128.38      138.11
+DNL (LSB)                 0.016       0.014       0.018       0.0006
+========================  ==========  ==========  ==========  =========================
+
+- Over mismatch (60 samples, 20 at each corner): DNL 0.0077-0.0232 LSB, monotonic in every sample.
+- ``signoff sim signoff/adc.toml ota1_loop --corner tt`` (capbank1 extracted, the rest schematic):
+  gain 67.66 dB, PM 69.01 deg, CM PM 124.46 deg; the same with ``--schematic``: 67.66 dB, 70.54 deg,
+  125.80 deg.
+- What extraction adds (``signoff extract signoff/capbank1.toml``): no node (23 nets, as the
+  schematic), 156 capacitors, 1,733 fF in all. BOT to substrate (VSS) 199 fF; BOT to each bit node
+  8.22-8.42 fF a unit (bit 5 263 fF, bit 4 132, bit 3 67.4, bit 2 32.9, bit 1 16.7, bit 0 8.3);
+  BOT-TOP 349 fF (the dummies' TOP shields over their BOT-tied capm, and the fixed MIMs' strips);
+  TOP to VSS 23 fF.
+- Magic counts the met4 plate's overlap with the met3 sheet through the capm (the kit's tech keeps
+  capm on its own plane, not as a shield): about 5.6 fF of the 8.3 fF a unit. The capm is tied to the
+  plate and shields it, so the extracted C is about 4 % high. A scratch extraction of one unit with
+  the kit's magicrc (not committed): 7.1 fF plate to BOT with a full 8.16 um plate, 1.9 fF with a
+  1.2 um strip. It is the same for every unit, so it scales the LSB and leaves the DNL alone.
+
+Design failures met (cause and fix)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Extracted DNL 0.21 LSB with the first floorplan (full met4 plates, dummies' plates on BOT), and
+   0.29 LSB after shrinking the plates to a 1.2 um strip to cut Magic's count (schematic: 0.0006).
+   Cause: BOT-to-bit-node capacitance not the same per unit. At the MSB step 32 units against 31,
+   so 1 fF a unit of difference is 0.22 LSB. The met5 lines met BOT over the bottom dummy row (the
+   BOT-tied dummy plates), through the column gaps beside the outer slots, and (with strips) through
+   other units' capm. Units at the array's edge faced a dummy, which showed them the BOT sheet where
+   inner units face another unit's plate. Spread: 3.3 fF (bit 5) to 5.6 fF (bit 0) a unit. Fix, step
+   by step with ``signoff run signoff/capbank1.toml`` and ``signoff extract`` (ff_hot, the worst):
+   full plates again, dummies tied by a narrow pad off the slots, the TOP line moved between the
+   buses and the sheet (0.097 LSB); plates past the capm and TOP-tied shields over the bottom dummy
+   row (0.037-0.040); every dummy showing a TOP shield of a unit plate's outline (0.032); plates
+   0.52 um past the capm on all sides, 0.4 um apart (0.018 LSB, 8.22-8.42 fF a unit).
+2. KLayout via3.1_b and via3.2 on the first dummy ties: cuts snapped corner by corner came out 0.195
+   and 0.205 um. Fix: snap a cut array's origin and step by the pitch.
+3. KLayout m4.5ab and Magic met4.5b: the dummy shields (wide met4) 0.3 um from the tie pads. Fix:
+   0.45 um. Then Magic met4.2 and met4.5b at the ring's top corners: a corner shield grown both ways
+   to join its neighbours came 0.28 um diagonally from an active plate. Fix: bridges over each
+   dummy-to-dummy gap instead of grown shields.
+
+Planted fault: ``tests/faults/capbank1_bit0_dropped.patch`` (``signoff/capbank1.toml`` [[fault]],
+fails = "lvs") makes the unit loop test ``act in MAP and MAP[act]``. Bit 0's value 0 is falsy, so the
+centre unit is drawn as a dummy. ``signoff run signoff/capbank1.toml`` reports it caught by lvs:
+"cap_mim_m3_1: 6 in the layout, 7 in the schematic ... unmatched nets of the schematic: t5 ...".
+
+Open points:
+
+- The extracted C is about 4 % above the real one (Magic's plate-to-sheet count through the capm),
+  so the calibration code found on the extracted int1 is a little lower than on silicon; no row
+  reads the absolute value.
+- Not run on the layout: density (met4 covers most of the array), antennas, resistance extraction
+  (C only, as the project extracts), the loop benches with the extracted array. ``make int1-numerr``
+  reads cells/capbank1.spice directly, so it no longer has the array's wire loads.
