@@ -15,12 +15,13 @@ Floorplan (x right, y up):
 - Bit top plates: each unit has the same met4 plate over a via3 array, then one via4 onto a vertical
   met5 line of its bit over its column; three line slots per column, each column holding three bits.
   Equal wiring: the step DNL sees any BOT-to-bit-node capacitance that is not the same per unit
-  (32 units x 1 fF = 0.22 LSB at the MSB step), so a line meets no BOT: over the array it runs on
-  plates of bit nodes, over the bottom dummy row on the dummies' TOP shields; and a unit at the
-  array's edge faces a TOP shield where an inner unit faces another unit's plate. The met5 lines run down to six met4 bit buses under the array, and met3 drops take each
-  bus to its bit's switches. Every unit has the same plate, via3 array and via4.
+  (32 units x 1 fF = 0.22 LSB at the MSB step), so a line meets BOT only across the 0.4 um gaps
+  between plates: over the array it runs on plates of bit nodes, over the bottom dummy row on the
+  dummies' TOP shields; and a unit at the array's edge faces a TOP shield where an inner unit faces
+  another unit's plate. The met5 lines run down to six met4 bit buses under the array, and met3
+  drops take each bus to its bit's switches. Every unit has the same plate, via3 array and via4.
 - Fixed part: five 27.99 um MIMs, two left and three right of the array, their vertical met4 landing
-  strips joined and taken to TOP by a met4 line under the bit buses.
+  strips joined and taken to TOP by a met4 line between the bit buses and the BOT sheet.
 - Switches (bottom centre), one slice a bit: an nfet_01v8_lvt row (Tn to TOP, Vn to VCM, one
   diffusion sharing the bit node tk) and a pfet_01v8_lvt row in an n-well (Vp, Tp); gates of both
   rows joined on the slice's left (D) and right (Dk complement) by met3; the kit's inv_1 making the
@@ -30,7 +31,6 @@ Ports are labelled on metal in the top cell: VDD VSS (met1), VCM (met2), BOT D5.
 """
 
 import argparse
-import math
 import os
 import sys
 
@@ -492,7 +492,8 @@ def draw_png(top, path):
     # capm coloured by bit (dummies white), from its place on the pitch grid
     lay, dt = L["capm"]
     units = [p for p in flat.polygons if p.layer == lay and p.datatype == dt]
-    small = [p.bounding_box()[0] for p in units if abs(p.bounding_box()[1][0] - p.bounding_box()[0][0] - UNIT) < 0.01]
+    boxes = [p.bounding_box() for p in units]
+    small = [b[0] for b in boxes if abs(b[1][0] - b[0][0] - UNIT) < 0.01]
     x_a, y_a = min(x for x, _ in small), min(y for _, y in small)
     colours = []
     for p in units:
