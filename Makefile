@@ -81,6 +81,9 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 #   make gds          the drawn blocks' GDS from their scripts (layout/*.py -> build/gds/), which
 #                     signoff's configurations read; make signoff builds them first
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
+#   make gds          the drawn blocks' GDS from their scripts (build/gds/CELL.gds from layout/CELL.py),
+#                     which signoff reads; never committed
+#   make layout-png   the layout pictures of doc/img from the same scripts
 #   make loop-record  the transistor records outside CI (records/loop_record.toml), at typical: the
 #                     test-line cancellation (cancel, 624 clocks) and loop_cal at two tighter settings
 #                     (loop_cal_tight, loop_cal_tight2, 816 clocks each). About 45 minutes to two
@@ -90,7 +93,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff design loop-record loop-corners gds
+.PHONY: setup run test pytest signoff design loop-record loop-corners gds layout-png
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -115,7 +118,14 @@ design:
 # --- Drawn blocks: each GDS is built from its script (never committed) before signoff runs
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds && $(PYTHON) layout/$*.py build/gds/$*.gds
-gds: build/gds/ota1.gds
+
+gds: build/gds/ota1.gds build/gds/capbank1.gds
+
+# The layouts' pictures (doc/img, committed)
+layout-png:
+	mkdir -p build/gds
+	$(PYTHON) layout/ota1.py build/gds/ota1.gds --png doc/img/ota1_layout.png
+	$(PYTHON) layout/capbank1.py build/gds/capbank1.gds --png doc/img/capbank1_layout.png
 
 loop-record: cosim-bench
 	signoff sim records/loop_record.toml cancel loop_cal_tight loop_cal_tight2 --corner tt \
