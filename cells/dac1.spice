@@ -5,11 +5,11 @@
 * is driven by Di, the N-side one by DBi: a bit at 1 pulls SP low (all ones subtract).
 * Resistor values (design/loop_design.json, "resistors"; tests/test_cells_design.py holds them to it):
 *   Ru1 = 400 kOhm: res_high_po W=2, 4 x L=614.78 (W=2 for matching: sigma 2.06 %/sqrt(4918) = 0.029 %)
-*   Rk1 = 175.8 kOhm: res_high_po W=2, 4 x L=269.51 (k1 = Ru1 / (2 Rk1) = 1.138: k2 = k1 A / 2 cancels DACk2)
+*   Rk1 = 185.8 kOhm: res_high_po W=2, 4 x L=284.93 (k1 = Ru1 / (2 Rk1) = 1.076: k2 = k1 A / 2 cancels DACk2)
 * Each resistor is four kit pieces in series with its edge capacitance (2 x 55.27 aF/um, which the
 * kit's model leaves out) on the three inner nodes: the kit's model lumps the body's capacitance at
 * its two ends, where it delays nothing; the ladder shows the distributed RC's delay (R C / 6 of the
-* line, 53 ns for Ru1, 10 ns for Rk1 at tt; design/resistors.py, design review RV-4).
+* line, 53 ns for Ru1, 11 ns for Rk1 at tt; design/resistors.py, design review RV-4).
 * The PMOS switches' n-well is tied to VREFP, their source: no body effect, and no forward-biased
 * source-well diode (tens of mA from VREFP) while VDD ramps up below VREFP.
 * Switches carry only microamps; Ron < 0.1 % of the element resistor at ss_cold:
@@ -103,43 +103,43 @@ Cw_en0 en0 VSS 3f
 * DACk1 elements A and B (three-level: +1 = A1 B1, 0 = A1 B0, -1 = A0 B0)
 XPka eka K1A VREFP VREFP sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNka eka K1A VREFN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRka_1 eka rka_1 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRka_2 rka_1 rka_2 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRka_3 rka_2 rka_3 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRka_4 rka_3 SP VSS sky130_fd_pr__res_high_po W=2 L=269.51
-Ce_rka_1 rka_1 VSS 29.8f
-Ce_rka_2 rka_2 VSS 29.8f
-Ce_rka_3 rka_3 VSS 29.8f
+XRka_1 eka rka_1 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRka_2 rka_1 rka_2 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRka_3 rka_2 rka_3 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRka_4 rka_3 SP VSS sky130_fd_pr__res_high_po W=2 L=284.93
+Ce_rka_1 rka_1 VSS 31.5f
+Ce_rka_2 rka_2 VSS 31.5f
+Ce_rka_3 rka_3 VSS 31.5f
 Cw_eka eka VSS 3f
 XPkan ekan K1AB VREFP VREFP sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNkan ekan K1AB VREFN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRkan_1 ekan rkan_1 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkan_2 rkan_1 rkan_2 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkan_3 rkan_2 rkan_3 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkan_4 rkan_3 SN VSS sky130_fd_pr__res_high_po W=2 L=269.51
-Ce_rkan_1 rkan_1 VSS 29.8f
-Ce_rkan_2 rkan_2 VSS 29.8f
-Ce_rkan_3 rkan_3 VSS 29.8f
+XRkan_1 ekan rkan_1 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkan_2 rkan_1 rkan_2 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkan_3 rkan_2 rkan_3 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkan_4 rkan_3 SN VSS sky130_fd_pr__res_high_po W=2 L=284.93
+Ce_rkan_1 rkan_1 VSS 31.5f
+Ce_rkan_2 rkan_2 VSS 31.5f
+Ce_rkan_3 rkan_3 VSS 31.5f
 Cw_ekan ekan VSS 3f
 XPkb ekb K1B VREFP VREFP sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNkb ekb K1B VREFN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRkb_1 ekb rkb_1 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkb_2 rkb_1 rkb_2 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkb_3 rkb_2 rkb_3 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkb_4 rkb_3 SP VSS sky130_fd_pr__res_high_po W=2 L=269.51
-Ce_rkb_1 rkb_1 VSS 29.8f
-Ce_rkb_2 rkb_2 VSS 29.8f
-Ce_rkb_3 rkb_3 VSS 29.8f
+XRkb_1 ekb rkb_1 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkb_2 rkb_1 rkb_2 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkb_3 rkb_2 rkb_3 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkb_4 rkb_3 SP VSS sky130_fd_pr__res_high_po W=2 L=284.93
+Ce_rkb_1 rkb_1 VSS 31.5f
+Ce_rkb_2 rkb_2 VSS 31.5f
+Ce_rkb_3 rkb_3 VSS 31.5f
 Cw_ekb ekb VSS 3f
 XPkbn ekbn K1BB VREFP VREFP sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNkbn ekbn K1BB VREFN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRkbn_1 ekbn rkbn_1 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkbn_2 rkbn_1 rkbn_2 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkbn_3 rkbn_2 rkbn_3 VSS sky130_fd_pr__res_high_po W=2 L=269.51
-XRkbn_4 rkbn_3 SN VSS sky130_fd_pr__res_high_po W=2 L=269.51
-Ce_rkbn_1 rkbn_1 VSS 29.8f
-Ce_rkbn_2 rkbn_2 VSS 29.8f
-Ce_rkbn_3 rkbn_3 VSS 29.8f
+XRkbn_1 ekbn rkbn_1 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkbn_2 rkbn_1 rkbn_2 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkbn_3 rkbn_2 rkbn_3 VSS sky130_fd_pr__res_high_po W=2 L=284.93
+XRkbn_4 rkbn_3 SN VSS sky130_fd_pr__res_high_po W=2 L=284.93
+Ce_rkbn_1 rkbn_1 VSS 31.5f
+Ce_rkbn_2 rkbn_2 VSS 31.5f
+Ce_rkbn_3 rkbn_3 VSS 31.5f
 Cw_ekbn ekbn VSS 3f
 * estimated wire loads of the summing-node runs
 Cw_sp SP VSS 10f

@@ -4,22 +4,22 @@
 * INP/INN are int1's outputs. Inverting per side, non-inverting differentially: INP -> R2 -> sp (OTA
 * INP); the capacitor goes from OUTP to sn and from OUTN to sp. Summing nodes sp/sn are internal.
 *
-* R2 = 171.8 kOhm per side: res_high_po W=1, 4 x L=131.07 (c2 = Ts / (0.2105 V x R2 C2nom) = 2.70,
+* R2 = 162.3 kOhm per side: res_high_po W=1, 4 x L=123.76 (c2 = Ts / (0.2108 V x R2 C2nom) = 2.85,
 * design/loop_design.json), four pieces with their edge capacitance on the inner nodes (design/resistors.py)
-XR2p_1 INP r2p_1 VSS sky130_fd_pr__res_high_po W=1 L=131.07
-XR2p_2 r2p_1 r2p_2 VSS sky130_fd_pr__res_high_po W=1 L=131.07
-XR2p_3 r2p_2 r2p_3 VSS sky130_fd_pr__res_high_po W=1 L=131.07
-XR2p_4 r2p_3 sp VSS sky130_fd_pr__res_high_po W=1 L=131.07
-Ce_r2p_1 r2p_1 VSS 14.5f
-Ce_r2p_2 r2p_2 VSS 14.5f
-Ce_r2p_3 r2p_3 VSS 14.5f
-XR2n_1 INN r2n_1 VSS sky130_fd_pr__res_high_po W=1 L=131.07
-XR2n_2 r2n_1 r2n_2 VSS sky130_fd_pr__res_high_po W=1 L=131.07
-XR2n_3 r2n_2 r2n_3 VSS sky130_fd_pr__res_high_po W=1 L=131.07
-XR2n_4 r2n_3 sn VSS sky130_fd_pr__res_high_po W=1 L=131.07
-Ce_r2n_1 r2n_1 VSS 14.5f
-Ce_r2n_2 r2n_2 VSS 14.5f
-Ce_r2n_3 r2n_3 VSS 14.5f
+XR2p_1 INP r2p_1 VSS sky130_fd_pr__res_high_po W=1 L=123.76
+XR2p_2 r2p_1 r2p_2 VSS sky130_fd_pr__res_high_po W=1 L=123.76
+XR2p_3 r2p_2 r2p_3 VSS sky130_fd_pr__res_high_po W=1 L=123.76
+XR2p_4 r2p_3 sp VSS sky130_fd_pr__res_high_po W=1 L=123.76
+Ce_r2p_1 r2p_1 VSS 13.7f
+Ce_r2p_2 r2p_2 VSS 13.7f
+Ce_r2p_3 r2p_3 VSS 13.7f
+XR2n_1 INN r2n_1 VSS sky130_fd_pr__res_high_po W=1 L=123.76
+XR2n_2 r2n_1 r2n_2 VSS sky130_fd_pr__res_high_po W=1 L=123.76
+XR2n_3 r2n_2 r2n_3 VSS sky130_fd_pr__res_high_po W=1 L=123.76
+XR2n_4 r2n_3 sn VSS sky130_fd_pr__res_high_po W=1 L=123.76
+Ce_r2n_1 r2n_1 VSS 13.7f
+Ce_r2n_2 r2n_2 VSS 13.7f
+Ce_r2n_3 r2n_3 VSS 13.7f
 XOTA VDD VSS sp sn OUTP OUTN VCM NB2 PHI1 PHI1B PHI2 PHI2B ota2
 XDAC VDD VSS VREFP VREFN sp sn D3 D2 D1 D0 DB3 DB2 DB1 DB0 dac2
 * C2(code) = 4 pF x (0.66 + 0.0115 code) per side: OUTP -> sn, OUTN -> sp

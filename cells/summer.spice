@@ -5,11 +5,11 @@
 * dither elements Rsd (DTx). Each element is a reference-rail inverter (PMOS from VREFP, NMOS from
 * VREFN, gates on one logic input; 1 -> VREFN, 0 -> VREFP) into its resistor. The P-side element
 * takes the true bit, the N-side one the complement: a bit at 1 pulls QP low.
-*   Values from the loop design (design/loop_design.json): int2's output is 0.2105 V differential per
+*   Values from the loop design (design/loop_design.json): int2's output is 0.2108 V differential per
 *   unit of the quantizer's input y, and the summer attenuates y by a = 2/52 / 0.25 = 0.1538, so the
 *   thresholds are +-0.25 a and +-0.75 a: +-0.0385 V and +-0.1154 V differential, the ladder's taps.
-*   Sum of conductances per side: 1/50k + 1/1.188M + 4/1.189M + 2/0.950M + 2/1.900M = 27.4 uS
-*   -> Rth = 36.5 kOhm, G(Rs2)/sum(G) = 0.731.
+*   Sum of conductances per side: 1/50k + 1/1.186M + 4/1.177M + 2/0.949M + 2/1.898M = 27.4 uS
+*   -> Rth = 36.5 kOhm, G(Rs2)/sum(G) = 0.730.
 * Threshold ladder VREFP -> VREFN of 52 equal 10 kOhm units (1.9 uA from the references):
 *   23 | 2 | 2 | 2 | 23 units, taps LT3 > LT2 > LT1 > LT0. Differential thresholds (REFP - REFN):
 *   comparator 3: LT3 - LT0 = +6/52 (VREFP - VREFN) = +0.115 V = +0.75 a (a = 0.1538, the design's)
@@ -35,11 +35,11 @@
 * least; each but Rs2 is four kit pieces in series with its edge capacitance (2 x 55.27 aF/um, which
 * the kit's model leaves out) on the inner nodes, so that benches see its delay (R C / 6 of the
 * line: 34 ns for Rs1 and Rs3 at tt; design/resistors.py, design review RV-4):
-*   Rs2 = 50 kOhm    : W=0.35 L=49.29        (int2: y unit = 0.2105 V; 0.731 of Gtot)
-*   Rs1 = 1.188 MOhm : W=0.35, 4 x L=297.47  (d2 = 0.2)
-*   Rs3 = 1.189 MOhm : W=0.35, 4 x L=297.82  (a3 = 0.799 over four elements)
-*   Rsk = 0.950 MOhm : W=0.35, 4 x L=237.79  (k2 = 0.5, one quantizer LSB, over two elements)
-*   Rsd = 1.900 MOhm : W=0.35, 4 x L=476.54  (dither 0.25, half an LSB, over two elements)
+*   Rs2 = 50 kOhm    : W=0.35 L=49.29        (int2: y unit = 0.2108 V; 0.730 of Gtot)
+*   Rs1 = 1.186 MOhm : W=0.35, 4 x L=297.05  (d2 = 0.2)
+*   Rs3 = 1.177 MOhm : W=0.35, 4 x L=294.87  (a3 = 0.806 over four elements)
+*   Rsk = 0.949 MOhm : W=0.35, 4 x L=237.44  (k2 = 0.5, one quantizer LSB, over two elements)
+*   Rsd = 1.898 MOhm : W=0.35, 4 x L=475.86  (dither 0.25, half an LSB, over two elements)
 *   Ru (ladder unit and reference filter) = 10 kOhm : W=1 L=29.62 (sigma 0.38 % per unit)
 * Element switches: NMOS W=1.5 (~0.9 kOhm at ss_cold), PMOS W=6 (~1 kOhm): < 0.1 % of 0.95 MOhm;
 * they carry < 1 uA, so minimum L. The PMOS switches sit in an n-well tied to VREFP (their source):
@@ -50,170 +50,170 @@
 * ---- loop-filter paths -------------------------------------------------------------------------
 XRs2p O2P QP VSS sky130_fd_pr__res_high_po W=0.35 L=49.29
 XRs2n O2N QN VSS sky130_fd_pr__res_high_po W=0.35 L=49.29
-XRs1p_1 O1P rs1p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-XRs1p_2 rs1p_1 rs1p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-XRs1p_3 rs1p_2 rs1p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-XRs1p_4 rs1p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-Ce_rs1p_1 rs1p_1 VSS 32.9f
-Ce_rs1p_2 rs1p_2 VSS 32.9f
-Ce_rs1p_3 rs1p_3 VSS 32.9f
-XRs1n_1 O1N rs1n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-XRs1n_2 rs1n_1 rs1n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-XRs1n_3 rs1n_2 rs1n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-XRs1n_4 rs1n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=297.47
-Ce_rs1n_1 rs1n_1 VSS 32.9f
-Ce_rs1n_2 rs1n_2 VSS 32.9f
-Ce_rs1n_3 rs1n_3 VSS 32.9f
+XRs1p_1 O1P rs1p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+XRs1p_2 rs1p_1 rs1p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+XRs1p_3 rs1p_2 rs1p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+XRs1p_4 rs1p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+Ce_rs1p_1 rs1p_1 VSS 32.8f
+Ce_rs1p_2 rs1p_2 VSS 32.8f
+Ce_rs1p_3 rs1p_3 VSS 32.8f
+XRs1n_1 O1N rs1n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+XRs1n_2 rs1n_1 rs1n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+XRs1n_3 rs1n_2 rs1n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+XRs1n_4 rs1n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=297.05
+Ce_rs1n_1 rs1n_1 VSS 32.8f
+Ce_rs1n_2 rs1n_2 VSS 32.8f
+Ce_rs1n_3 rs1n_3 VSS 32.8f
 
 * ---- ELD elements (D3..D0 on the P side, DB3..DB0 on the N side) ---------------------------------
 XPe3p ee3p D3  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe3p ee3p D3  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe3p_1 ee3p re3p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe3p_2 re3p_1 re3p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe3p_3 re3p_2 re3p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe3p_4 re3p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re3p_1 re3p_1 VSS 32.9f
-Ce_re3p_2 re3p_2 VSS 32.9f
-Ce_re3p_3 re3p_3 VSS 32.9f
+XRe3p_1 ee3p re3p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe3p_2 re3p_1 re3p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe3p_3 re3p_2 re3p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe3p_4 re3p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re3p_1 re3p_1 VSS 32.6f
+Ce_re3p_2 re3p_2 VSS 32.6f
+Ce_re3p_3 re3p_3 VSS 32.6f
 XPe3n ee3n DB3 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe3n ee3n DB3 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe3n_1 ee3n re3n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe3n_2 re3n_1 re3n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe3n_3 re3n_2 re3n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe3n_4 re3n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re3n_1 re3n_1 VSS 32.9f
-Ce_re3n_2 re3n_2 VSS 32.9f
-Ce_re3n_3 re3n_3 VSS 32.9f
+XRe3n_1 ee3n re3n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe3n_2 re3n_1 re3n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe3n_3 re3n_2 re3n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe3n_4 re3n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re3n_1 re3n_1 VSS 32.6f
+Ce_re3n_2 re3n_2 VSS 32.6f
+Ce_re3n_3 re3n_3 VSS 32.6f
 XPe2p ee2p D2  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe2p ee2p D2  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe2p_1 ee2p re2p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe2p_2 re2p_1 re2p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe2p_3 re2p_2 re2p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe2p_4 re2p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re2p_1 re2p_1 VSS 32.9f
-Ce_re2p_2 re2p_2 VSS 32.9f
-Ce_re2p_3 re2p_3 VSS 32.9f
+XRe2p_1 ee2p re2p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe2p_2 re2p_1 re2p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe2p_3 re2p_2 re2p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe2p_4 re2p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re2p_1 re2p_1 VSS 32.6f
+Ce_re2p_2 re2p_2 VSS 32.6f
+Ce_re2p_3 re2p_3 VSS 32.6f
 XPe2n ee2n DB2 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe2n ee2n DB2 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe2n_1 ee2n re2n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe2n_2 re2n_1 re2n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe2n_3 re2n_2 re2n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe2n_4 re2n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re2n_1 re2n_1 VSS 32.9f
-Ce_re2n_2 re2n_2 VSS 32.9f
-Ce_re2n_3 re2n_3 VSS 32.9f
+XRe2n_1 ee2n re2n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe2n_2 re2n_1 re2n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe2n_3 re2n_2 re2n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe2n_4 re2n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re2n_1 re2n_1 VSS 32.6f
+Ce_re2n_2 re2n_2 VSS 32.6f
+Ce_re2n_3 re2n_3 VSS 32.6f
 XPe1p ee1p D1  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe1p ee1p D1  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe1p_1 ee1p re1p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe1p_2 re1p_1 re1p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe1p_3 re1p_2 re1p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe1p_4 re1p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re1p_1 re1p_1 VSS 32.9f
-Ce_re1p_2 re1p_2 VSS 32.9f
-Ce_re1p_3 re1p_3 VSS 32.9f
+XRe1p_1 ee1p re1p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe1p_2 re1p_1 re1p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe1p_3 re1p_2 re1p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe1p_4 re1p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re1p_1 re1p_1 VSS 32.6f
+Ce_re1p_2 re1p_2 VSS 32.6f
+Ce_re1p_3 re1p_3 VSS 32.6f
 XPe1n ee1n DB1 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe1n ee1n DB1 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe1n_1 ee1n re1n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe1n_2 re1n_1 re1n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe1n_3 re1n_2 re1n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe1n_4 re1n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re1n_1 re1n_1 VSS 32.9f
-Ce_re1n_2 re1n_2 VSS 32.9f
-Ce_re1n_3 re1n_3 VSS 32.9f
+XRe1n_1 ee1n re1n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe1n_2 re1n_1 re1n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe1n_3 re1n_2 re1n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe1n_4 re1n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re1n_1 re1n_1 VSS 32.6f
+Ce_re1n_2 re1n_2 VSS 32.6f
+Ce_re1n_3 re1n_3 VSS 32.6f
 XPe0p ee0p D0  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe0p ee0p D0  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe0p_1 ee0p re0p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe0p_2 re0p_1 re0p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe0p_3 re0p_2 re0p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe0p_4 re0p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re0p_1 re0p_1 VSS 32.9f
-Ce_re0p_2 re0p_2 VSS 32.9f
-Ce_re0p_3 re0p_3 VSS 32.9f
+XRe0p_1 ee0p re0p_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe0p_2 re0p_1 re0p_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe0p_3 re0p_2 re0p_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe0p_4 re0p_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re0p_1 re0p_1 VSS 32.6f
+Ce_re0p_2 re0p_2 VSS 32.6f
+Ce_re0p_3 re0p_3 VSS 32.6f
 XPe0n ee0n DB0 VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNe0n ee0n DB0 VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRe0n_1 ee0n re0n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe0n_2 re0n_1 re0n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe0n_3 re0n_2 re0n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-XRe0n_4 re0n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=297.82
-Ce_re0n_1 re0n_1 VSS 32.9f
-Ce_re0n_2 re0n_2 VSS 32.9f
-Ce_re0n_3 re0n_3 VSS 32.9f
+XRe0n_1 ee0n re0n_1 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe0n_2 re0n_1 re0n_2 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe0n_3 re0n_2 re0n_3 VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+XRe0n_4 re0n_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=294.87
+Ce_re0n_1 re0n_1 VSS 32.6f
+Ce_re0n_2 re0n_2 VSS 32.6f
+Ce_re0n_3 re0n_3 VSS 32.6f
 
 * ---- DACk2 elements (K2A, K2B on the P side; K2AB, K2BB on the N side) -----------------------------
 XPkap eka_p K2A  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNkap eka_p K2A  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRkap_1 eka_p rkap_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkap_2 rkap_1 rkap_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkap_3 rkap_2 rkap_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkap_4 rkap_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-Ce_rkap_1 rkap_1 VSS 26.3f
-Ce_rkap_2 rkap_2 VSS 26.3f
-Ce_rkap_3 rkap_3 VSS 26.3f
+XRkap_1 eka_p rkap_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkap_2 rkap_1 rkap_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkap_3 rkap_2 rkap_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkap_4 rkap_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+Ce_rkap_1 rkap_1 VSS 26.2f
+Ce_rkap_2 rkap_2 VSS 26.2f
+Ce_rkap_3 rkap_3 VSS 26.2f
 XPkbp ekb_p K2B  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNkbp ekb_p K2B  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRkbp_1 ekb_p rkbp_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkbp_2 rkbp_1 rkbp_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkbp_3 rkbp_2 rkbp_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkbp_4 rkbp_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-Ce_rkbp_1 rkbp_1 VSS 26.3f
-Ce_rkbp_2 rkbp_2 VSS 26.3f
-Ce_rkbp_3 rkbp_3 VSS 26.3f
+XRkbp_1 ekb_p rkbp_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkbp_2 rkbp_1 rkbp_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkbp_3 rkbp_2 rkbp_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkbp_4 rkbp_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+Ce_rkbp_1 rkbp_1 VSS 26.2f
+Ce_rkbp_2 rkbp_2 VSS 26.2f
+Ce_rkbp_3 rkbp_3 VSS 26.2f
 XPkan eka_n K2AB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNkan eka_n K2AB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRkan_1 eka_n rkan_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkan_2 rkan_1 rkan_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkan_3 rkan_2 rkan_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkan_4 rkan_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-Ce_rkan_1 rkan_1 VSS 26.3f
-Ce_rkan_2 rkan_2 VSS 26.3f
-Ce_rkan_3 rkan_3 VSS 26.3f
+XRkan_1 eka_n rkan_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkan_2 rkan_1 rkan_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkan_3 rkan_2 rkan_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkan_4 rkan_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+Ce_rkan_1 rkan_1 VSS 26.2f
+Ce_rkan_2 rkan_2 VSS 26.2f
+Ce_rkan_3 rkan_3 VSS 26.2f
 XPkbn ekb_n K2BB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNkbn ekb_n K2BB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRkbn_1 ekb_n rkbn_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkbn_2 rkbn_1 rkbn_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkbn_3 rkbn_2 rkbn_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-XRkbn_4 rkbn_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=237.79
-Ce_rkbn_1 rkbn_1 VSS 26.3f
-Ce_rkbn_2 rkbn_2 VSS 26.3f
-Ce_rkbn_3 rkbn_3 VSS 26.3f
+XRkbn_1 ekb_n rkbn_1 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkbn_2 rkbn_1 rkbn_2 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkbn_3 rkbn_2 rkbn_3 VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+XRkbn_4 rkbn_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=237.44
+Ce_rkbn_1 rkbn_1 VSS 26.2f
+Ce_rkbn_2 rkbn_2 VSS 26.2f
+Ce_rkbn_3 rkbn_3 VSS 26.2f
 
 * ---- dither elements (DTA, DTB on the P side; DTAB, DTBB on the N side) ----------------------------
 XPdap eda_p DTA  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNdap eda_p DTA  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRdap_1 eda_p rdap_1 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdap_2 rdap_1 rdap_2 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdap_3 rdap_2 rdap_3 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdap_4 rdap_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-Ce_rdap_1 rdap_1 VSS 52.7f
-Ce_rdap_2 rdap_2 VSS 52.7f
-Ce_rdap_3 rdap_3 VSS 52.7f
+XRdap_1 eda_p rdap_1 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdap_2 rdap_1 rdap_2 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdap_3 rdap_2 rdap_3 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdap_4 rdap_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+Ce_rdap_1 rdap_1 VSS 52.6f
+Ce_rdap_2 rdap_2 VSS 52.6f
+Ce_rdap_3 rdap_3 VSS 52.6f
 XPdbp edb_p DTB  VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNdbp edb_p DTB  VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRdbp_1 edb_p rdbp_1 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdbp_2 rdbp_1 rdbp_2 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdbp_3 rdbp_2 rdbp_3 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdbp_4 rdbp_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-Ce_rdbp_1 rdbp_1 VSS 52.7f
-Ce_rdbp_2 rdbp_2 VSS 52.7f
-Ce_rdbp_3 rdbp_3 VSS 52.7f
+XRdbp_1 edb_p rdbp_1 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdbp_2 rdbp_1 rdbp_2 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdbp_3 rdbp_2 rdbp_3 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdbp_4 rdbp_3 QP VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+Ce_rdbp_1 rdbp_1 VSS 52.6f
+Ce_rdbp_2 rdbp_2 VSS 52.6f
+Ce_rdbp_3 rdbp_3 VSS 52.6f
 XPdan eda_n DTAB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNdan eda_n DTAB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRdan_1 eda_n rdan_1 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdan_2 rdan_1 rdan_2 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdan_3 rdan_2 rdan_3 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdan_4 rdan_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-Ce_rdan_1 rdan_1 VSS 52.7f
-Ce_rdan_2 rdan_2 VSS 52.7f
-Ce_rdan_3 rdan_3 VSS 52.7f
+XRdan_1 eda_n rdan_1 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdan_2 rdan_1 rdan_2 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdan_3 rdan_2 rdan_3 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdan_4 rdan_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+Ce_rdan_1 rdan_1 VSS 52.6f
+Ce_rdan_2 rdan_2 VSS 52.6f
+Ce_rdan_3 rdan_3 VSS 52.6f
 XPdbn edb_n DTBB VREFP VREFP sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNdbn edb_n DTBB VREFN VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRdbn_1 edb_n rdbn_1 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdbn_2 rdbn_1 rdbn_2 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdbn_3 rdbn_2 rdbn_3 VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-XRdbn_4 rdbn_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=476.54
-Ce_rdbn_1 rdbn_1 VSS 52.7f
-Ce_rdbn_2 rdbn_2 VSS 52.7f
-Ce_rdbn_3 rdbn_3 VSS 52.7f
+XRdbn_1 edb_n rdbn_1 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdbn_2 rdbn_1 rdbn_2 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdbn_3 rdbn_2 rdbn_3 VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+XRdbn_4 rdbn_3 QN VSS sky130_fd_pr__res_high_po W=0.35 L=475.86
+Ce_rdbn_1 rdbn_1 VSS 52.6f
+Ce_rdbn_2 rdbn_2 VSS 52.6f
+Ce_rdbn_3 rdbn_3 VSS 52.6f
 
 * ---- threshold ladder: VREFP -23- LT3 -2- LT2 -2- LT1 -2- LT0 -23- VREFN (10 kOhm units) ------------
 XRl01 VREFP la01  VSS sky130_fd_pr__res_high_po W=1 L=29.62

@@ -38,21 +38,23 @@ RIN, C1NOM, C2NOM = 100e3, 12e-12, 4e-12
 RS2 = 50e3  # the summer's int2 branch; the others are ratios of it (summer node ~38 kOhm: fast enough with 0.2 pF)
 # The summer's attenuation a: the threshold ladder's 52 equal units put the thresholds at +-2/52 and
 # +-6/52 of VREFP - VREFN, which are +-0.25 a and +-0.75 a for this a. int2's volts per unit of y
-# follow from it (1/scale = 1/a - d2 - a3 - k2 - kd), and its swing is checked against X2_SWING.
+# follow from it (1/scale = 1/a - d2 - a3 - k2 - kd); the design file gives int2's peak with the test
+# signal on (int2_peak_v) beside the plan's budget X2_SWING.
 ALPHA = (2 / 52) / 0.25
-X2_SWING = 0.9  # differential volts at int2's output at its peak with calibration on (+-0.45 V a side): a limit
+X2_SWING = 0.9  # the plan's budget: differential volts at int2's output at its peak with calibration on (+-0.45 V a side)
 CORNERS = {"tt": 1.0, "ss_cold": 1.138 * 1.115 * (1 - 50 * 514e-6), "ff_hot": 0.862 * 0.885 * (1 + 55 * 514e-6)}
 AMPLITUDE = 10 ** (-3 / 20)
 T0 = 512  # threshold per sqrt(window), in the accumulator's units (FRAC = 1024 per LSB): about one sigma
 
-# Lags measured on the transistors (ns), with the kit's lumped resistors, so that they hold the OTAs'
-# and the summer node's alone: `signoff sim signoff/adc.toml loop_delays --corner C` (schematic,
-# code 30; ctsd.delays): ota1 = tau_in (int1's input path), ota2 = tau_r2 (int2's), sum = tau_x2 (QP -
-# QN behind int2's output).
-TRANSISTOR_LAGS_NS = {
-    "tt": {"ota1": 18.82, "ota2": 20.15, "sum": 18.83},
-    "ss_cold": {"ota1": 19.18, "ota2": 20.67, "sum": 23.96},
-    "ff_hot": {"ota1": 17.53, "ota2": 18.34, "sum": 14.44},
+# Path lags measured on the transistors (ns), on the cells as they are (each long resistor a 4-piece
+# ladder, ota1 and capbank1 extracted): `signoff sim signoff/adc.toml loop_delays --corner C` (code 30;
+# ctsd.delays): in = tau_in (int1's input path: Rin's ladder and OTA1), r2 = tau_r2 (int2's: R2's
+# ladder and OTA2), x2 = tau_x2 (QP - QN behind int2's output: the summer node). The OTAs' own lags
+# are these less their resistor's ladder lag (lags_of); the summer node's is x2.
+MEASURED_PATHS_NS = {
+    "tt": {"in": 23.10, "r2": 20.29, "x2": 24.11},
+    "ss_cold": {"in": 24.06, "r2": 21.08, "x2": 28.55},
+    "ff_hot": {"in": 21.26, "r2": 18.17, "x2": 20.40},
 }
 # Edge delays (ns): dac, retime's latch outputs after CLK falls (their switching instant, `signoff sim
 # signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot`: 0.64, 1.01, 0.47); k1, DACk1's edge after
@@ -77,13 +79,19 @@ def base_loop(gain=1.0, k2=K2, kd=KD, a1=None):
 
 
 def lags_of(values, corner):
-    """The delayed loop's lags (Ts) at a corner: the resistors' distributed RC from their values and
-    widths (scaled by the corner's RC factor) and the transistors' lags."""
+    """The delayed loop's lags (Ts) at a corner: the resistors' distributed RC (the line's, as in
+    silicon) from their values and widths, scaled by the corner's RC factor; the OTAs' and the summer
+    node's from the measured paths."""
     lags = {}
     for lag, name in LAG_RESISTOR.items():
         r_ohm, w = values[name], WIDTHS[name]
         lags[lag] = R.distributed_lag(r_ohm, w, R.length_for(r_ohm, w, R.SEGMENTS)) * CORNERS[corner] / L.TS
-    lags.update({k: v * 1e-9 / L.TS for k, v in TRANSISTOR_LAGS_NS[corner].items()})
+    measured = MEASURED_PATHS_NS[corner]
+    ladder = {name: R.ladder_lag(values[name], WIDTHS[name], R.length_for(values[name], WIDTHS[name], R.SEGMENTS))
+              * CORNERS[corner] * 1e9 for name in ("Rin", "R2")}
+    lags["ota1"] = (measured["in"] - ladder["Rin"]) * 1e-9 / L.TS
+    lags["ota2"] = (measured["r2"] - ladder["R2"]) * 1e-9 / L.TS
+    lags["sum"] = measured["x2"] * 1e-9 / L.TS
     return lags
 
 
@@ -144,7 +152,7 @@ def components(c, x2_peak):
     g_total = (1 / RS2) * scale / ALPHA
     ts = L.TS
     return {
-        "int2_volts_per_unit": scale, "summer_alpha": ALPHA, "int2_peak_v": scale * x2_peak,
+        "int2_volts_per_unit": scale, "summer_alpha": ALPHA, "int2_peak_v": scale * x2_peak, "int2_budget_v": X2_SWING,
         "Rin": RIN, "Ru1": 4 * RIN, "Rk1": 4 * RIN / (2 * c["k1"]), "C1nom": C1NOM,
         "R2": ts / (scale * c["c2"] * C2NOM), "Ru2": 4 * ts / (scale * c["a2"] * C2NOM), "C2nom": C2NOM,
         "Rs2": RS2, "Rs1": 1 / (ALPHA * c["d2"] * g_total), "Rs3": 4 / (ALPHA * c["a3"] * g_total),
@@ -280,13 +288,16 @@ def main(argv=None):
     values = components(nominal, nominal_loop.peak2)
     out["nominal"] = dict(nominal) | {"A": nominal["a1"] * nominal["c2"], "B": nominal["a2"] + nominal["a1"] * D2} | values
     out["nominal"]["x1_peak_cal_v"], out["nominal"]["x2_peak_cal_units"] = nominal_loop.peak1, nominal_loop.peak2
-    # What benches/loop_delays.sp should read on the cells (their 4-piece ladders, not the line): per path.
+    # What benches/loop_delays.sp should read on the cells (their 4-piece ladders, not the line), per
+    # path: the measured paths' resistor-free parts plus each resistor's ladder.
     ladder = {name: R.ladder_lag(values[name], w, R.length_for(values[name], w, R.SEGMENTS)) * 1e9 for name, w in WIDTHS.items()}
-    out["bench_paths_ns"] = {
-        corner: {"in": ladder["Rin"] * CORNERS[corner] + t["ota1"], "dac1": ladder["Ru1"] * CORNERS[corner] + t["ota1"],
-                 "k1": ladder["Rk1"] * CORNERS[corner] + t["ota1"], "r2": ladder["R2"] * CORNERS[corner] + t["ota2"],
-                 "dac2": ladder["Ru2"] * CORNERS[corner] + t["ota2"], "x2": t["sum"], "eld": ladder["Rs3"] * CORNERS[corner] + t["sum"]}
-        for corner, t in TRANSISTOR_LAGS_NS.items()}
+    out["bench_paths_ns"] = {}
+    for corner, rho in CORNERS.items():
+        t = {k: v * L.TS * 1e9 for k, v in lags[corner].items()}
+        out["bench_paths_ns"][corner] = {
+            "in": ladder["Rin"] * rho + t["ota1"], "dac1": ladder["Ru1"] * rho + t["ota1"], "k1": ladder["Rk1"] * rho + t["ota1"],
+            "r2": ladder["R2"] * rho + t["ota2"], "dac2": ladder["Ru2"] * rho + t["ota2"], "x2": t["sum"],
+            "eld": ladder["Rs3"] * rho + t["sum"]}
     out["resistors"] = {name: {"ohm": values[name], "w_um": w, "l_um": R.length_for(values[name], w, R.SEGMENTS),
                                "segments": R.SEGMENTS} for name, w in WIDTHS.items()}
 

@@ -167,6 +167,24 @@ will carry them.
        2,048).
      - ``tests/test_short_record_sndr.py`` (every seed within 4 dB at 2,048 samples),
        ``tests/test_decimated.py``.
+   * - RV-4
+     - The DAC resistors' distributed RC, hidden by the kit's lumped res_high_po model (its substrate
+       capacitance is halved onto the two ends), puts the nominal loop gain past the overload
+       cliff in silicon.
+     - major
+     - Every lag in the loop model: ``design/loop.py`` DelayedLoop (each resistor's distributed RC,
+       R C / 6 with the kit's area and Magic's edge capacitance, ``design/resistors.py``; each OTA's
+       and the summer node's lag, measured; the retime and CLKD edges). Ru2 at W = 0.35 um (its
+       delay at W = 1 um was 0.41 Ts). c2, a2 and a3 fitted to the prototype's sampled response
+       on the delayed loop; its least-IBN gain 1.275 (prototype 1.352), cliff 1.575; the nominal's
+       own least IBN at g 1.013 of it, cliff 1.225: 21 % margin. BIAS at the typical least-IBN
+       code, D = 3. Every long loop resistor in the cells is four kit pieces with the edge
+       capacitance on the inner nodes, so every bench sees its delay.
+     - ``benches/loop_delays.sp`` (each path's lag on the transistors, ``signoff sim
+       signoff/adc.toml loop_delays --corner tt,ss_cold,ff_hot``); ``make design``
+       (``design/loop_design.json``: lags_ts, fit, nominal_cliff_margin_pct, bench_paths_ns);
+       ``tests/test_cells_design.py`` (cells against the design file); ``tests/test_delayed_loop.py``;
+       the loop records in CI. The logic's D (2) is not yet the design's 3 (RV-21, pending).
    * - RV-7
      - One noisy hold or reversal ends the 64- or 256-clock phase far from the target, and eleven
        one-code fine steps cannot recover (behavioural calibration).
