@@ -1147,3 +1147,106 @@ Open points:
 - Not run on the layout: density (met4 covers most of the array), antennas, resistance extraction
   (C only, as the project extracts), the loop benches with the extracted array. ``make int1-numerr``
   reads cells/capbank1.spice directly, so it no longer has the array's wire loads.
+
+Loop delays and the nominal (design review RV-4)
+------------------------------------------------
+
+The failing case: the kit's res_high_po model puts its body's substrate capacitance (1.06e-4
+F/m^2, no edge term) in two halves on its ends. Driven from a DAC switch into a virtual ground, a
+half on the switch side and a half on the virtual ground delay nothing, so no bench saw the
+distributed line's delay, R C / 6 (the first moment of its current). With the edge capacitance
+of the kit's Magic rules (55.27 aF per um of each edge, poly to substrate) the first cut's Ru2 (1.2
+MOhm, W = 1 um, 3,680 um) carried 0.80 pF and delayed DAC2 by 159 ns (0.41 Ts), Ru1 by 53 ns, the
+ELD elements by 77 ns. Put into the loop model with the OTAs' and the summer's measured lags, the
+first cut's coefficients read 52 dB at their own nominal gain (g = 1) and peaked at 70.5 dB at g =
+0.80, where the undelayed model reads 87.5 dB at g = 1 (scratch script on design/loop.py, 32,768
+clocks a gain, -3 dBFS tone, test DACs idle).
+
+What was built:
+
+- ``design/resistors.py``: res_high_po's value as the kit's model computes it (head, body, tc1 and
+  tc2 at 27 C), its area and edge capacitance, the line's lag R C / 6 and the lag of the cells'
+  4-piece ladder, R C (N^2 - 1) / (6 N^2), 94 % of the line's.
+- The cells: every loop resistor with a lag of more than a nanosecond (Rin, Ru1, Rk1, R2, Ru2, Rs1,
+  the ELD, DACk2 and dither elements) is four kit pieces in series; the kit's halves then land on
+  the inner nodes, and each inner node carries the pieces' edge capacitance. Ru2 went from W = 1
+  to 0.35 um, where a given resistance has the least capacitance (C goes as L (106 aF/um^2 W + 110
+  aF/um) with L as W): its lag 26 ns instead of 159. Ru1, Rk1 and Rin stay 2 um wide for matching
+  (DAC1's elements are not noise-shaped, review DR-8): Ru1's 53 ns is in the model.
+- ``benches/loop_delays.sp`` with ``ctsd/delays.py``: each path's lag on the transistors, open loop
+  at code 30, from a one-clock pulse of its input (integrators: the lag behind the ideal integral;
+  the summer: the centroid's shift).
+- ``design/loop.py`` DelayedLoop: the loop as a linear state space with a first-order lag a path
+  (each resistor's line, each OTA, the summer node and the comparators' hold capacitors) and the
+  edge delays (retime's latches 0.64 ns after CLK falls, from dlat_edges; DACk1 6.25 ns after the
+  rising edge, the middle of the 3.3-9.2 ns of CLKD that the review measured), discretised exactly
+  between edges; with every lag zero it is the undelayed loop bit for bit.
+- ``design/design.py``: c2, a2 and a3 of the delayed loop fitted (least squares on the first 12
+  samples of the second-differenced sampled pulse response) to the prototype's; the components from
+  them and the resistors' lags from the components, until the lags settle; the g-sweep to the
+  least in-band noise; the nominal there; BIAS where the typical code sweep has its least IBN.
+
+Measured lags (``signoff sim signoff/adc.toml loop_delays --corner C``; ota1 and capbank1
+extracted, the rest schematic, the cells as committed), against what the model expects the bench
+to read (``bench_paths_ns`` of design/loop_design.json: the measured OTA and summer parts plus each
+resistor's ladder):
+
+==========  ==================  ==================  ==================
+Path (ns)   tt                  ss_cold             ff_hot
+==========  ==================  ==================  ==================
+in          23.1 (model 23.1)   24.1 (24.1)         21.3 (21.3)
+dac1        69.8 (69.6)         82.4 (81.5)         57.3 (57.7)
+k1          30.6 (30.7)         32.1 (33.4)         26.2 (27.2)
+r2          19.8 (20.3)         21.1 (21.1)         18.2 (18.2)
+dac2        41.6 (41.9)         47.0 (47.8)         38.3 (35.1)
+x2          24.0 (24.1)         28.5 (28.6)         20.4 (20.4)
+eld         59.2 (55.6)         66.0 (67.5)         53.8 (45.1)
+==========  ==================  ==================  ==================
+
+The tt column is the final cells'; the ss_cold and ff_hot columns ran on the cells of the first
+iteration (design failure 2 below; resistor values within 6 % of the final ones), which gave the
+model its ss_cold and ff_hot in, r2 and x2. in, r2 and x2 are what the model takes (the OTAs' lags
+are them less Rin's and R2's ladders: OTA1 20.0, OTA2 17.6, summer 24.1 ns at tt; the final cells
+read r2 0.5 ns under the first iteration's); the other rows are its check: within 1.4 ns but for
+dac2 at ff_hot (3.2 ns) and the ELD path (3.6, 1.5 and 8.7 ns off at tt, ss_cold and ff_hot, not
+explained: the model's ELD lag at ff_hot is short by about 0.02 Ts).
+Before the ladders (the kit's lumped resistors) the same bench read OTA1 18.8, OTA2 20.2 and summer
+18.8 ns at tt: the ladders' inner nodes load QP/QN, and the extracted first integrator moves OTA1.
+
+The nominal (``make design``, 65,536 clocks a point):
+
+- Prototype (no delay): least IBN at g = 1.352, cliff 1.625.
+- Delayed loop, fitted (rms residual 0.0019 of the pulse response): c2 1.667, a2 1.353, a3 0.806
+  at g = 1 (prototype 1.646, 1.203, 0.567). Its own g-sweep: least IBN at g = 1.309, cliff 1.525.
+- The nominal (that set at g = 1.309): a1 0.3255, c2 2.854, a2 1.791, d2 0.2, a3 0.806, k1 1.076.
+  Its physical sweep (both integrators' gains scaled, as the code and the corners do): least IBN at
+  g = 0.999, cliff 1.200: 20.2 % margin (the plan asks 10 %).
+- Components: Rk1 185.8 kOhm, R2 162.3 kOhm, Ru2 1.035 MOhm, Rs1 1.186 MOhm, Rs3 1.177 MOhm, Rsk
+  0.949 MOhm, Rsd 1.898 MOhm; Rin, Ru1, Rs2, C1nom, C2nom unchanged. The summer's attenuation is now
+  the ladder's own, a = (2/52)/0.25 (it was 1 % off), and int2's volts per unit follow from it:
+  0.2108 V. int2's peak with the test signal on, at the nominal over 65,536 clocks, is 0.97 V
+  differential, past the plan's 0.9 V budget (design file: int2_peak_v, int2_budget_v); OTA2's
+  output range at 1.7 V is about 1.1 V differential, and the transistor loop records print the
+  swing without the test signal.
+- Calibration constants: D = 3 (was 2: the delays move the correlation's best lag), BIAS = 23 (at
+  the typical least-IBN code 29.4), T0 = 512. The logic's defaults are not changed here (D = 2,
+  design review RV-21, pending with the model).
+- Per corner (RC factor and lags): least-IBN codes 29.4 / 14.9 / 51.3 at tt / ss_cold / ff_hot; the
+  behavioural calibration with the -3 dBFS tone freezes at 30 / 13 / 53; over the 126-run set 88
+  runs land more than 1 LSB from the least-IBN code (at most 4.7 LSB), within 65,514 clocks. The
+  calibration's accuracy is the model's and the logic's part (design review RV-7 to RV-9, pending).
+- The transistor records now run at those codes: loop_cal at 30, loop_ss_cold_cal at 13 and
+  loop_ff_hot_cal at 53 (``make loop-corners``).
+
+Design failures (cause and fix):
+
+1. **The first fit moved g by 0.05 from one sweep to the next and never settled.** The least-IBN
+   gain of an 8,192-clock sweep scatters by more than the lags' effect. Fix: the lags settle at a
+   fixed gain (fit, components, lags), then a sweep moves the gain; twice.
+2. **The OTA and summer lags measured with lumped resistors were 1-5 ns off once the cells had
+   ladders** (the bench read 69.7 ns on dac1, 59.6 on eld against 68.4 and 50.9 predicted). Cause:
+   the ladders' inner nodes load the summer node and the summing nodes. Fix: the model takes the
+   OTAs' and the summer's lags from the paths measured on the ladder cells, less their own
+   resistor's ladder, and the design was run again.
+3. **A lag of the ladder is not the line's.** The benches see 94 % of each resistor's R C / 6; the
+   model uses the line's, as silicon has it; the table's model figures use the ladder's.

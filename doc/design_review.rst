@@ -174,12 +174,14 @@ will carry them.
      - major
      - Every lag in the loop model: ``design/loop.py`` DelayedLoop (each resistor's distributed RC,
        R C / 6 with the kit's area and Magic's edge capacitance, ``design/resistors.py``; each OTA's
-       and the summer node's lag, measured; the retime and CLKD edges). Ru2 at W = 0.35 um (its
-       delay at W = 1 um was 0.41 Ts). c2, a2 and a3 fitted to the prototype's sampled response
-       on the delayed loop; its least-IBN gain 1.275 (prototype 1.352), cliff 1.575; the nominal's
-       own least IBN at g 1.013 of it, cliff 1.225: 21 % margin. BIAS at the typical least-IBN
-       code, D = 3. Every long loop resistor in the cells is four kit pieces with the edge
-       capacitance on the inner nodes, so every bench sees its delay.
+       and the summer node's lag, measured on the cells; the retime and CLKD edges). With the first
+       cut's coefficients and resistors the delayed loop read 52 dB at its nominal gain. Ru2 at W =
+       0.35 um (its delay at W = 1 um was 0.41 Ts). c2, a2 and a3 fitted to the prototype's sampled
+       response on the delayed loop; its least-IBN gain 1.309 (prototype 1.352), cliff 1.525; the
+       nominal's own least IBN at g 0.999 of it, cliff 1.200: 20 % margin. BIAS at the typical
+       least-IBN code (29.4), D = 3. Every long loop resistor in the cells is four kit pieces with
+       the edge capacitance on the inner nodes, so every bench sees its delay (design notes, "Loop
+       delays and the nominal").
      - ``benches/loop_delays.sp`` (each path's lag on the transistors, ``signoff sim
        signoff/adc.toml loop_delays --corner tt,ss_cold,ff_hot``); ``make design``
        (``design/loop_design.json``: lags_ts, fit, nominal_cliff_margin_pct, bench_paths_ns);
