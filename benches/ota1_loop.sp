@@ -2,6 +2,10 @@ ota1_loop: OTA1 in integrator 1 with its real load, differential and CM loop gai
 * The integrator is built here from the same cells and values as cells/int1.spice (ota1, 2 x Rin,
 * dac1, 2 x capbank1, reset TGs, wire loads), with a Tian probe between each OTA output and the rest
 * of its net: a 0 V source (voltage injection) and a current source (current injection) per side.
+* The integrator is a copy, not an .include of cells/int1.spice: inside the parent the OTA output,
+* the arrays' bottom plates, the reset switches and the wire load share the port OUTP, so the probe
+* has no place there. tests/test_bench_copies.py holds the copy to the cell (every device, its nets,
+* model and values, with the probes closed).
 * Loads: int2's input resistor R2 = 164 kOhm and the summer's Rs1 = 1.262 MOhm per side to VCM.
 *
 * Flow: (1) transient from a VDD ramp with RST_N low for 4 us (PHI1 held, CMFB precharged), then
@@ -20,6 +24,8 @@ ota1_loop: OTA1 in integrator 1 with its real load, differential and CM loop gai
 *             (vx = Au vin - Zd ix in both) Au and Zd, then Au Zl/(Zl + Zd) with Zl = vy/ix
 *   pm_deg    differential loop phase margin at the last 0 dB crossing
 *   cm_pm_deg common-mode loop phase margin
+*   cm1_pm_deg stage-1 common-mode loop phase margin (x1/x2 -> Rcm/Ccm -> cm1 -> PMOS load gates):
+*             the same two-port, between the stage-1 outputs' CM and cm1
 
 * --- supplies, references, bias --------------------------------------------------------------
 VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -95,6 +101,11 @@ VPRP oxp outp dc 0 ac 0
 VPRN oxn outn dc 0 ac 0
 IPRP 0 outp dc 0 ac 0
 IPRN 0 outn dc 0 ac 0
+* stage-1 CM loop (x1/x2 -> Rcm/Ccm -> cm1 -> PMOS load gates): current injections at the stage-1
+* outputs (CM) and at cm1, inside the OTA; no element is opened, so the DC point is the circuit's own
+IX1 0 xota.x1 dc 0 ac 0
+IX2 0 xota.x2 dc 0 ac 0
+ICM1 0 xota.cm1 dc 0 ac 0
 * CMFB control node: DC level from the transient, held through 1 GOhm during the AC runs
 RCTL xota.ctl ctlhold 1e9
 ICTL 0 xota.ctl dc 0 ac 0
@@ -108,7 +119,7 @@ XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(oxp) v(oxn) v(sp) v(sn) v(xota.ctl) i(vprp) i(vprn)
+save v(vdd) v(outp) v(outn) v(oxp) v(oxn) v(sp) v(sn) v(xota.ctl) v(xota.x1) v(xota.x2) v(xota.cm1) i(vprp) i(vprn)
 * (1) start-up from the VDD ramp and reset, code 63
 tran 2n 16u
 let ocm = (v(outp)+v(outn))/2
@@ -130,6 +141,7 @@ set ocmv = "$&ocm_end"
 set g_w = 1e9
 set pm_w = 1e9
 set cm_w = 1e9
+set cm1_w = 1e9
 foreach code 0 63
   if $code = 0
     set vb = 0
@@ -248,12 +260,47 @@ foreach code 0 63
     let yo = yoo + yco
     let yc = ycc + yco
     let tcm = gmc*yf/(yo*yc + yf*(yo+yc))
-    foreach mode 1 2
+    set pm2 = $curplot
+    * stage-1 CM loop, the same two-port at the stage-1 outputs' CM (x) and cm1: the only active
+    * coupling from cm1 to x is the loads' gm (cm1 reaches nothing else but through Rcm, Ccm and the
+    * loads' gate capacitance), so gm = y_xc - y_cx and T1 = gm Yf/(Yx Yc + Yf (Yx + Yc)) is the
+    * loads' return ratio
+    alter @ictl[acmag] = 0
+    alter @ix1[acmag] = 0.5
+    alter @ix2[acmag] = 0.5
+    ac dec 20 10 1g
+    let zxx = (v(xota.x1)+v(xota.x2))/2
+    let zcx = v(xota.cm1)
+    set px = $curplot
+    alter @ix1[acmag] = 0
+    alter @ix2[acmag] = 0
+    alter @icm1[acmag] = 1
+    ac dec 20 10 1g
+    alter @icm1[acmag] = 0
+    let zxc = (v(xota.x1)+v(xota.x2))/2
+    let zcc1 = v(xota.cm1)
+    let zxx1 = {$px}.zxx
+    let zcx1 = {$px}.zcx
+    let dz1 = zxx1*zcc1 - zxc*zcx1
+    let y1xx = zcc1/dz1
+    let y1xc = -zxc/dz1
+    let y1cx = -zcx1/dz1
+    let y1cc = zxx1/dz1
+    let y1f = -y1cx
+    let gm1 = y1xc - y1cx
+    let y1x = y1xx + y1cx
+    let y1c = y1cc + y1cx
+    let tcm1 = gm1*y1f/(y1x*y1c + y1f*(y1x+y1c))
+    foreach mode 1 2 3
       if $mode = 1
         let tt = {$pd}.tl
         let adb = {$pd}.adb
-      else
-        let tt = tcm
+      end
+      if $mode = 2
+        let tt = {$pm2}.tcm
+      end
+      if $mode = 3
+        let tt = tcm1
       end
       let mag = abs(tt)
       let phs = 180/pi*cph(tt)
@@ -287,10 +334,17 @@ foreach code 0 63
         if pmv lt $pm_w
           set pm_w = "$&pmv"
         end
-      else
+      end
+      if $mode = 2
         echo "code $code, PHI$ph held, common mode: loop gain $&t0 dB at 10 Hz, crossover $&fc Hz, phase margin $&pmv deg"
         if pmv lt $cm_w
           set cm_w = "$&pmv"
+        end
+      end
+      if $mode = 3
+        echo "code $code, PHI$ph held, stage-1 common mode: loop gain $&t0 dB at 10 Hz, crossover $&fc Hz, phase margin $&pmv deg"
+        if pmv lt $cm1_w
+          set cm1_w = "$&pmv"
         end
       end
     end
@@ -299,5 +353,6 @@ end
 echo "gain_db = $g_w"
 echo "pm_deg = $pm_w"
 echo "cm_pm_deg = $cm_w"
+echo "cm1_pm_deg = $cm1_w"
 .endc
 .end

@@ -7,6 +7,17 @@ from pathlib import Path
 
 import pytest
 
+
+def write_record(path, names, rows, garble=None, digits=9):
+    """A record as ngspice's wrdata writes it (wr_singlescale, wr_vecnames): a line of names, then one
+    row a sample; garble: (row, text) puts text in place of that row. Returns the path as a string."""
+    lines = [" " + " ".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .{digits}e}" for value in row) for row in rows]
+    if garble:
+        lines[1 + garble[0]] = garble[1]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
 CASES = Path(__file__).parent / "cases"
 
 

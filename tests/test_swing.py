@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from conftest import write_record as write
 from ctsd import swing
 
 TS = 390.625e-9
@@ -23,17 +24,6 @@ def outputs(clocks):
     d2, c2 = 0.5 * np.sin(2 * np.pi * i / 64) - 0.15, 0.89 + 0.01 * np.sin(2 * np.pi * i / 128)
     q = np.where(i % 16 < 8, 1.8, 0.0)
     return list(NAMES), np.column_stack([t, c1 + d1 / 2, c1 - d1 / 2, c2 + d2 / 2, c2 - d2 / 2, q])
-
-
-def write(path, names, rows, garble=None):
-    """The record as ngspice's wrdata writes it (wr_singlescale, wr_vecnames); garble: (row, text)
-    puts text in place of that row."""
-    lines = [" " + " ".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .9e}" for value in row) for row in rows]
-    if garble:
-        lines[1 + garble[0]] = garble[1]
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
 
 
 def run(path, capsys, skip=8, pairs=PAIRS):
