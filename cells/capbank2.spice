@@ -120,4 +120,12 @@ Cw_t0 t0 VSS 2f
 * estimated wire loads
 Cw_top TOP VSS 15f
 Cw_bot BOT VSS 15f
+* bottom plates to substrate (the array is not drawn): each MIM's bottom plate is met3, 0.14 um
+* beyond its capm plate on every side (capm.3). The kit's met3-to-substrate figures (Magic
+* technology file libs.tech/magic/sky130A.tech, extract section "Parasitic capacitance values":
+* defaultareacap metal3 12.37 aF/um^2, defaultperimeter metal3 40.99 aF/um of fringe) give 63 units
+* of 4.93 x 4.93 um, 1.11 fF each (69.9 fF), and two fixed plates of 25.82 x 25.82 um, 12.5 fF each
+* (25.0 fF): 95 fF with every plate apart, on the OTA output (an upper estimate: plates joined into
+* one met3 sheet lose most of the fringe; 1-3 % of the output's load)
+Cbp_bot BOT VSS 95f
 .ends capbank2
