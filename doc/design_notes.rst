@@ -958,3 +958,162 @@ trap, chgtol 1e-13, trtol 20                 13,999      1,855     82        3 w
   record with one to five other runs; cosim 16 steps, 407 s; the whole of CI 1,926 s. The loop
   figures moved by up to 5 dB from the runs above (a chaotic loop on another path after the delay
   change), within the scatter of the difference of two 768-sample records (about 3.3 dB).
+
+Common-mode loops on the sampled circuit
+----------------------------------------
+
+The CM-loop rows of ota1_loop and ota2_loop judge a continuous-time picture of a sampled loop: the
+CMFB's phases held static, its control node held through 1 GOhm, crossovers of 1.3-2.4 MHz, at or
+above fs/2; and the stage-1 CM loop (the resistive sense of x1/x2 onto the PMOS loads' gates) had
+no figure (design review, RV-5). Two additions: a CM current step on the clocked integrators after
+start-up, and the stage-1 loop's return ratio. All figures below are schematic, nominal devices.
+
+Benches and measures
+~~~~~~~~~~~~~~~~~~~~
+
+- ``benches/cm_step.sp``: int1 and int2 as the macro builds them (``.include`` of
+  cells/int1.spice and cells/int2.spice), loaded as in adc_core (int2's R2, the quantizer parent
+  with the summer, the ladder and four clocked StrongARMs, adc_core's wire loads), clocked by
+  clkgen from a bench clock, VDD ramped over 1 us with RST_N low for 2 us as in the loop benches;
+  the differential loop open and quiet (inputs at VCM, DAC1, DAC2 and ELD at a static differential
+  zero, the test DACs and dither idle), array code 0 (the heaviest CM load on the outputs).
+  2 uA into OUTP and into OUTN of OTA1 at 60.25 Ts, of OTA2 at 96.25 Ts (1 ns edges, left on):
+  the current a 0.2 V step of the input common mode drives through each Rin = 100 kOhm and on
+  through C1 into the OTA output until the summing nodes follow (int2: 1.2 uA through R2 for a
+  0.2 V CM step of int1's outputs), 4 % and 8 % of the stage-2 currents, so the loops stay
+  linear. The transient runs twice, without the steps and with them; the difference is the
+  response (at ss_cold OTA1's output CM is still settling from start-up at 56 Ts, 1.2 mV over the
+  32 clocks judged). Trapezoidal integration, KLU, 20 ns step limit, reltol 1e-4.
+- ``ctsd/cmstep.py`` (tests: ``tests/test_cmstep.py``) averages the output CM over whole clocks
+  from the step on (each average holds one PHI1 and one PHI2, so the switching ripple cancels) and
+  prints per OTA: ``dev_mv`` (the largest deviation of the clock averages), ``shift_mv`` (the
+  settled shift, mean of clocks 29-32: ISTEP over the sinks' gm, the SC CMFB's finite DC loop
+  gain), ``overshoot_pct`` (the largest excursion past the settled level after the peak on the far
+  side, % of dev: ringing or a clock-to-clock alternation), ``settle_clocks`` (the last clock
+  outside 2 % of dev about the settled level; 33 if the last four are not all inside),
+  ``peak_excess_pct`` (the part of the peak that the sampled correction takes back), and, not
+  clock-averaged, ``raw_peak_mv`` and the switching ``ripple_mv``.
+- Rows (project's, signoff/adc.toml): ``cm_step_ota{1,2}_settle`` <= 30 clocks (the plan's CMFB
+  corrects with a time constant of about 4 clocks, Cs/Cf = 1/4, which reaches the band in 11-13
+  clocks); ``cm_step_ota{1,2}_overshoot`` <= 10 % (the planned sampled correction is first order
+  and has none); ``cm_step_ota{1,2}_deviation`` <= 20 mV (5 % of the 0.4 V between an output's
+  lowest swing at int1's 625 mV peak differential and its sink's saturation).
+- Stage-1 CM loop: ota1_loop and ota2_loop print ``cm1_pm_deg`` (rows ``ota1_cm1_phase_margin``
+  and ``ota2_cm1_phase_margin``, >= 45 deg as the CM loops), the worst over codes 0 and 63 and
+  both static phases, with the loop gain at 10 Hz and the crossover in the log. The loop is taken
+  as the SC CMFB's is: current injections at the stage-1 outputs' CM (x1 and x2 together) and at
+  cm1 give the 2 x 2 Y matrix; cm1 reaches the rest of the circuit only through Rcm, Ccm and the
+  loads' gate capacitance (reciprocal) and the loads' gm (the only active coupling), so
+  gm = y_xc - y_cx and T = gm Yf / (Yx Yc + Yf (Yx + Yc)). No element is opened and the DC point
+  is the circuit's own. Checked against a Tian break at cm1 in a scratch copy of ota2 (0 V source
+  and current source between the sense network and the load gates; ota2_loop at tt, code 63, PHI1
+  held): 42.49 dB, 1.065 MHz, 88.49 deg by Tian against 42.50 dB, 1.059 MHz, 88.42 deg by the
+  two-port.
+
+Results (schematic)
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/adc.toml cm_step --corner C`` (code 0; 313-333 s of analysis a transient,
+two transients, with three to four other runs on the machine):
+
+============================================  ======================  ======================  ======================
+Figure                                        tt                      ss_cold                 ff_hot
+============================================  ======================  ======================  ======================
+OTA1 dev_mv (2 uA a side; row <= 20)          4.15                    3.94                    4.72
+OTA1 shift_mv                                 3.28                    3.14                    3.63
+OTA1 settle_clocks (2 % band; row <= 30)      12                      21                      12
+OTA1 overshoot_pct (row <= 10)                0.01                    0.21                    0.01
+OTA1 peak_excess_pct                          20.8                    20.1                    23.2
+OTA1 raw_peak_mv / ripple_mv                  4.24 / 0.21             3.99 / 0.18             4.84 / 0.35
+OTA1 correction time constant (clocks)        4.2                     8.6                     4.2
+OTA2 dev_mv (row <= 20)                       7.56                    7.06                    8.59
+OTA2 shift_mv                                 5.83                    5.48                    6.41
+OTA2 settle_clocks (row <= 30)                12                      16                      13
+OTA2 overshoot_pct (row <= 10)                0.01                    0.06                    0.02
+OTA2 peak_excess_pct                          22.9                    22.4                    25.4
+OTA2 raw_peak_mv / ripple_mv                  7.67 / 0.36             7.12 / 0.30             8.72 / 0.59
+OTA2 correction time constant (clocks)        4.3                     5.9                     4.4
+============================================  ======================  ======================  ======================
+
+The time constant is a fit of ln(d(k) - F) over clocks 3-12 on the same records (scratch). The
+responses at the three corners: doc/img/cm_step.png, made by ``python3 -m ctsd.cmstep`` on the
+three runs' rec.txt with ``--ref`` their rec_ref.txt, the bench's ``--period`` and ``--step``, and
+``--plot doc/img/cm_step.png``.
+
+``signoff sim signoff/adc.toml ota1_loop --corner C`` and ``ota2_loop`` (worst of codes 0 and 63
+and both static phases; the stage-1 loop gain at 10 Hz and crossover of that worst case):
+
+============================================  ======================  ======================  ======================
+Figure                                        tt                      ss_cold                 ff_hot
+============================================  ======================  ======================  ======================
+OTA1 stage-1 CM PM (deg; row >= 45)           85.7                    91.3                    79.7
+OTA1 stage-1 CM gain (dB) / crossover (MHz)   42.5 / 0.92             43.1 / 1.00             39.1 / 0.85
+OTA2 stage-1 CM PM (deg; row >= 45)           88.5                    92.0                    84.3
+OTA2 stage-1 CM gain (dB) / crossover (MHz)   42.5 / 1.06             43.0 / 1.12             39.1 / 1.01
+OTA1 loaded gain (dB) / PM / CM PM (deg)      67.7 / 70.5 / 125.8     68.2 / 78.9 / 126.1     65.6 / 65.0 / 122.4
+OTA2 loaded gain (dB; no locked row)          55.6                    56.7                    53.3
+OTA2 PM / CM PM (deg)                         73.3 / 128.6            79.0 / 128.1            70.5 / 126.8
+============================================  ======================  ======================  ======================
+
+- The sampled CM loops are stable and first order at every corner: no excursion past the settled
+  level (at most 0.2 %), no clock-to-clock alternation, and the raw (not averaged) peak about 2 %
+  above the clock averages' (no ringing inside a clock). The first deviation stands 20-25 % above
+  the settled shift: the continuous-time path (Cf onto the sinks' gates, sense gain below one)
+  answers first, and the switched Cs then trims the control node to the DC level; the DC shift is
+  ISTEP / gm of the sinks (3.3 mV for 2 uA a side on OTA1 at tt: 0.61 mS a sink).
+- OTA2's loaded gain is 53.3-56.7 dB, not the 57.7-60.8 dB of the table under Integrators: those
+  were measured with the first-cut summer's Rs2 = 100 kOhm; the loop design's Rs2 = 50 kOhm loads
+  int2's outputs twice as hard (a scratch copy of ota2_loop with Rs2 = 100 kOhm reads 59.8 dB at
+  tt). No row is locked on it; the loop's figures are taken with it.
+- With capbank2's bottom-plate capacitance (below) OTA2's PM fell by 0.4 deg (73.7 to 73.3 at tt)
+  and its CM PM by 0.3 deg.
+
+Design failures (cause and fix)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. OTA1's CMFB corrects twice as slowly at ss_cold: time constant 8.6 clocks against 4.2 at tt
+   (OTA2: 5.9 against 4.3); settling 21 clocks, and the start-up's CM tail still moving 1.2 mV over
+   clocks 60-92. Cause: the CMFB's minimum regular-Vt transmission gates (W = 0.42 um) pass the
+   0.9 V levels (VCM, the outputs) poorly at 1.7 V and -20 C (the integrators' failure 2 again:
+   the arrays' and reset TGs went to lvt, the CMFB's did not); likely OTA1 suffers more because its
+   Cs is twice OTA2's on the same switches. A scratch copy with lvt switches (NMOS W = 1 L = 0.15,
+   PMOS W = 1 L = 0.35) in ota1 at ss_cold: time constant 4.5 clocks, and the start-up settled
+   before the step (2 uV over the four clocks before it, against 388 uV). Fix: low-Vt CMFB
+   switches in ota1 and ota2 (a change of those cells); the row (30 clocks) is met meanwhile.
+2. The first cut of the bench read the start-up's tail as the step's response: at ss_cold 388 uV of
+   drift over the four clocks before the step and settling "in 26 clocks". Fix: the reference run
+   without the steps, subtracted on the same grid.
+3. At ngspice's default reltol (1e-3) the two runs drifted apart by 0.1-0.2 mV within 30 clocks,
+   as much as the 2 % band: OTA2 "settled in 25 clocks" at ff_hot, 13 at reltol 1e-4 (scratch,
+   same deck). Fix: reltol 1e-4 in cm_step (2.6 times the analysis time); code 63 left out (the
+   first runs read the same within 1 % at tt and ff_hot as code 0: dev 4.12 against 4.15 mV and
+   7.55 against 7.57 mV at tt).
+4. The first overshoot figure took the side of the first clock's average: OTA1 read 21 % and OTA2
+   0.05 % for the same shape (a peak in the second clock, then a first-order decay), because the
+   first clock's average fell just below or just above the settled level. Fix: the excursion past
+   the settled level after the peak, on the far side from the peak; the peak's own excess over
+   the settled level is printed apart (peak_excess_pct).
+
+Minor items of the design review (RV-6)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ota1_loop and ota2_loop keep their copies of int1 and int2: their Tian probe sits between each
+  OTA output and the rest of its net, and inside the parent those share the port OUTP.
+  ``tests/test_bench_copies.py`` holds each copy to its cell (every device, its nets with the
+  probes closed, model and values; a changed value, net, model or an extra or missing device
+  fails). cm_step and int1_noise include the parents.
+- capbank2 (not drawn) carries its bottom plates' capacitance to substrate on BOT: 95 fF, from the
+  kit's met3 figures in the Magic technology file (libs.tech/magic/sky130A.tech, extract section,
+  "Parasitic capacitance values": defaultareacap metal3 12.37 aF/um^2 and defaultperimeter metal3
+  40.99 aF/um), with the met3 plate 0.14 um beyond capm on every side (capm.3) and every plate
+  apart (an upper estimate). capbank1 is left to its extraction. The OTAs' own MIMs carry none yet
+  (ota1 and ota2 are not changed here): by the same figures OTA2's Cc adds about 20 fF a side on
+  the outputs, its Cf 12 fF on ctl, Ccm 6 fF on cm1.
+- cells/quantizer.spice gave the first cut's thresholds (a = 0.4706 of VREFP - VREFN); it now
+  gives the summer's: +-2/52 and +-6/52 of VREFP - VREFN (+-0.038 and +-0.115 V), a = 0.154 from
+  the ladder against 0.152 from the summer's resistors. The Quantizer section's "Ladder" item
+  above still describes the first cut (34 units, 11 | 4 | 4 | 4 | 11). Open: the cells use int2
+  at 0.198 V a unit of the quantizer input (R2 = 164 kOhm, Rs1 = 1.262 MOhm, a = 0.152), while
+  design/loop_design.json now gives 0.207 V a unit (R2 = 156.7 kOhm, Rs1 = 1.207 MOhm, a = 0.158,
+  thresholds +-0.039 and +-0.118 V): the same loop (c2 = 3.01 either way) at a 4.4 % different
+  int2 scale, not yet brought together.
