@@ -12,7 +12,7 @@ cm_step: common-mode current step into each OTA's outputs, on the clocked integr
 * edge, on for the rest of the run. 2 uA a side is the current that a 0.2 V step of the input
 * common mode drives through each Rin = 100 kOhm into int1's summing nodes and on through the
 * integrating capacitor into the OTA's output, until the summing nodes follow (about a
-* microsecond); int2 sees 1.2 uA from a 0.2 V CM step of int1's outputs through R2 = 164 kOhm, so
+* microsecond); int2 sees 1.2 uA from a 0.2 V CM step of int1's outputs through R2 = 162 kOhm, so
 * 2 uA covers it. It is 4 % (OTA1) and 8 % (OTA2) of the stage-2 current, so the loops stay linear,
 * and the deviation it makes (a few mV) stands well above the CM ripple of the clocked CMFB.
 * OTA1 is stepped after 60 clocks (the start-up's CM transient has mostly died away: the SC CMFB's

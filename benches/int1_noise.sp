@@ -58,11 +58,11 @@ XINT vdd 0 vinp vinn outp outn vcm vrefp vrefn nb1 phi1 phi1b phi2 phi2b rst rst
 RCTL xint.xota.ctl ctlhold 1e9
 VCTL ctlhold 0 dc 0.7
 
-* next stage: int2's R2 = 164 kOhm and the summer's Rs1 = 1.262 MOhm per side, to VCM
-XR2P outp vcm 0 sky130_fd_pr__res_high_po W=1 L=505
-XR2N outn vcm 0 sky130_fd_pr__res_high_po W=1 L=505
-XRs1P outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
-XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
+* next stage: int2's R2 = 162.3 kOhm and the summer's Rs1 = 1.186 MOhm per side, to VCM
+XR2P outp vcm 0 sky130_fd_pr__res_high_po W=1 L=498.56
+XR2N outn vcm 0 sky130_fd_pr__res_high_po W=1 L=498.56
+XRs1P outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1191.09
+XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1191.09
 
 .control
 set num_threads=1

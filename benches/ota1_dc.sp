@@ -4,7 +4,7 @@ ota1_dc: ota1 alone, differential DC gain with the next stage's resistive load
 * CMFB control node ctl has no DC path, so a servo holds it through 1 GOhm at the level that puts
 * the output CM at VCM (ctl = NBIAS + 20 (Vout,cm - VCM), negative feedback through the sinks);
 * it is open for the differential signal, which does not move ctl.
-* Load per side: int2's input resistor R2 = 164 kOhm and the summer's Rs1 = 1.262 MOhm to VCM, as
+* Load per side: int2's input resistor R2 = 162.3 kOhm and the summer's Rs1 = 1.186 MOhm to VCM, as
 * in benches/ota1_loop.sp; no feedback network, so this is the open-loop gain (ota1_loop gives
 * the gain inside the integrator).
 * Figure: gain_db, differential gain (OUTP - OUTN)/(INP - INN) at 10 Hz.
@@ -21,10 +21,10 @@ VP2B phi2b 0 dc {vdd}
 VIP inp vcm dc 0 ac 0.5
 VIN inn vcm dc 0 ac 0.5 180
 XDUT vdd 0 inp inn outp outn vcm nb phi1 phi1b phi2 phi2b ota1
-XR2P outp vcm 0 sky130_fd_pr__res_high_po W=1 L=505
-XR2N outn vcm 0 sky130_fd_pr__res_high_po W=1 L=505
-XRs1P outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
-XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
+XR2P outp vcm 0 sky130_fd_pr__res_high_po W=1 L=498.56
+XR2N outn vcm 0 sky130_fd_pr__res_high_po W=1 L=498.56
+XRs1P outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1191.09
+XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1191.09
 BSV ctlsv 0 v = v(nb) + 20*((v(outp)+v(outn))/2 - v(vcm))
 RSV ctlsv xdut.ctl 1e9
 

@@ -6,7 +6,7 @@ ota1_loop: OTA1 in integrator 1 with its real load, differential and CM loop gai
 * the arrays' bottom plates, the reset switches and the wire load share the port OUTP, so the probe
 * has no place there. tests/test_bench_copies.py holds the copy to the cell (every device, its nets,
 * model and values, with the probes closed).
-* Loads: int2's input resistor R2 = 164 kOhm and the summer's Rs1 = 1.262 MOhm per side to VCM.
+* Loads: int2's input resistor R2 = 162.3 kOhm and the summer's Rs1 = 1.186 MOhm per side to VCM.
 *
 * Flow: (1) transient from a VDD ramp with RST_N low for 4 us (PHI1 held, CMFB precharged), then
 * clocked CMFB: start-up of the OTA (output CM settles at VCM, no latch to a rail) at code 63.
@@ -82,8 +82,20 @@ RSP vcm vinp 100
 RSN vcm vinn 100
 
 * --- integrator 1 (as cells/int1.spice) with the loop probes -----------------------------------
-XRinp vinp sp 0 sky130_fd_pr__res_high_po W=2 L=615
-XRinn vinn sn 0 sky130_fd_pr__res_high_po W=2 L=615
+XRinp_1 vinp rinp_1 0 sky130_fd_pr__res_high_po W=2 L=152.77
+XRinp_2 rinp_1 rinp_2 0 sky130_fd_pr__res_high_po W=2 L=152.77
+XRinp_3 rinp_2 rinp_3 0 sky130_fd_pr__res_high_po W=2 L=152.77
+XRinp_4 rinp_3 sp 0 sky130_fd_pr__res_high_po W=2 L=152.77
+Ce_rinp_1 rinp_1 0 16.9f
+Ce_rinp_2 rinp_2 0 16.9f
+Ce_rinp_3 rinp_3 0 16.9f
+XRinn_1 vinn rinn_1 0 sky130_fd_pr__res_high_po W=2 L=152.77
+XRinn_2 rinn_1 rinn_2 0 sky130_fd_pr__res_high_po W=2 L=152.77
+XRinn_3 rinn_2 rinn_3 0 sky130_fd_pr__res_high_po W=2 L=152.77
+XRinn_4 rinn_3 sn 0 sky130_fd_pr__res_high_po W=2 L=152.77
+Ce_rinn_1 rinn_1 0 16.9f
+Ce_rinn_2 rinn_2 0 16.9f
+Ce_rinn_3 rinn_3 0 16.9f
 XOTA vdd 0 sp sn oxp oxn vcm nb1 phi1 phi1b phi2 phi2b ota1
 XDAC vdd 0 vrefp vrefn sp sn d3 d2 d1 d0 db3 db2 db1 db0 k1a k1b k1ab k1bb dac1
 XCBP vdd 0 sn outp vcm c5 c4 c3 c2 c1 c0 capbank1
@@ -111,11 +123,11 @@ RCTL xota.ctl ctlhold 1e9
 ICTL 0 xota.ctl dc 0 ac 0
 VCTL ctlhold 0 dc 0.75
 
-* --- next stage: int2's R2 = 164 kOhm and the summer's Rs1 = 1.262 MOhm, per side, to VCM -------
-XR2P outp vcm 0 sky130_fd_pr__res_high_po W=1 L=505
-XR2N outn vcm 0 sky130_fd_pr__res_high_po W=1 L=505
-XRs1P outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
-XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1267.4
+* --- next stage: int2's R2 = 162.3 kOhm and the summer's Rs1 = 1.186 MOhm, per side, to VCM -------
+XR2P outp vcm 0 sky130_fd_pr__res_high_po W=1 L=498.56
+XR2N outn vcm 0 sky130_fd_pr__res_high_po W=1 L=498.56
+XRs1P outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1191.09
+XRs1N outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1191.09
 
 .control
 set num_threads=1

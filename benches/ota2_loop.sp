@@ -79,8 +79,20 @@ RSP vcm vinp 100
 RSN vcm vinn 100
 
 * --- integrator 2 (as cells/int2.spice) with the loop probes -----------------------------------
-XR2p vinp sp 0 sky130_fd_pr__res_high_po W=1 L=505
-XR2n vinn sn 0 sky130_fd_pr__res_high_po W=1 L=505
+XR2p_1 vinp r2p_1 0 sky130_fd_pr__res_high_po W=1 L=123.76
+XR2p_2 r2p_1 r2p_2 0 sky130_fd_pr__res_high_po W=1 L=123.76
+XR2p_3 r2p_2 r2p_3 0 sky130_fd_pr__res_high_po W=1 L=123.76
+XR2p_4 r2p_3 sp 0 sky130_fd_pr__res_high_po W=1 L=123.76
+Ce_r2p_1 r2p_1 0 13.7f
+Ce_r2p_2 r2p_2 0 13.7f
+Ce_r2p_3 r2p_3 0 13.7f
+XR2n_1 vinn r2n_1 0 sky130_fd_pr__res_high_po W=1 L=123.76
+XR2n_2 r2n_1 r2n_2 0 sky130_fd_pr__res_high_po W=1 L=123.76
+XR2n_3 r2n_2 r2n_3 0 sky130_fd_pr__res_high_po W=1 L=123.76
+XR2n_4 r2n_3 sn 0 sky130_fd_pr__res_high_po W=1 L=123.76
+Ce_r2n_1 r2n_1 0 13.7f
+Ce_r2n_2 r2n_2 0 13.7f
+Ce_r2n_3 r2n_3 0 13.7f
 XOTA vdd 0 sp sn oxp oxn vcm nb2 phi1 phi1b phi2 phi2b ota2
 XDAC vdd 0 vrefp vrefn sp sn d3 d2 d1 d0 db3 db2 db1 db0 dac2
 XCBP vdd 0 sn outp vcm c5 c4 c3 c2 c1 c0 capbank2

@@ -3,9 +3,8 @@
 * Q[3:0] is a thermometer code: comparator i outputs Qi = 1 when QP - QN > t_i, with
 * t_0 = -6/52, t_1 = -2/52, t_2 = +2/52, t_3 = +6/52 of (VREFP - VREFN) from the summer's
 * 23 | 2 | 2 | 2 | 23 ladder: -0.115, -0.038, +0.038, +0.115 V at VREFP - VREFN = 1.0 V, i.e.
-* -0.75 a, -0.25 a, +0.25 a, +0.75 a with a = 0.154, the ladder's rounding of the summer's
-* attenuation of the quantizer input y (a = 0.152 with int2 at 0.198 V a unit of y: cells/summer.spice;
-* design/loop_design.json, with int2 at 0.207 V a unit, gives a = 0.158 and +-0.039, +-0.118 V),
+* -0.75 a, -0.25 a, +0.25 a, +0.75 a with a = (2/52)/0.25 = 0.1538, the summer's attenuation of the
+* quantizer input y (design/loop_design.json sets it so, and int2's 0.2108 V a unit of y with it),
 * so Q0 is the lowest. All four sample on the CLK rising edge.
 * Ports: VDD VSS, VREFP VREFN VCM (references), CLK (comparator clock, from clkgen),
 * O1P O1N O2P O2N (int1 and int2 outputs), D3..D0 DB3..DB0 (ELD drive, from retime),

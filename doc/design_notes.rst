@@ -194,7 +194,7 @@ Figure              tt       ss_cold  ff_hot   Bench
 OTA1 gain (dB)      66.0     66.8     63.7     ota1_loop gain_db (loaded, 10 Hz)
 OTA1 PM (deg)       71.0     79.2     65.6     ota1_loop pm_deg (worst: code 0)
 OTA1 CM PM (deg)    125.8    126.1    122.4    ota1_loop cm_pm_deg
-OTA2 gain (dB)      59.9     60.8     57.7     ota2_loop gain_db (no locked row)
+OTA2 gain (dB)      55.6     56.7     53.3     ota2_loop gain_db (no locked row; 59.9-60.8 with the first-cut Rs2 = 100 kOhm)
 OTA2 PM (deg)       75.6     81.6     73.2     ota2_loop pm_deg
 OTA2 CM PM (deg)    128.4    128.5    125.8    ota2_loop cm_pm_deg
 int1 noise (uV)     19.5     18.7     20.6     int1_noise vn_uv, 20 Hz-20 kHz
@@ -281,15 +281,16 @@ Circuit
 - Summer, per side, first cut (the values these notes' figures were measured with): Rs2 = 100 kOhm
   (int2), Rs1 = 700 kOhm (int1, d2 path), 4 x Rs3 = 1.6 MOhm (ELD, D/DB), 2 x Rsk = 1.1 MOhm (DACk2),
   2 x Rsd = 1.1 MOhm (dither); Thevenin 56.9 kOhm. Since replaced by the loop design's values
-  (Rs2 = 50 kOhm, Rs1 = 1.262 MOhm, Rs3 = 1.781 MOhm, Rsk = 1.010 MOhm, Rsd = 2.020 MOhm, Thevenin
-  38.4 kOhm) and a 23 | 2 | 2 | 2 | 23 ladder (thresholds +-0.038 V and +-0.115 V); comp_offset was
-  not run again on those. All summer resistors are
+  (now, after the delayed loop's re-derivation: Rs2 = 50 kOhm, Rs1 = 1.186 MOhm, Rs3 = 1.177 MOhm,
+  Rsk = 0.949 MOhm, Rsd = 1.898 MOhm, Thevenin 36.5 kOhm; "Loop delays and the nominal" below) and a
+  23 | 2 | 2 | 2 | 23 ladder (thresholds +-2/52 and +-6/52 of VREFP - VREFN, +-0.038 V and
+  +-0.115 V, +-0.25 a and +-0.75 a with a = 0.1538). All summer resistors are
   res_high_po W = 0.35 um, so their substrate capacitance on QP stays about 0.2 pF.
   Element switches: NMOS W = 1.5, PMOS W = 6 (L = 0.15), 930 and 950 Ohm at ss_cold (0.085 % of
   1.1 MOhm, operating point); the PMOS n-well is tied to VREFP.
-- Ladder: 34 units of 10 kOhm (W = 1 um) from VREFP to VREFN, 11 | 4 | 4 | 4 | 11. Thresholds
-  +-4/34 and +-12/34 of VREFP - VREFN = +-0.1176 V and +-0.3529 V, i.e. +-0.25 a and +-0.75 a with
-  a = 0.4706 (the interface's a = 0.47; the 4:11 split approximates 0.1175:0.32375 to 0.2 %).
+- Ladder (first cut): 34 units of 10 kOhm (W = 1 um) from VREFP to VREFN, 11 | 4 | 4 | 4 | 11.
+  Thresholds +-4/34 and +-12/34 of VREFP - VREFN = +-0.1176 V and +-0.3529 V, i.e. +-0.25 a and
+  +-0.75 a with a = 0.4706. Now 52 units, 23 | 2 | 2 | 2 | 23 (above).
   Each comparator reference input has its own 10 kOhm + 42 fF MIM filter.
 
 Results (schematic)
@@ -455,8 +456,8 @@ Open points
 ~~~~~~~~~~~
 
 - G(Rs2)/sum(G) of the first-cut summer values was 0.569, not the 0.47 used for the thresholds.
-  Closed: summer and ladder now both follow design/loop_design.json (a = 0.152; the ladder's
-  2/52 and 6/52 are 1 % above it).
+  Closed: summer and ladder both follow design/loop_design.json, whose a is now the ladder's own,
+  (2/52)/0.25 = 0.1538 (it was 0.152, 1 % under the ladder's, before the delayed loop's design).
 - QP/QN form a pole with the summer: 56.9 kOhm with about 0.25 pF (0.4 pF during evaluation):
   14-23 ns, plus the evaluation kick above. The loop's excess-delay budget should include it.
 - Closed by the input switches: the reference filter capacitance no longer has to match the

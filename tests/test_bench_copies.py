@@ -149,7 +149,7 @@ def test_bench_copy_equals_the_parent_cell(bench):
 
 
 @pytest.mark.parametrize("edit", [
-    ("XRinp vinp sp 0 sky130_fd_pr__res_high_po W=2 L=615", "XRinp vinp sp 0 sky130_fd_pr__res_high_po W=2 L=616"),
+    ("XRinp_1 vinp rinp_1 0 sky130_fd_pr__res_high_po W=2 L=152.77", "XRinp_1 vinp rinp_1 0 sky130_fd_pr__res_high_po W=2 L=152.78"),
     ("Cw_outp outp 0 30f", "Cw_outp outp 0 3f"),
     ("Cw_outp outp 0 30f\n", ""),
     ("XCBN vdd 0 sp outn vcm", "XCBN vdd 0 sn outn vcm"),
