@@ -118,9 +118,10 @@ Review of the first cut
 
 A review of what landed first ran the transistor loop, clkgen and retime alone, three block benches
 and the behavioural calibration, and read every cell, bench and document. The findings below are
-those that stand in the way of the transistor loop's figures (RV-1 to RV-3, RV-12, RV-13) and the
-calibration controller's (RV-7, RV-10); the others of RV-4 to RV-11 are listed with the part that
-will carry them.
+those of the transistor loop and its blocks (RV-1 to RV-6, RV-12, RV-13) and the calibration
+controller's found so far (RV-7, RV-10); RV-8, RV-9 and RV-11 (the logic's constants, the least-IBN
+reference, the logic's bench) are to be covered with the real-number model and the logic's bench
+(``signoff/pending``: model, logic_tb).
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +188,37 @@ will carry them.
        (``design/loop_design.json``: lags_ts, fit, nominal_cliff_margin_pct, bench_paths_ns);
        ``tests/test_cells_design.py`` (cells against the design file); ``tests/test_delayed_loop.py``;
        the loop records in CI. The logic's D (2) is not yet the design's 3 (RV-21, pending).
+   * - RV-5
+     - The CM-loop rows judge a continuous-time approximation of a sampled loop (switches static,
+       the control node held through 1 GOhm); the stage-1 CM loop has no check.
+     - major
+     - A CM current step on the clocked integrators: int1 and int2 as the parents, loaded by the
+       quantizer, clocked by clkgen from the VDD ramp and reset; 2 uA into both outputs of each OTA
+       after start-up (what a 0.2 V input common-mode step drives through Rin), less a reference
+       run without the step, judged on clock averages over 32 clocks. First run (regular-Vt CMFB
+       switches, before the ladders): 12-21 clocks to 2 %, overshoot at most 0.2 %, deviation
+       3.9-8.6 mV; first order at every corner. The stage-1 CM loop's return ratio from the
+       two-port at cm1 (no element opened): phase margin 79.7-92.0 deg, crossover 0.85-1.12 MHz,
+       checked against a Tian break on a scratch copy.
+     - ``cm_step`` (rows cm_step_ota1/ota2_settle, _overshoot, _deviation at every corner);
+       ``ota1_loop``/``ota2_loop`` print ``cm1_pm_deg`` (rows ota1_cm1_phase_margin,
+       ota2_cm1_phase_margin); ``tests/test_cmstep.py``; design notes, "Common-mode loops on the
+       sampled circuit".
+   * - RV-6
+     - OTA2's loaded gain stated wrongly; minimum regular-Vt CMFB switches (about 285 kOhm at
+       ss_cold); ota1_loop and ota2_loop rebuild the integrators inline; no MIM bottom-plate
+       parasitic; quantizer documents with superseded thresholds.
+     - minor
+     - The CMFB switches are low-Vt transmission gates (NMOS 1/0.15, PMOS 1/0.35 um): at most 16
+       kOhm at ss_cold, Ron Cs at most 3.9 ns of a 190 ns phase (with the old switches OTA1's CM
+       correction took 8.6 clocks at ss_cold against 4.2 at tt). ota1_loop and ota2_loop keep their
+       copies (the Tian probe sits between the OTA output and the rest of the parent's OUTP) and a
+       test holds each copy to int1/int2 device by device; cm_step and int1_noise include the
+       parents. capbank1's bottom plate comes from its extracted layout (BOT to substrate 199 fF);
+       capbank2's BOT carries an estimated 95 fF (the kit's metal3 area and fringe figures). OTA2's
+       loaded gain: 53.3-56.7 dB (no row). Quantizer header and notes give the present ladder.
+     - ``tests/test_bench_copies.py``; ota1_loop and ota2_loop at every corner in CI (extracted
+       ota1 and capbank1); ``cells/ota1.spice``, ``cells/ota2.spice``, ``cells/capbank2.spice``.
    * - RV-7
      - One noisy hold or reversal ends the 64- or 256-clock phase far from the target, and eleven
        one-code fine steps cannot recover (behavioural calibration).
