@@ -1147,3 +1147,33 @@ Open points:
 - Not run on the layout: density (met4 covers most of the array), antennas, resistance extraction
   (C only, as the project extracts), the loop benches with the extracted array. ``make int1-numerr``
   reads cells/capbank1.spice directly, so it no longer has the array's wire loads.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench ran once, outside CI, at six crossings that the locked corners (tt,
+ss_cold, ff_hot) do not cover: ss_cold_hv (ss, -20 C, 1.9 V), ff_hot_lv (ff, 85 C, 1.7 V), ss_rclow
+(ss, res and cap low, 27 C, 1.8 V), ff_rchigh (ff, res and cap high, 27 C, 1.8 V), ff_cold_hv (ff,
+-20 C, 1.9 V, res and cap low) and ss_hot_lv (ss, 85 C, 1.7 V, res and cap high), all in
+``records/crossings.toml``. Benches: ota1_loop, int1_noise, ota2_loop, capbank (20 mismatch samples
+and the nominal), comp_decisions, comp_offset (30 samples), clk_gaps, dlat_edges, retime_captures,
+loop_delays; ``signoff sim records/crossings.toml BENCH --corner C -j 1 --out build/cross/BENCH_C``
+for each (clk_gaps at ss_cold_hv without ``-j 1``), one run a bench and corner (clk_gaps at ff_cold_hv and ss_hot_lv from the earlier RV-16
+runs). ota1 and capbank1 extracted, the rest schematic. Every figure with its command:
+``runs/crossings.md``.
+
+Results: no block stops working and no row is missed (58 runs). Closest to their rows: ota1 phase
+margin 69.16 deg at ss_rclow (ff_hot, locked: 66.97), int1 noise 22.47 uV at ss_hot_lv (ff_hot:
+20.27), phase gap 2.70 ns at ff_rchigh and ss_cold_hv (2.191 at ff_cold_hv), comparator offset
+sigma at most 3.69 mV (ff_hot_lv), capbank1 DNL at most 0.0232 LSB over samples. No design failure,
+so no cell changed.
+
+Open point: the loop's lags (loop_delays, no row) reach beyond the locked corners'. ss_hot_lv is
+ss_cold made hot: the resistors some 5 % higher and the OTAs slower, so every path is longer than
+at ss_cold (tau_in 29.22 against 24.06 ns, tau_r2 26.75 against 21.08, tau_dac1 90.90 against
+82.39); ff_cold_hv is ff_hot made cold, every path shorter (tau_in 17.71 against 21.26 ns). The
+locked corners pair slow with cold and fast with hot, where the resistors' temperature coefficient
+and the OTAs' speed partly cancel. The delayed loop model (``design/design.py``,
+TRANSISTOR_LAGS_NS) takes the locked corners' lags only, and the loop records run at the locked
+corners only; the loop's excess delay at ss_hot_lv and ff_cold_hv is untried (pending key
+crossings).
