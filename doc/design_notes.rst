@@ -1438,7 +1438,8 @@ at ss_cold (tau_in 29.22 against 24.06 ns, tau_r2 26.75 against 21.08, tau_dac1 
 82.39); ff_cold_hv is ff_hot made cold, every path shorter (tau_in 17.71 against 21.26 ns). The
 locked corners pair slow with cold and fast with hot, where the resistors' temperature coefficient
 and the OTAs' speed partly cancel. The delayed loop model (``design/design.py``,
-TRANSISTOR_LAGS_NS) takes the locked corners' lags only, and the loop records run at the locked
-corners only; the loop's excess delay at ss_hot_lv and ff_cold_hv is untried (pending key
-crossings).
+MEASURED_PATHS_NS) takes the locked corners' lags only, and the transistor loop records run at the
+locked corners only. A behavioural check with ss_hot_lv's longer lags (runs/crossings.md, open
+points): 84-87 dB from code 8 to 29, the cancellation code about 9, and about 10 % of margin to the
+overload cliff there (20 % at typical). No transistor loop has run at ss_hot_lv or ff_cold_hv.
 

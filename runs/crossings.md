@@ -143,12 +143,20 @@ Found at the crossings, not held by any row (open, not misses):
   slower (tau_r2, nearly all OTA2's own lag behind a short R2 ladder, +27 %), so the RC and the OTA
   parts of each lag grow together; the locked corners pair slow with cold and fast with hot, where
   the two parts partly cancel. The delayed loop model of design/ takes the lags of tt, ss_cold
-  and ff_hot only (design/design.py, TRANSISTOR_LAGS_NS), so the loop's excess delay at these two
-  crossings has been neither modelled nor run as a transistor loop record (pending key
-  crossings).
+  and ff_hot only (design/design.py, MEASURED_PATHS_NS), and no transistor loop record has run at
+  these two crossings. A behavioural check (scratch script on design/loop.py, not committed): the
+  nominal with ss_cold's lags scaled by 29.22/24.06 (tau_in at ss_hot_lv over ss_cold) and the RC
+  factor of ss_hot_lv (1.305) reads 84-87 dB from code 8 to 29 (32,768 clocks, -3 dBFS, test DACs
+  idle; 67 dB at code 0), and the cancellation code there is about 9 (C = Cnom / 1.305); its
+  overload cliff lies at g = 1.10-1.125 of the nominal, so about 10 % of margin at that code, half
+  the typical corner's 20 %.
 - retime's latch (dlat_edges) at ss_hot_lv switches its element 0.891 / 1.046 ns after CLK falls
   for rising / falling data (skew -0.156 ns), against 1.01 ns (rising) and a skew of +0.01 ns at
   ss_cold (the README's run, not run again here); the loop model's DAC edge (design/design.py,
   EDGES_NS) takes 0.47-1.01 ns.
 - OTA2's loaded DC gain (no row) reads 53.83-56.96 dB at the crossings, within the locked corners'
   53.28-56.71 dB.
+
+The runs above were made at commit 8584c67, with the first iteration of the delayed loop's cell
+values (design notes, "Loop delays and the nominal", design failure 2); the committed cells' loop
+resistors differ from them by up to 6 % (Rk1, R2, Ru2) and by under 1 % elsewhere.
