@@ -27,70 +27,76 @@ cancellation" (sections 2.1-2.2).
 
 ## Results
 
-Every figure names the run that made it and says where it comes from: **schematic** (transistor
-netlists with junction areas and estimated wire loads, simulated by `signoff`), **behavioural**
-(the Python loop model of `design/`, no transistors), or **model** (the real-number SystemVerilog
-model, not built yet). No block is drawn yet, so no figure is from an extracted layout.
+Every figure names the run that made it and says where it comes from: **extracted** (ota1 and
+capbank1, the first integrator's OTA and capacitor array, simulated from the netlists Magic
+extracts from their gdstk layouts, capacitance only, with every other block's schematic),
+**schematic** (transistor netlists with junction areas and estimated wire loads, simulated by
+`signoff`), **behavioural** (the Python loop model of `design/`, no transistors), or **model** (the
+real-number SystemVerilog model, not built yet). Every bench that contains int1 (the loop records,
+cosim, ota1_loop, int1_noise, capbank, cm_step) simulates the extracted ota1 and capbank1. CI: `.ci/run` from a
+clean clone at commit 44fc416, empty HOME (2,360 s; note 1).
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Whole modulator SNDR at the typical calibrated code (30), tt, -3 dBFS | 81.8 dB in CI (2); 84.9 dB in a run before the delay line's L = 2.2 um (1) | >= 70 dB | loop_cal: CI; `signoff sim signoff/adc.toml loop_cal --corner tt` | schematic |
-| The same record at tighter settings (before L = 2.2 um) | 85.2 dB (10 ns step limit) and 81.0 dB (reltol 1e-4 and 10 ns), against 84.9; 0 flips, 0 missing phases (3) | equal within the SNDR code's scatter | loop_cal_tight, loop_cal_tight2 (`make loop-record`) | schematic |
-| Whole modulator SNDR at the start-up code 63, tt / ss_cold / ff_hot | 85.5 / 83.6 / 86.8 dB in CI (2); 80.1 / 80.6 / 81.4 dB before L = 2.2 um | >= 60 dB | loop: CI; `signoff sim signoff/adc.toml loop --corner tt,ss_cold,ff_hot` | schematic |
-| Supply current, converting (code 30, tt) | 187.0 uA (CI) | <= 300 uA | loop_cal, CI | schematic |
-| Loop digital state: flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD | 0 and 0 in 800 recorded clocks of each record (loop at three corners and loop_cal, in CI and before; loop_cal_tight) | 0 (project's rows) | loop, loop_cal, CI | schematic |
-| Integrators' peak differential output, int1 / int2 (code 30, tt) | 625 / 451 mV; code 63: 448-562 / 274-378 mV over the corners; output CM 883-903 mV | none (printed; design review RV-19) | loop_cal, loop (ctsd.swing), CI | schematic |
-| The same, behavioural loop at code 29 | 546 / 426 mV (sampled once a clock) | none | `make run` | behavioural |
-| OTA1 DC gain in its integrator | 65.6 dB (worst of tt, ss_cold, ff_hot) | >= 60 dB | ota1_loop, CI | schematic |
-| OTA1 phase margin (worst of codes 0, 63) | 65.0 deg (worst corner) | >= 60 deg | ota1_loop, CI | schematic |
-| OTA1 CM loop phase margin | 122.4 deg (worst corner) | >= 45 deg | ota1_loop, CI | schematic |
-| OTA2 phase margin / CM phase margin | 70.9 / 127.1 deg (worst corner) | >= 60 / 45 deg | ota2_loop, CI | schematic |
-| Capacitor-array step DNL (capbank1) | 0.0006 LSB (worst corner); 0.0115 LSB worst of 20 mismatch samples, monotonic in all | <= 0.5 LSB | capbank, CI | schematic |
-| Comparator offset sigma | 3.70 mV (30 mismatch samples, tt) | <= 10 mV | comp_offset, CI | schematic |
-| Comparator decisions against overdrive (RV-13) | 0 wrong at 1 mV or more, none at 0.3 mV (tt, ss_cold, ff_hot) | 0 (project's row) | `signoff sim signoff/adc.toml comp_decisions --corner tt,ss_cold,ff_hot` | schematic |
-| First-integrator input noise, 20 Hz-20 kHz | 19.8 uV (worst corner; a .noise estimate) | <= 30 uV | int1_noise, CI | schematic |
-| PHI1/PHI2 non-overlap, smallest gap | 2.19 ns at ff, -20 C, 1.9 V (crossing); 2.71 ff_hot, 3.07 tt, 3.55 ss_cold | >= 2 ns (project's row phase_gap) | `signoff sim records/crossings.toml clk_gaps --corner ff_cold_hv,tt,ss_cold,ff_hot,ss_hot_lv` | schematic |
-| Retime captures next to slow decisions (300 clocks within 4 mV of a threshold) | 0 at tt, ss_cold and ff_hot | 0 (project's row) | `signoff sim signoff/adc.toml retime_captures --corner tt,ss_cold,ff_hot` | schematic |
+| Whole modulator SNDR at the typical calibrated code (30), tt, -3 dBFS | 86.3 dB (CI); 81.0 dB in a run before CI, the same circuit (2) | >= 70 dB | loop_cal | extracted + schematic |
+| Whole modulator SNDR at the start-up code 63, tt / ss_cold / ff_hot | 80.4 / 76.8 / 85.3 dB | >= 60 dB | loop (CI) | extracted + schematic |
+| Whole modulator SNDR at each corner's calibrated code, ss_cold (13) / ff_hot (53) | 79.1 / 85.9 dB | >= 70 dB (design review R2-4) | `make loop-corners` (runs/loop_corners.md) | extracted + schematic |
+| Supply current, converting (code 30, tt) | 187.9 uA | <= 300 uA | loop_cal (CI) | extracted + schematic |
+| Loop digital state: flips of latches with constant inputs, wrong retime captures, clocks without PHI1/PHI2/CLKD | 0 and 0 in 800 recorded clocks of every record (loop at three corners, loop_cal, loop_ss_cold_cal, loop_ff_hot_cal) | 0 (project's rows) | loop, loop_cal (CI); `make loop-corners` | extracted + schematic |
+| Integrators' peak differential output, int1 / int2 | code 30, tt: 558 / 385 mV; code 63: 496-550 / 309-371 mV over the corners; output CM 897-902 mV | none (printed; design review RV-19) | loop_cal, loop (ctsd.swing, CI) | extracted + schematic |
+| Co-simulation: code steps down from 63 (logic in d_cosim, 64-clock test windows) | 12 steps (63 -> 59 -> 51), 0 flips, 0 missing phases, 0 mismatches against a replay of the rules | >= 3 | cosim (CI) | extracted + schematic + RTL |
+| OTA1 DC gain in its integrator (worst of codes 0, 63 and the corners) | 65.6 dB | >= 60 dB | ota1_loop (CI) | extracted |
+| OTA1 phase margin / CM-loop phase margin (worst) | 66.9 / 121.7 deg | >= 60 / 45 deg | ota1_loop (CI) | extracted |
+| OTA1 and OTA2 stage-1 CM loop phase margin (worst) | 79.1 / 84.1 deg | >= 45 deg (project's rows, RV-5) | ota1_loop, ota2_loop (CI) | extracted / schematic |
+| OTA2 phase margin / CM-loop phase margin (worst) | 71.0 / 127.5 deg | >= 60 / 45 deg | ota2_loop (CI) | schematic |
+| OTA2 loaded DC gain | 53.3-56.7 dB | none (no locked row) | ota2_loop | schematic |
+| CM current step after start-up (2 uA into both outputs), OTA1 / OTA2: settling to 2 %, overshoot, deviation (worst corner) | 11 / 12 clocks, 0.02 / 0.08 %, 4.8 / 8.6 mV | <= 30 clocks, 10 %, 20 mV (project's rows, RV-5) | cm_step (CI) | extracted / schematic |
+| Capacitor-array step DNL (capbank1) | 0.018 LSB (worst corner); 0.021 LSB worst of 20 mismatch samples, monotonic in every sample | <= 0.5 LSB | capbank (CI) | extracted |
+| ota1 and capbank1 layouts: DRC (KLayout deck and Magic's full rules), LVS | clean, match; capbank1's planted fault (a unit dropped) caught by LVS | 0 errors, match | `signoff run signoff/ota1.toml`, `signoff/capbank1.toml` (CI: SIGNOFF PASS) | layout |
+| ota1 alone, open-loop gain with its next stage's load, tt / ss_cold / ff_hot | 67.6 / 68.3 / 65.5 dB | >= 60 dB | ota1_dc (signoff/ota1.toml, CI) | extracted |
+| Comparator offset sigma | 3.34 mV (30 mismatch samples, tt) | <= 10 mV | comp_offset (CI) | schematic |
+| Comparator decisions against overdrive (RV-13) | 0 wrong at 1 mV or more | 0 (project's row) | comp_decisions (CI) | schematic |
+| First-integrator input noise, 20 Hz-20 kHz | 20.0 uV (worst corner; a .noise estimate) | <= 30 uV | int1_noise (CI) | extracted |
+| PHI1/PHI2 non-overlap, smallest gap | 2.71 ns (ff_hot, CI); 2.19 ns at ff, -20 C, 1.9 V (crossing) | >= 2 ns (project's row phase_gap) | clk_gaps (CI); runs/crossings.md | schematic |
+| Retime captures next to slow decisions (300 clocks within 4 mV of a threshold) | 0 at every corner | 0 (project's row) | retime_captures (CI) | schematic |
+| Every block's shortest bench at six crossings of the ranges (ss -20 C 1.9 V; ff 85 C 1.7 V; ss with res and cap low; ff with res and cap high; ff -20 C 1.9 V; ss 85 C 1.7 V) | every row met, no block stopped working (58 runs) | the rows | runs/crossings.md (`signoff sim records/crossings.toml ...`) | extracted + schematic |
+| The loop's path lags (switch, resistor ladder, OTA; summer), tt | input 23.1, DAC1 69.8, DACk1 30.6, int2 input 19.8, DAC2 41.6, summer 24.0, ELD 59.2 ns | none (the loop model's inputs; design review RV-4) | `signoff sim signoff/adc.toml loop_delays --corner tt` | extracted + schematic |
 | Retime latch: element switching instant after CLK falls, rising data; rising minus falling | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
-| First integrator's numerical charge error at the loop benches' setting | SNDR ceiling 112 dB (trap); 99 dB under gear; 70-72 dB with device bypass | none (chooses the setting) | `make int1-numerr` | schematic |
-| Co-simulation: code steps down from 63 (logic in d_cosim, 64-clock test windows) | 16 steps (63 -> 55 -> 47), 0 flips, 0 missing phases, 0 mismatches against a replay of the rules (CI and before) | >= 3 | cosim, CI; `signoff sim signoff/adc.toml cosim --corner tt` | schematic + RTL |
-| Test-line cancellation at code 30 (fs/16 line, DACk2 off and on) | at least 18.8 dB (line -18.1 -> -36.9 dBFS, the DACk2-on reading at the shaped noise around the line), 0 flips, 0 missing phases in 608 clocks (4) | none yet (pending cancel_depth) | `signoff sim records/loop_record.toml cancel --corner tt` | schematic |
-| Least-IBN common gain, overload margin | g = 1.352 of the prototype, cliff at 1.625: 20.2 % | >= 10 % (plan) | `make design` | behavioural |
-| Calibrated code, typical / ss_cold / ff_hot (126 runs) | 29-31 / 12-13 / 53-55 against least-IBN 29.8 / 13.9 / 54.2; 24 of 126 more than 1 LSB off, at most 1.88 LSB; frozen within 65,258 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
-| Behavioural loop SNDR, code 29, -3 dBFS (65,536 clocks) | 86.1 dB | none | `make run` | behavioural |
+| First integrator's numerical charge error at the loop benches' setting | SNDR ceiling 112 dB (trap); 99 dB under gear; 70-72 dB with device bypass | none (chooses the setting) | `make int1-numerr` (before the delayed loop's cells) | schematic |
+| The loop records at tighter settings, test-line cancellation | see note 3 | | `make loop-record` | extracted + schematic |
+| Least-IBN common gain of the delayed loop, overload margin | nominal's least IBN at g = 0.999, cliff at 1.200: 20.2 % (prototype without delays: 1.352 and 1.625) | >= 10 % (plan) | `make design` | behavioural |
+| Calibrated code, tt / ss_cold / ff_hot, -3 dBFS tone | 30 / 13 / 53 against least-IBN 29.4 / 14.9 / 51.3; over 126 runs 88 more than 1 LSB off, at most 4.7 LSB; frozen within 65,514 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
+| Behavioural loop SNDR at the typical calibrated code, -3 dBFS (65,536 clocks) | 86.5 dB (code 30) | none | `make run` | behavioural |
 
 Notes:
-1. Records of 816 clocks: 16 from the VDD ramp and reset, 32 recorded to settle, 768 analysed by
+1. CI: `.ci/run` from a clean clone at commit 44fc416 (env -i, empty HOME): exit 0 in 2,360 s (39
+   minutes); `signoff run signoff/adc.toml` SIGNOFF OPEN (every miss in `signoff/pending`, the
+   planted fault ota2_cc_decimal caught), `signoff/ota1.toml` and `signoff/capbank1.toml` SIGNOFF PASS.
+   Figures from its build/signoff/*/report.json and post logs. The commits after it change
+   documents and records only.
+2. Records of 816 clocks: 16 from the VDD ramp and reset, 32 recorded to settle, 768 analysed by
    the short-record estimator (ctsd.decimated: standard deviation 2.3 dB against 65,536-sample
    references at that length, no record more than 7.0 dB high). Trapezoidal integration, KLU,
-   ngspice's default tolerances, 20 ns step limit (benches/loop_bench.inc). The loop_cal record's
-   spectrum: doc/img/loop_cal_tt_spectrum.png, made by `python3 -m ctsd.bitstream REC 1.8 32 --tone
-   7500 --grid 390.625e-9,0,6 --plot PNG` on that run's rec.txt.
-2. CI: `.ci/run` from a clean clone at commit e58afbe (figures from its build/signoff/adc report and
-   post logs). The delay line's long-channel inverters went from L = 2 to 2.2 um between the
-   earlier runs and CI (design review RV-16): the chaotic loop then takes another path, and its
-   figures moved by up to 5 dB, within the SNDR code's scatter of two records (about 3.3 dB).
-3. `signoff sim records/loop_record.toml loop_cal_tight loop_cal_tight2 --corner tt` (2,776 and
-   3,860 s). The spread of 4.2 dB is within the scatter of the difference of two 768-sample records
-   (about 3.3 dB standard deviation); records of this length cannot show agreement within 1-2 dB
-   (runs/attempts/loop_sndr_typical.md, attempt 6).
-4. A record of 624 clocks with trapezoidal integration, 1,127 s of analysis; at the earlier solver (gear) it read at least
-   18.4 dB (-19.0 -> -37.5 dBFS).
+   ngspice's default tolerances, 20 ns step limit (benches/loop_bench.inc). The two loop_cal runs
+   (CI, and `signoff sim signoff/adc.toml loop_cal --corner tt` at commit f78ed99) differ by 5.3 dB;
+   between them capbank2's estimated bottom-plate capacitance (95 fF) came in, and the chaotic loop
+   took another path: within the scatter of the difference of two 768-sample records (about 3.3 dB
+   standard deviation; 1.6 sigma).
+3. `make loop-record` (records/loop_record.toml): loop_cal at two tighter settings (a 10 ns step
+   limit; reltol 1e-4 and 10 ns) and the test-line record `cancel`. Their last runs were on the
+   cells before the delayed loop's design (design notes, RV-12 and the cancel record): 85.2 and
+   81.0 dB against 84.9 dB, 0 flips and 0 missing phases; the fs/16 line -18.1 -> -36.9 dBFS with
+   DACk2 off and on (pending cancel_depth).
 
-CPU time (design review DR-7, RV-14, RV-15). The loop benches integrate with the trapezoidal rule:
-under gear, steps that grow past a few of a StrongARM's regeneration time constants hold it at its
-metastable point, so gear needed short steps everywhere; trap keeps the latch's unstable mode
-unstable at any step and took 37 % fewer Newton iterations for the same loop (24,024 against 38,008
-in 32 clocks; doc/design_notes.rst, "The loop benches' solver"). A loop record of 816 clocks took
-2,725-2,881 s of analysis (3.3-3.5 s a clock, one transient pass of the whole record) with eight to
-nine runs on the 8-core machine; the same record with a 10 ns step limit 2,776 s; cosim (160
-clocks) 694 s. Caps: loop and loop_cal 80 minutes, cosim 30, at least 1.5 times those times.
-In CI (`.ci/run` from a clean clone at commit e58afbe, empty HOME, with one or two other runs
-beside it) the loop records took 1,522-1,681 s of analysis and cosim 407 s; the whole of CI 1,926 s
-(32 minutes): SIGNOFF OPEN, every miss in `signoff/pending`, the planted fault caught. Again from a
-clean clone at commit 1206eff (after documents, comments and `make run`'s record length changed),
-alone on the machine: 1,659 s, the same figures; and at bd1561f (the loop benches' digital-state
-checks read from benches/loop_state.args): 1,644 s, the same figures.
+CPU time (design review DR-7, RV-14, RV-15). The loop benches integrate with the trapezoidal rule
+(doc/design_notes.rst, "The loop benches' solver"). In CI, with the benches eight at a time on the
+8-core machine, the loop records took 1,921-2,042 s of analysis (2.4-2.5 s a clock, one transient
+pass of 816 clocks) and loop_cal 1,928 s; cosim (160 clocks) 587 s; cm_step 1,054-1,129 s (two
+transients of 132 clocks each at a 20 ns step limit and reltol 1e-4); the other benches under 2
+minutes a run. Caps (signoff/adc.toml): loop
+and loop_cal 80 minutes, cosim and cm_step 30, at least 1.5 times those times. The whole of CI:
+2,360 s (39 minutes). Outside CI, with up to nine runs on the machine: loop_cal 1,517 s,
+loop_ss_cold_cal 1,660 s, loop_ff_hot_cal 1,581 s.
 
 Clock: retime's latches are dynamic; CLK must run whenever VDD is up (a stopped clock lets their
 storage nodes drift and the DAC drives pass through mid-rail).
@@ -103,8 +109,9 @@ Rows not met, and parts not built yet, are listed in `signoff/pending` (printed 
   the locked corners and holds each figure to the specification. Only a last line of
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in
   `signoff/pending`.
-- ngspice 45, Verilator (d_cosim through `ngspice vlnggen`), Icarus Verilog, the sky130A kit under
-  `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`).
+- ngspice 45, Verilator (d_cosim through `ngspice vlnggen`), Icarus Verilog, Magic, Netgen and
+  KLayout (signoff's DRC, LVS and extraction of the drawn blocks), the sky130A kit under
+  `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 
 ## Two commands
 
@@ -121,6 +128,7 @@ On a fresh machine of this kind, from the repository's root:
 | Folder | What |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: leaves (signoff cells) and the parents int1, int2, quantizer, retime, adc_core |
+| `layout/` | one gdstk script a drawn block (ota1, capbank1); `make gds` writes build/gds/, never committed |
 | `benches/` | plain ngspice decks, one a bench, named as the locked rows name them |
 | `rtl/` | the calibration controller in SystemVerilog and its d_cosim wrapper |
 | `design/` | loop design (NTF, g-sweep, component values, calibration constants) and gm/ID and delay tables |
