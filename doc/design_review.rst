@@ -145,20 +145,22 @@ reference, the logic's bench) are to be covered with the real-number model and t
        capacitance in the kit's netlist; design notes, "A wrong retime capture is a numerical jump
        of a kit latch"): retime is now twelve dlat cells whose storage node carries 20 fF. The
        co-simulation judges its digital state too.
-     - ``loop50`` at every corner prints ``flips`` and ``missing_phases`` (ctsd.digital: held latches
-       and flops, retime captures against the comparators, PHI1, PHI2 and CLKD in every clock),
-       held to 0 by the project's rows loop_flips and loop_missing_phases; ``cosim`` likewise
-       (rows cosim_flips, cosim_missing_phases: 0 and 0 in 104 clocks at tt with the dynamic latches);
+     - ``loop`` at every corner and ``loop_cal`` at tt print ``flips`` and ``missing_phases`` over
+       800 recorded clocks (ctsd.digital: held latches and flops, retime captures against the
+       comparators, PHI1, PHI2 and CLKD in every clock), held to 0 by the project's rows
+       loop_flips, loop_missing_phases, loop_cal_flips and loop_cal_missing_phases; ``cosim``
+       likewise (rows cosim_flips, cosim_missing_phases);
        ``clk_gaps`` holds the 2 ns phase gap at every corner (row phase_gap);
        ``retime_captures`` (quantizer and retime, 300 clocks within 4 mV of a threshold) holds
-       retime's captures and its held latches at every corner (row retime_captures); ``loop``,
-       ``loop_cal`` and ``cancel`` print the same figures over their whole records.
+       retime's captures and its held latches at every corner (row retime_captures); the records
+       outside CI (``cancel``, the tighter settings, ``make loop-corners``) print the same.
    * - RV-2
      - The loop benches ran their transient twice (a ``.tran`` card and ``run`` in batch mode).
      - major
      - Every loop deck's ``.control`` block ends with ``quit``; the seconds a clock were timed again
        on one pass.
-     - ``loop50`` and the records in ``runs/attempts/loop_sndr_typical.md``.
+     - The loop records in CI (one "Initial Transient Solution" a run log; the seconds a clock in
+       the README) and ``runs/attempts/loop_sndr_typical.md``.
    * - RV-3
      - A 1,024-sample rectangular-window SNDR reads second-order sequences 4-5 dB low, and 33 dB low
        on two of eight.
