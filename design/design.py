@@ -200,15 +200,15 @@ def plots(out):
     ax.plot([r["g"] for r in sweep], [r["sndr_db"] for r in sweep], "o-", ms=3)
     ax.axvline(out["g_least_ibn"], color="g", ls="--", label=f"least IBN g = {out['g_least_ibn']:.3f}")
     ax.axvline(out["g_cliff"], color="r", ls=":", label=f"cliff g = {out['g_cliff']:.3f}")
-    finish(fig, ax, "common integrator gain g (prototype = 1)", "SNDR, -3 dBFS at fB/3 (dB)",
-           "Behavioural loop, test DACs idle (design/design.py)", "ibn_vs_gain.png")
+    finish(fig, ax, "common integrator gain g of the fitted delayed loop", "SNDR, -3 dBFS at fB/3 (dB)",
+           "Behavioural loop with every lag (DelayedLoop), test DACs idle (design/design.py)", "ibn_vs_gain.png")
     fig, ax = plt.subplots(figsize=(5, 3.2))
     for name, corner in out.get("corners", {}).items():
         ax.plot(range(64), corner["ibn_db"], label=f"{name} (RC x{corner['rc_factor']:.3f}), least {corner['least_ibn_code']:.1f}")
     lowest = min(min(c["ibn_db"]) for c in out.get("corners", {}).values())
     ax.set_ylim(lowest - 2, lowest + 12)
     finish(fig, ax, "capacitor-array code", "in-band noise (dB full scale)",
-           "Behavioural loop, -3 dBFS at fB/3, test DACs idle (design/design.py)", "ibn_vs_code.png")
+           "Behavioural loop with every lag, -3 dBFS at fB/3, test DACs idle (design/design.py)", "ibn_vs_code.png")
 
 
 def baked_sweep(fit, a1, lags, edges, gains, n_clocks):
