@@ -252,8 +252,10 @@ reference, the logic's bench) are to be covered with the real-number model and t
        int1-numerr``), allows 112 dB with trap and 99 dB with gear at the benches' setting;
        device bypass loses real charge (70-72 dB), so the first-cut records' floor was partly the
        simulator's. The loop_cal record at two tighter settings (10 ns; reltol 1e-4 and 10 ns)
-       read 85.2 and 81.0 dB against 84.9, 0 flips and 0 missing phases in each: within the
-       768-sample records' scatter, not within 1-2 dB, which records of this length cannot show.
+       read 85.2 and 81.0 dB against 84.9 (before the delayed loop's cells), and on the present
+       cells (ota1 and capbank1 extracted) 82.9 and 85.9 dB against 86.3 in CI, 0 flips and 0
+       missing phases in each: within the 768-sample records' scatter (about 3.3 dB for the
+       difference of two records), not within 1-2 dB, which records of this length cannot show.
      - ``make int1-numerr``; loop_cal_tight and loop_cal_tight2 (``make loop-record``);
        ``runs/attempts/loop_sndr_typical.md``; the loop records in CI.
    * - RV-13

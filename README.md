@@ -63,7 +63,7 @@ clean clone at commit 44fc416, empty HOME (2,360 s; note 1).
 | The loop's path lags (switch, resistor ladder, OTA; summer), tt | input 23.1, DAC1 69.8, DACk1 30.6, int2 input 19.8, DAC2 41.6, summer 24.0, ELD 59.2 ns | none (the loop model's inputs; design review RV-4) | `signoff sim signoff/adc.toml loop_delays --corner tt` | extracted + schematic |
 | Retime latch: element switching instant after CLK falls, rising data; rising minus falling | 0.64 / 1.01 / 0.47 ns at tt / ss_cold / ff_hot; -0.04 / +0.01 / -0.02 ns | none (printed) | `signoff sim signoff/adc.toml dlat_edges --corner tt,ss_cold,ff_hot` | schematic |
 | First integrator's numerical charge error at the loop benches' setting | SNDR ceiling 112 dB (trap); 99 dB under gear; 70-72 dB with device bypass | none (chooses the setting) | `make int1-numerr` (before the delayed loop's cells) | schematic |
-| The loop records at tighter settings, test-line cancellation | see note 3 | | `make loop-record` | extracted + schematic |
+| The loop_cal record at tighter settings (10 ns step; reltol 1e-4 and 10 ns), test-line cancellation | 82.9 and 85.9 dB against 86.3; the fs/16 line down at least 12.3 dB with DACk2 on (note 3) | equal within the SNDR code's scatter; no limit yet (pending cancel_depth) | `make loop-record` | extracted + schematic |
 | Least-IBN common gain of the delayed loop, overload margin | nominal's least IBN at g = 0.999, cliff at 1.200: 20.2 % (prototype without delays: 1.352 and 1.625) | >= 10 % (plan) | `make design` | behavioural |
 | Calibrated code, tt / ss_cold / ff_hot, -3 dBFS tone | 30 / 13 / 53 against least-IBN 29.4 / 14.9 / 51.3; over 126 runs 88 more than 1 LSB off, at most 4.7 LSB; frozen within 65,514 clocks | 1 LSB, 65,536 clocks (model rows, pending) | `make design`; `python3 -m design.cal_runs set` | behavioural |
 | Behavioural loop SNDR at the typical calibrated code, -3 dBFS (65,536 clocks) | 86.5 dB (code 30) | none | `make run` | behavioural |
@@ -82,11 +82,13 @@ Notes:
    between them capbank2's estimated bottom-plate capacitance (95 fF) came in, and the chaotic loop
    took another path: within the scatter of the difference of two 768-sample records (about 3.3 dB
    standard deviation; 1.6 sigma).
-3. `make loop-record` (records/loop_record.toml): loop_cal at two tighter settings (a 10 ns step
-   limit; reltol 1e-4 and 10 ns) and the test-line record `cancel`. Their last runs were on the
-   cells before the delayed loop's design (design notes, RV-12 and the cancel record): 85.2 and
-   81.0 dB against 84.9 dB, 0 flips and 0 missing phases; the fs/16 line -18.1 -> -36.9 dBFS with
-   DACk2 off and on (pending cancel_depth).
+3. `make loop-record` (records/loop_record.toml), run on the cells of the CI run: loop_cal at two
+   tighter settings read 82.9 dB (a 10 ns step limit; 1,516 s) and 85.9 dB (reltol 1e-4 and 10 ns),
+   against 86.3 dB in CI, 0 flips and 0 missing phases in each: within the scatter of two
+   768-sample records (about 3.3 dB), not within 1-2 dB. The test-line record `cancel` (code 30):
+   the fs/16 line -19.6 dBFS with DACk2 off, -31.9 dBFS with it on, a cancellation of at least
+   12.3 dB (18.8 dB on the cells before the delayed loop's design; pending cancel_depth), 0 flips
+   and 0 missing phases in 608 clocks (1,118 s).
 
 CPU time (design review DR-7, RV-14, RV-15). The loop benches integrate with the trapezoidal rule
 (doc/design_notes.rst, "The loop benches' solver"). In CI, with the benches eight at a time on the
