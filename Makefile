@@ -78,12 +78,11 @@ build/cosim_bench/cal_ctrl_cosim.so: $(RTL)
 #                     writes its spectrum to build/run/spectrum_behavioural.png
 #   make test         the tests: Python, the logic's Icarus bench, then signoff run on every
 #                     configuration in signoff/, then the pending list (what .ci/run calls)
-#   make gds          the drawn blocks' GDS from their scripts (layout/*.py -> build/gds/), which
-#                     signoff's configurations read; make signoff builds them first
 #   make design       the loop design (design/loop_design.json and the behavioural plots in doc/img)
 #   make gds          the drawn blocks' GDS from their scripts (build/gds/CELL.gds from layout/CELL.py),
-#                     which signoff reads; never committed
+#                     which signoff's configurations read; make signoff builds them first; never committed
 #   make layout-png   the layout pictures of doc/img from the same scripts
+#   make loop-corners the transistor loop at ss_cold and ff_hot with each corner's calibrated code
 #   make loop-record  the transistor records outside CI (records/loop_record.toml), at typical: the
 #                     test-line cancellation (cancel, 624 clocks) and loop_cal at two tighter settings
 #                     (loop_cal_tight, loop_cal_tight2, 816 clocks each). About 45 minutes to two

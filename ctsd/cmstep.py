@@ -172,10 +172,9 @@ def judge(records, steps, period, clocks=32, base=4, band=2.0, traces=None):
     steps = [parse_step(s) if isinstance(s, str) else tuple(s) for s in steps]
     if not steps:
         raise ValueError("no steps: name at least one --step NAME=COLUMN@T (nothing judged is no figure)")
-    given = [name for name, _, _ in steps]
-    repeated = sorted({name for name in given if given.count(name) > 1})
-    if repeated:
-        raise ValueError(f"step names given twice: {', '.join(repeated)}")
+    twice = digital.repeated([name for name, _, _ in steps])
+    if twice:
+        raise ValueError(f"step names given twice: {', '.join(twice)}")
     if not records:
         raise ValueError("no records to judge")
     out, log = {}, []

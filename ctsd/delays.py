@@ -30,14 +30,15 @@ from ctsd.digital import read
 TS = 390.625e-9
 
 # name, the pulse's edge signal (a logic line at VDD/2, or a differential source pair), response,
-# kind ("int": integrator output that steps; "sum": summer node that returns), pulse slot n
+# kind ("int": integrator output that steps; "sum": summer node that returns; "behind": a node that
+# steps after int2's output, judged against it), pulse slot n
 PATHS = [
     ("in", ("diff", "v(inp0)", "v(inn0)"), ("v(o1p)", "v(o1n)"), "int", 20),
     ("dac1", ("line", "v(d0_1)"), ("v(o1p)", "v(o1n)"), "int", 30),
     ("k1", ("line", "v(k1b_1)"), ("v(o1p)", "v(o1n)"), "int", 40),
     ("r2", ("diff", "v(i2p0)", "v(i2n0)"), ("v(o2p)", "v(o2n)"), "int", 50),
     ("dac2", ("line", "v(d0_2)"), ("v(o2p)", "v(o2n)"), "int", 60),
-    ("x2", ("line", "v(d0_2)"), ("v(xq.qp)", "v(xq.qn)"), "step", 60),
+    ("x2", ("line", "v(d0_2)"), ("v(xq.qp)", "v(xq.qn)"), "behind", 60),
     ("eld", ("line", "v(d0_q)"), ("v(xq.qp)", "v(xq.qn)"), "sum", 70),
 ]
 
@@ -130,17 +131,13 @@ def measure(names, data, period=TS):
         t_a, t_e = pulse_edges(t, sig, slot, period)
         v = get(p) - get(n)
         if kind == "int":
-            tau, step = integrator_lag(t, v, t_a, t_e, period)
+            out[name] = integrator_lag(t, v, t_a, t_e, period)
         elif kind == "sum":
-            tau, step = summer_lag(t, v, t_a, t_e, period)
-        else:
-            continue
-        out[name] = (tau, step)
-    # the summer's lag behind int2's output: the centroids of the two nodes' rises after int2's pulse
-    t_a, t_e = pulse_edges(t, get("v(d0_2)"), 60, period)
-    lag_i2, _ = rise_centroid(t, get("v(o2p)") - get("v(o2n)"), t_a, period)
-    lag_q, s_q = rise_centroid(t, get("v(xq.qp)") - get("v(xq.qn)"), t_a, period)
-    out["x2"] = (lag_q - lag_i2, s_q)
+            out[name] = summer_lag(t, v, t_a, t_e, period)
+        else:  # "behind": the centroids of the two nodes' rises after int2's pulse
+            lag, step = rise_centroid(t, v, t_a, period)
+            lag_i2, _ = rise_centroid(t, get("v(o2p)") - get("v(o2n)"), t_a, period)
+            out[name] = (lag - lag_i2, step)
     return out
 
 

@@ -53,9 +53,9 @@ def read(path):
         raise ValueError(f"{path}:{number}: the first column is {names[0]!r}, not time")
     if lowered.count("time") > 1:
         raise ValueError(f"{path}:{number}: time appears {lowered.count('time')} times (write the record with `set wr_singlescale`)")
-    repeated = sorted({name for name in lowered if lowered.count(name) > 1})
-    if repeated:
-        raise ValueError(f"{path}:{number}: names given twice (case aside): {', '.join(repeated)}")
+    twice = repeated(lowered)
+    if twice:
+        raise ValueError(f"{path}:{number}: names given twice (case aside): {', '.join(twice)}")
     rows = []
     for number, words in numbered[1:]:
         try:
@@ -70,6 +70,11 @@ def read(path):
     if not rows:
         raise ValueError(f"{path}: no samples after the name line")
     return names, np.array(rows)
+
+
+def repeated(names):
+    """The names that stand more than once in names, sorted (an empty list if none)."""
+    return sorted({name for name in names if list(names).count(name) > 1})
 
 
 def _is_number(word):

@@ -58,10 +58,9 @@ def swing(names, rows, period, skip, pairs):
     pairs = [parse_pair(p) if isinstance(p, str) else tuple(p) for p in pairs]
     if not pairs:
         raise ValueError("no pairs: name at least one --pair NAME=P,N (nothing judged is no figure)")
-    given = [name for name, _, _ in pairs]
-    repeated = sorted({name for name in given if given.count(name) > 1})
-    if repeated:
-        raise ValueError(f"pair names given twice: {', '.join(repeated)}")
+    twice = digital.repeated([name for name, _, _ in pairs])
+    if twice:
+        raise ValueError(f"pair names given twice: {', '.join(twice)}")
     lowered = [str(name).lower() for name in names]
     rows = np.asarray(rows, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != len(lowered) or not lowered or lowered[0] != "time":

@@ -104,9 +104,9 @@ def clock_levels(names, rows, vdd, period, edge, slot, bits=BITS):
     lowered = [name.lower() for name in names]
     if not names or lowered[0] != "time":
         raise ValueError(f"the first column must be time, not {names[0] if names else 'nothing'!r}")
-    repeated = sorted({name for name in lowered if lowered.count(name) > 1})
-    if repeated:
-        raise ValueError(f"names given twice (case aside): {', '.join(repeated)}")
+    twice = digital.repeated(lowered)
+    if twice:
+        raise ValueError(f"names given twice (case aside): {', '.join(twice)}")
     rows = np.asarray(rows, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise ValueError(f"rows of shape {rows.shape} do not match the {len(names)} names")

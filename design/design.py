@@ -13,8 +13,9 @@ idle) to the least in-band noise and the overload cliff; the nominal coefficient
 gain; (4) component values from the nominal, then the resistors' distributed lags from their values
 and widths (design/resistors.py), and back to (2) until the lags settle; (5) the physical g-sweep of
 the nominal (every integrator gain scaled by 1 / (RC factor x C(code)/Cnom)): the least-IBN gain and
-the cliff's margin; (6) the calibration constants and, per corner, the code sweep to the least-IBN
-code and the behavioural calibration set (design/cal_runs.py).
+the cliff's margin; (6) per corner, the code sweep to the least-IBN code; (7) the calibration
+constants, BIAS at the typical least-IBN code; (8) the behavioural calibration set
+(design/cal_runs.py).
 """
 
 import argparse
@@ -35,7 +36,7 @@ D2 = 0.2  # d2 feedforward: small, its share of the test leak is not cancelled (
 K2 = 0.5  # DACk2 = one quantizer LSB (0.5 in v/2 units)
 KD = 0.25  # dither = half an LSB: keeps the quantizer busy with a quiet input
 RIN, C1NOM, C2NOM = 100e3, 12e-12, 4e-12
-RS2 = 50e3  # the summer's int2 branch; the others are ratios of it (summer node ~38 kOhm: fast enough with 0.2 pF)
+RS2 = 50e3  # the summer's int2 branch; the others are ratios of it (summer node ~37 kOhm; its lag is measured)
 # The summer's attenuation a: the threshold ladder's 52 equal units put the thresholds at +-2/52 and
 # +-6/52 of VREFP - VREFN, which are +-0.25 a and +-0.75 a for this a. int2's volts per unit of y
 # follow from it (1/scale = 1/a - d2 - a3 - k2 - kd); the design file gives int2's peak with the test
@@ -86,12 +87,12 @@ def lags_of(values, corner):
     for lag, name in LAG_RESISTOR.items():
         r_ohm, w = values[name], WIDTHS[name]
         lags[lag] = R.distributed_lag(r_ohm, w, R.length_for(r_ohm, w, R.SEGMENTS)) * CORNERS[corner] / L.TS
-    measured = MEASURED_PATHS_NS[corner]
-    ladder = {name: R.ladder_lag(values[name], WIDTHS[name], R.length_for(values[name], WIDTHS[name], R.SEGMENTS))
-              * CORNERS[corner] * 1e9 for name in ("Rin", "R2")}
-    lags["ota1"] = (measured["in"] - ladder["Rin"]) * 1e-9 / L.TS
-    lags["ota2"] = (measured["r2"] - ladder["R2"]) * 1e-9 / L.TS
-    lags["sum"] = measured["x2"] * 1e-9 / L.TS
+    # the benches' ladders show (N^2 - 1)/N^2 of a line's lag (design/resistors.py)
+    ladder = (R.SEGMENTS ** 2 - 1) / R.SEGMENTS ** 2
+    measured = {k: v * 1e-9 / L.TS for k, v in MEASURED_PATHS_NS[corner].items()}
+    lags["ota1"] = measured["in"] - ladder * lags["in"]
+    lags["ota2"] = measured["r2"] - ladder * lags["r2"]
+    lags["sum"] = measured["x2"]
     return lags
 
 
@@ -106,18 +107,6 @@ def delayed(c, lags, edges, **override):
     return L.DelayedLoop(k["a1"], k["c2"], k["a2"], k["d2"], k["a3"], k["k1"], k["k2"], k["kd"], lags=lags, edges=edges)
 
 
-def pulse_response(loop, clocks=24, g=1.0):
-    """y(n), n = 0..clocks-1, of the open loop after one DAC pulse v(0) = 1 (u, test DACs idle)."""
-    phi, gm, _ = loop._matrices(g, 8)
-    x, y, previous = np.zeros(loop.N_STATES), [], 0.0
-    for n in range(clocks):
-        y.append(x[13])
-        v = 1.0 if n == 0 else 0.0
-        x = phi @ x + gm @ np.array([previous, v, 0, 0, 0, 0, 0, 0])
-        previous = v
-    return np.array(y)
-
-
 def second_difference(r):
     """(1 - z^-1)^2 r: the integrators' ramps taken out, leaving a response that dies out."""
     r = np.asarray(r, float)
@@ -129,9 +118,9 @@ def fit_delayed(proto, lags, edges, clocks=12):
 
     The response is linear in each of them (a1, d2 and the lags fixed): least squares on the first
     `clocks` samples of the second-differenced responses. Returns (c2, a2, a3, rms residual)."""
-    target = second_difference(pulse_response(delayed(proto, {}, {})))[:clocks]
-    fixed = second_difference(pulse_response(delayed(proto, lags, edges, c2=0.0, a2=0.0, a3=0.0)))[:clocks]
-    columns = [second_difference(pulse_response(delayed(proto, lags, edges, **unit)))[:clocks] - fixed
+    target = second_difference(delayed(proto, {}, {}).pulse_response())[:clocks]
+    fixed = second_difference(delayed(proto, lags, edges, c2=0.0, a2=0.0, a3=0.0).pulse_response())[:clocks]
+    columns = [second_difference(delayed(proto, lags, edges, **unit).pulse_response())[:clocks] - fixed
                for unit in ({"c2": 1.0, "a2": 0.0, "a3": 0.0}, {"c2": 0.0, "a2": 1.0, "a3": 0.0}, {"c2": 0.0, "a2": 0.0, "a3": 1.0})]
     matrix = np.array(columns).T
     solution, *_ = np.linalg.lstsq(matrix, target - fixed, rcond=None)

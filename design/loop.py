@@ -258,6 +258,17 @@ class DelayedLoop:
     def q(self, y):
         return (sum(y > t for t in self.thresholds) - 2) / 2
 
+    def pulse_response(self, clocks=24, g=1.0):
+        """ys(n), n = 0..clocks-1, of the open loop after one DAC pulse v(0) = 1 (no input, test DACs
+        idle): the sampled loop response that design/design.py fits."""
+        phi, gm, _ = self._matrices(g, 8)
+        x, y = np.zeros(self.N_STATES), np.empty(clocks)
+        for n in range(clocks):
+            y[n] = x[13]
+            # e(n) = [v(n-1), v(n), ...]: v(0) = 1 enters in clock 0 and is the previous one in clock 1
+            x = phi @ x + gm[:, 0] * (n == 1) + gm[:, 1] * (n == 0)
+        return y
+
     def reset(self):
         """Integrators discharged, DACs at zero: the state after RST_N."""
         self.x = np.zeros(14)
