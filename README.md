@@ -72,8 +72,9 @@ Notes:
 1. CI: `.ci/run` from a clean clone at commit 44fc416 (env -i, empty HOME): exit 0 in 2,360 s (39
    minutes); `signoff run signoff/adc.toml` SIGNOFF OPEN (every miss in `signoff/pending`, the
    planted fault ota2_cc_decimal caught), `signoff/ota1.toml` and `signoff/capbank1.toml` SIGNOFF PASS.
-   Figures from its build/signoff/*/report.json and post logs. The commits after it change
-   documents and records only.
+   Figures from its build/signoff/*/report.json and post logs. Again from a clean clone at commit
+   2ceeb72 (after a re-read that tidied ctsd, design and comments; no figure moved): exit 0 in
+   1,810 s, the same verdicts and the same figures (loop records 1,460-1,570 s of analysis).
 2. Records of 816 clocks: 16 from the VDD ramp and reset, 32 recorded to settle, 768 analysed by
    the short-record estimator (ctsd.decimated: standard deviation 2.3 dB against 65,536-sample
    references at that length, no record more than 7.0 dB high). Trapezoidal integration, KLU,
