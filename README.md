@@ -74,7 +74,9 @@ Notes:
    planted fault ota2_cc_decimal caught), `signoff/ota1.toml` and `signoff/capbank1.toml` SIGNOFF PASS.
    Figures from its build/signoff/*/report.json and post logs. Again from a clean clone at commit
    2ceeb72 (after a re-read that tidied ctsd, design and comments; no figure moved): exit 0 in
-   1,810 s, the same verdicts and the same figures (loop records 1,460-1,570 s of analysis).
+   1,810 s, the same verdicts and the same figures (loop records 1,460-1,570 s of analysis). Again
+   from a clean clone at commit 8c2db44 on a slower machine: exit 0 in 3,386 s (56 minutes), the same
+   verdicts and figures; loop records 2,854-3,089 s of analysis, cm_step 855-879 s, cosim 764 s.
 2. Records of 816 clocks: 16 from the VDD ramp and reset, 32 recorded to settle, 768 analysed by
    the short-record estimator (ctsd.decimated: standard deviation 2.3 dB against 65,536-sample
    references at that length, no record more than 7.0 dB high). Trapezoidal integration, KLU,
@@ -97,7 +99,8 @@ CPU time (design review DR-7, RV-14, RV-15). The loop benches integrate with the
 pass of 816 clocks) and loop_cal 1,928 s; cosim (160 clocks) 587 s; cm_step 1,054-1,129 s (two
 transients of 132 clocks each at a 20 ns step limit and reltol 1e-4); the other benches under 2
 minutes a run. Caps (signoff/adc.toml): loop
-and loop_cal 80 minutes, cosim and cm_step 30, at least 1.5 times those times. The whole of CI:
+and loop_cal 80 minutes, cosim and cm_step 30, at least 1.5 times those times (1.55 times the
+slowest record, 3,089 s, of the run at 8c2db44 in note 1). The whole of CI:
 2,360 s (39 minutes). Outside CI, with up to nine runs on the machine: loop_cal 1,517 s,
 loop_ss_cold_cal 1,660 s, loop_ff_hot_cal 1,581 s.
 
