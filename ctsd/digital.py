@@ -26,6 +26,7 @@ check with its counts and the time of its first fault.
 import argparse
 import math
 import sys
+from collections import Counter
 
 import numpy as np
 
@@ -74,7 +75,8 @@ def read(path):
 
 def repeated(names):
     """The names that stand more than once in names, sorted (an empty list if none)."""
-    return sorted({name for name in names if list(names).count(name) > 1})
+    counts = Counter(names)
+    return sorted(name for name, count in counts.items() if count > 1)
 
 
 def _is_number(word):

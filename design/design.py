@@ -83,15 +83,15 @@ def lags_of(values, corner):
     """The delayed loop's lags (Ts) at a corner: the resistors' distributed RC (the line's, as in
     silicon) from their values and widths, scaled by the corner's RC factor; the OTAs' and the summer
     node's from the measured paths."""
-    lags = {}
+    lags, ladder = {}, {}
     for lag, name in LAG_RESISTOR.items():
         r_ohm, w = values[name], WIDTHS[name]
-        lags[lag] = R.distributed_lag(r_ohm, w, R.length_for(r_ohm, w, R.SEGMENTS)) * CORNERS[corner] / L.TS
-    # the benches' ladders show (N^2 - 1)/N^2 of a line's lag (design/resistors.py)
-    ladder = (R.SEGMENTS ** 2 - 1) / R.SEGMENTS ** 2
+        length = R.length_for(r_ohm, w, R.SEGMENTS)
+        lags[lag] = R.distributed_lag(r_ohm, w, length) * CORNERS[corner] / L.TS
+        ladder[lag] = R.ladder_lag(r_ohm, w, length) * CORNERS[corner] / L.TS  # what the benches measured
     measured = {k: v * 1e-9 / L.TS for k, v in MEASURED_PATHS_NS[corner].items()}
-    lags["ota1"] = measured["in"] - ladder * lags["in"]
-    lags["ota2"] = measured["r2"] - ladder * lags["r2"]
+    lags["ota1"] = measured["in"] - ladder["in"]
+    lags["ota2"] = measured["r2"] - ladder["r2"]
     lags["sum"] = measured["x2"]
     return lags
 
