@@ -77,6 +77,8 @@ Notes:
    1,810 s, the same verdicts and the same figures (loop records 1,460-1,570 s of analysis). Again
    from a clean clone at commit 8c2db44 on a slower machine: exit 0 in 3,386 s (56 minutes), the same
    verdicts and figures; loop records 2,854-3,089 s of analysis, cm_step 855-879 s, cosim 764 s.
+   After a re-read of design and ctsd (no figure moved), again at 4d4d328: exit 0 in 2,998 s, the
+   same verdicts and figures (loop records 2,486-2,720 s).
 2. Records of 816 clocks: 16 from the VDD ramp and reset, 32 recorded to settle, 768 analysed by
    the short-record estimator (ctsd.decimated: standard deviation 2.3 dB against 65,536-sample
    references at that length, no record more than 7.0 dB high). Trapezoidal integration, KLU,
